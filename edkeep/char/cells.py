@@ -1,0 +1,17 @@
+from .logic import Cell, StateTable
+
+CELLS = {
+    cell.name: cell
+    for cell in (
+        Cell("edk_inv_1", ("A",), (("Y", "!A"),)),
+        Cell("edk_celem_1", ("A", "B"), (("Y", "IQ"),),
+             StateTable(("A", "B"), "IQ", ("L L : - : H", "H H : - : L", "L H : - : N", "H L : - : N"))),
+    )
+}
+
+
+def cell(name):
+    from .errors import CharError
+    if name not in CELLS:
+        raise CharError(f"{name} is not in the characteriser's cell table (edkeep/char/cells.py)")
+    return CELLS[name]

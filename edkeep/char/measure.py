@@ -1,0 +1,179 @@
+import math
+from dataclasses import dataclass
+
+from . import spice
+from .errors import CharError
+
+DELAY_PCT = 50
+SLEW_PCT = (20, 80)
+SLEW_DERATE = 1.0
+START = 0.05e-9
+RAMP_STEPS = 20
+SETTLE_SECONDS = 1.5e-9
+SETTLE_OHMS = 100e3
+SETTLED_SHARE = 0.02
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple
+    loads: tuple
+
+    def points(self):
+        return [(row, column) for row in range(len(self.slews)) for column in range(len(self.loads))]
+
+
+@dataclass(frozen=True)
+class ArcJob:
+    cell: object
+    netlist: object
+    corner: object
+    arc: object
+    grid: Grid
+    folder: str
+
+    @property
+    def title(self):
+        arc = self.arc
+        side = " ".join(f"{pin}={level}" for pin, level in arc.side)
+        return (f"{self.cell.name} {arc.pin} {'rise' if arc.rising else 'fall'} to {arc.output} "
+                f"{'rise' if arc.output_rising else 'fall'}{', ' + side if side else ''}, corner {self.corner.name}")
+
+
+@dataclass(frozen=True)
+class LeakageJob:
+    cell: object
+    netlist: object
+    corner: object
+    folder: str
+
+
+def ramp(slew):
+    """Length of a straight rail-to-rail ramp whose slew thresholds are slew apart."""
+    return slew * SLEW_DERATE * 100 / (SLEW_PCT[1] - SLEW_PCT[0])
+
+
+def node(pin, suffix=""):
+    return f"{pin.lower()}{suffix}"
+
+
+def instance(job, suffix=""):
+    ports = job.netlist.ports
+    missing = set(job.cell.ports) ^ set(ports)
+    if missing:
+        raise CharError(f"{job.netlist.path}: ports {' '.join(ports)} differ from {' '.join(job.cell.ports)} "
+                        f"of the cell table")
+    return f"xdut{suffix} {' '.join(node(port, suffix) for port in ports)} {job.cell.name}"
+
+
+def header(job, title):
+    corner = job.corner
+    return [f"* {title}", *corner.models(), spice.OPTIONS, f".temp {corner.temp:g}", job.netlist.text.rstrip()]
+
+
+def window(slew, load):
+    end = START + ramp(slew) + SETTLE_SECONDS + SETTLE_OHMS * load
+    return end, min(ramp(slew), end) / RAMP_STEPS
+
+
+def pwl(points):
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def arc_deck(job):
+    cell, arc, vdd = job.cell, job.arc, job.corner.vdd
+    start = dict(arc.start)
+    lines = header(job, job.title)
+    lines += ["vvdd vdd 0 {:.6g}".format(vdd), "vvss vss 0 0"]
+    for pin in cell.inputs:
+        if pin == arc.pin:
+            lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl([(0, vdd * start[pin]), (1e-9, vdd * start[pin])])})")
+        else:
+            lines.append(f"v{node(pin)} {node(pin)} 0 {vdd * start[pin]:.6g}")
+    lines.append(instance(job))
+    lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs]
+    lines += [f".ic v({node(pin)})={vdd * start[pin]:.6g}" for pin in cell.outputs]
+    lines.append(".control")
+    source, output = node(arc.pin), node(arc.output)
+    middle = vdd * DELAY_PCT / 100
+    lower, upper = (vdd * pct / 100 for pct in SLEW_PCT)
+    into, out = ("rise" if arc.rising else "fall"), ("rise" if arc.output_rising else "fall")
+    first, second = (lower, upper) if arc.output_rising else (upper, lower)
+    low, high = (0, vdd) if arc.rising else (vdd, 0)
+    for row, column in job.grid.points():
+        slew, load = job.grid.slews[row], job.grid.loads[column]
+        end, step = window(slew, load)
+        tag = f"{row}_{column}"
+        lines += [f"alter @v{source}[pwl] = [ {pwl([(0, low), (START, low), (START + ramp(slew), high)])} ]",
+                  *(f"alter cload_{node(pin)} = {load:.6g}" for pin in cell.outputs),
+                  f"tran {step / 10:.6g} {end + step:.6g} 0 {step:.6g}",
+                  f"meas tran delay_{tag} trig v({source}) val={middle:.6g} {into}=1 targ v({output}) val={middle:.6g} {out}=1",
+                  f"meas tran slew_{tag} trig v({output}) val={first:.6g} {out}=1 targ v({output}) val={second:.6g} {out}=1",
+                  f"meas tran supply_{tag} integ i(vvdd) from={START:.6g} to={end:.6g}",
+                  f"meas tran standing_{tag} find i(vvdd) at={end:.6g}",
+                  f"meas tran gate_{tag} integ i(v{source}) from=0 to={end:.6g}",
+                  f"meas tran final_{tag} find v({output}) at={end:.6g}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_arc(job):
+    """Delay, slew, internal energy and input charge over the grid of one arc."""
+    found = spice.run(arc_deck(job), job.folder, "arc")
+    where = f"{job.folder}/arc.log"
+    vdd, arc, grid = job.corner.vdd, job.arc, job.grid
+    tables = {kind: [[None] * len(grid.loads) for _ in grid.slews] for kind in ("delay", "slew", "energy", "capacitance")}
+    for row, column in grid.points():
+        tag = f"{row}_{column}"
+        delay, slew, supply, standing, gate, final = spice.need(
+            found, [f"{kind}_{tag}" for kind in ("delay", "slew", "supply", "standing", "gate", "final")], where)
+        if abs(final - vdd * arc.output_rising) > SETTLED_SHARE * vdd:
+            raise CharError(f"{where}: {arc.output} has not settled at the end of point {tag} ({final:.4g} V)")
+        if slew <= 0:
+            raise CharError(f"{where}: point {tag} gives a slew of {slew:.4g} s")
+        end, _ = window(grid.slews[row], grid.loads[column])
+        drawn = -vdd * (supply - standing * (end - START))
+        energy = drawn - (grid.loads[column] * vdd ** 2 if arc.output_rising else 0)
+        tables["delay"][row][column] = delay
+        tables["slew"][row][column] = slew / SLEW_DERATE
+        tables["energy"][row][column] = energy
+        tables["capacitance"][row][column] = abs(gate) / vdd
+    return tables
+
+
+def leakage_deck(job):
+    cell, vdd = job.cell, job.corner.vdd
+    lines = header(job, f"{cell.name} leakage, corner {job.corner.name}")
+    lines.append(".option gmin=1e-15")
+    prints = []
+    for at, (_, levels, outputs) in enumerate(job.cell.leakage_states()):
+        suffix = f"_{at}"
+        lines += [f"vvdd{suffix} {node('VDD', suffix)} 0 {vdd:.6g}", f"vvss{suffix} {node('VSS', suffix)} 0 0"]
+        lines += [f"v{node(pin, suffix)} {node(pin, suffix)} 0 {vdd * level:.6g}" for pin, level in levels.items()]
+        lines.append(instance(job, suffix))
+        lines += [f".nodeset v({node(pin, suffix)})={vdd * level:.6g}" for pin, level in outputs.items()]
+        sources = [(f"vvdd{suffix}", vdd)] + [(f"v{node(pin, suffix)}", vdd * level) for pin, level in levels.items() if level]
+        prints += [f"let power{suffix} = " + " + ".join(f"-{volts:.6g} * i({name})" for name, volts in sources),
+                   f"print power{suffix}"]
+        prints += [f"let level{suffix}_{node(pin)} = v({node(pin, suffix)})" for pin in outputs]
+        prints += [f"print level{suffix}_{node(pin)}" for pin in outputs]
+    lines += [".control", "op", *prints, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_leakage(job):
+    """Static power from every source in each stable state, in W."""
+    found = spice.run(leakage_deck(job), job.folder, "leakage")
+    where = f"{job.folder}/leakage.log"
+    vdd, powers = job.corner.vdd, []
+    for at, (when, _, outputs) in enumerate(job.cell.leakage_states()):
+        (power,) = spice.need(found, [f"power_{at}"], where)
+        for pin, level in outputs.items():
+            (volts,) = spice.need(found, [f"level_{at}_{node(pin)}"], where)
+            if abs(volts - vdd * level) > 0.1 * vdd:
+                raise CharError(f"{where}: state {when} lost {pin} ({volts:.4g} V)")
+        if not math.isfinite(power) or power <= 0:
+            raise CharError(f"{where}: state {when} gives a leakage of {power:.4g} W")
+        powers.append((when, power))
+    return powers

@@ -1,0 +1,60 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .corners import KIT, kit_root
+from .errors import CharError
+
+GUARD_SECONDS = 900
+OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+PROBLEM = re.compile(r"\berror\b|\bfailed\b|\bfatal\b|aborted|timestep too small|singular matrix|no such|unable to|"
+                     r"could not|not found|unknown|undefined|ignored|no convergence|cannot", re.I)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in batch mode in its own folder; {name: value} of what it printed as 'name = value'."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (f"{name}.log",):
+        (folder / stale).unlink(missing_ok=True)
+    setup = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(setup + "\nset num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CharError("ngspice is not on the PATH")
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                                timeout=GUARD_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{log}: ngspice ran past the {GUARD_SECONDS} s guard") from None
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise CharError(f"{log}: ngspice exited with {result.returncode}")
+    for line in result.stdout.splitlines():
+        if PROBLEM.search(line):
+            raise CharError(f"{log}: ngspice says {line.strip()!r}")
+    return values(result.stdout, log)
+
+
+def values(text, where):
+    found = {}
+    for line in text.splitlines():
+        if match := VALUE.match(line):
+            if match[1] in found:
+                raise CharError(f"{where}: {match[1]} is printed twice")
+            found[match[1]] = float(match[2])
+    return found
+
+
+def need(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharError(f"{where}: ngspice printed no {', '.join(missing[:5])}{' ...' if len(missing) > 5 else ''}")
+    return [found[name] for name in names]

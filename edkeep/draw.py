@@ -1,0 +1,327 @@
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from edkeep import rules as rule_table
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "tech" / "template.toml"
+DBU = 0.001
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+
+
+def load_template(path=TEMPLATE):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+@dataclass
+class Gate:
+    net: str
+    length: float
+    wn: float = 0.0
+    wp: float = 0.0
+
+
+@dataclass
+class Diff:
+    n: str = None
+    p: str = None
+    n_contact: bool = True
+    p_contact: bool = True
+
+
+@dataclass
+class Column:
+    item: object
+    x: float = 0.0
+    n_span: tuple = None
+    p_span: tuple = None
+    n_cuts: list = field(default_factory=list)
+    p_cuts: list = field(default_factory=list)
+
+
+class Cell:
+    """A row cell on the edk_hv_site template, drawn with klayout.db."""
+
+    def __init__(self, name, rules=None, template=None):
+        self.name = name
+        self.rules = rules or rule_table.load()
+        self.template = template or load_template()
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.height = self.template["site"]["height"]
+        self.site = self.template["site"]["width"]
+        self.width = None
+        self.columns = []
+
+    # geometry
+    def snap(self, value):
+        grid = self.rules["grid"]
+        return round(round(value / grid) * grid, 3)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((self.snap(x1), self.snap(x2)))
+        y1, y2 = sorted((self.snap(y1), self.snap(y2)))
+        box = db.DBox(x1, y1, x2, y2)
+        self.top.shapes(self.layers[layer]).insert(box)
+        return box
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layers[layer]).insert(db.DText(text, self.snap(x), self.snap(y)))
+
+    def pin(self, net, layer, x1, y1, x2, y2):
+        self.rect(layer, x1, y1, x2, y2)
+        self.rect(f"{layer}.pin", x1, y1, x2, y2)
+        self.label(f"{layer}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    # devices
+    def place(self, items):
+        """Place diffusion and gate columns left to right at the closest legal pitch."""
+        r = self.rules
+        cont = r["cont_size"]
+        contact_to_gate = cont / 2 + r["cont_to_gate"]
+        jog_to_gate = cont / 2 + r["activ_over_cont"] + r["gate_to_activ"]
+        end = cont / 2 + r["activ_over_cont"]
+
+        columns = [Column(item) for item in items]
+        x = self.template["margins"]["activ_to_side"] + end
+        for index, column in enumerate(columns):
+            if index:
+                previous = columns[index - 1].item
+                item = column.item
+                if isinstance(item, Gate) and isinstance(previous, Gate):
+                    step = previous.length / 2 + r["gate_space"] + item.length / 2
+                elif isinstance(item, Gate):
+                    step = self._diff_to_gate(previous, item, columns, index - 1,
+                                              contact_to_gate, jog_to_gate)
+                elif isinstance(previous, Gate):
+                    step = self._diff_to_gate(item, previous, columns, index,
+                                              contact_to_gate, jog_to_gate)
+                else:
+                    raise ValueError(f"{self.name}: two diffusion columns in a row")
+                x = self.snap(x + step)
+            column.x = x
+        used = x + end + self.template["margins"]["activ_to_side"]
+        self.width = round(math.ceil(used / self.site - 1e-6) * self.site, 3)
+        shift = self.snap((self.width - used) / 2)
+        for column in columns:
+            column.x = self.snap(column.x + shift)
+        self.columns = columns
+        return columns
+
+    def _neighbour_widths(self, columns, index, side):
+        widths = []
+        for neighbour in (index - 1, index + 1):
+            if 0 <= neighbour < len(columns) and isinstance(columns[neighbour].item, Gate):
+                widths.append(getattr(columns[neighbour].item, side))
+        return widths
+
+    def _diff_to_gate(self, diff, gate, columns, diff_index, contact_to_gate, jog_to_gate):
+        step = gate.length / 2 + self.rules["gate_space"] / 2
+        for side, contacted in (("wn", diff.n_contact and diff.n), ("wp", diff.p_contact and diff.p)):
+            widths = self._neighbour_widths(columns, diff_index, side)
+            if not contacted:
+                continue
+            wider = max(widths) > getattr(gate, side) + 1e-9
+            step = max(step, gate.length / 2 + (jog_to_gate if wider else contact_to_gate))
+        return step
+
+    def draw_devices(self):
+        """Activ, contacts and gate poly for the placed columns."""
+        r = self.rules
+        bands = self.template["bands"]
+        cont = r["cont_size"]
+        end = cont / 2 + r["activ_over_cont"]
+        columns = self.columns
+
+        for side, bottom_aligned in (("wn", True), ("wp", False)):
+            net_attr, contact_attr = ("n", "n_contact") if side == "wn" else ("p", "p_contact")
+            for index, column in enumerate(columns):
+                item = column.item
+                if isinstance(item, Gate):
+                    width = getattr(item, side)
+                    if width <= 0:
+                        continue
+                    y1, y2 = self._band(bottom_aligned, width)
+                    self.rect("Activ", column.x - item.length / 2, y1, column.x + item.length / 2, y2)
+                    continue
+                net = getattr(item, net_attr)
+                if net is None:
+                    continue
+                left = columns[index - 1] if index > 0 and isinstance(columns[index - 1].item, Gate) \
+                    and getattr(columns[index - 1].item, side) > 0 else None
+                right = columns[index + 1] if index + 1 < len(columns) and isinstance(columns[index + 1].item, Gate) \
+                    and getattr(columns[index + 1].item, side) > 0 else None
+                if left is None and right is None:
+                    raise ValueError(f"{self.name}: diffusion {net} has no gate beside it")
+                widths = [getattr(c.item, side) for c in (left, right) if c]
+                width = max(widths)
+                contacted = getattr(item, contact_attr)
+                y1, y2 = self._band(bottom_aligned, width)
+                x1 = column.x - end if left is None else column.x
+                x2 = column.x + end if right is None else column.x
+                if left is not None:
+                    gate_edge = left.x + left.item.length / 2
+                    if getattr(left.item, side) < width - 1e-9:
+                        ly1, ly2 = self._band(bottom_aligned, getattr(left.item, side))
+                        self.rect("Activ", gate_edge, ly1, column.x - end, ly2)
+                        x1 = column.x - end
+                    else:
+                        x1 = gate_edge
+                if right is not None:
+                    gate_edge = right.x - right.item.length / 2
+                    if getattr(right.item, side) < width - 1e-9:
+                        ry1, ry2 = self._band(bottom_aligned, getattr(right.item, side))
+                        self.rect("Activ", column.x + end, ry1, gate_edge, ry2)
+                        x2 = column.x + end
+                    else:
+                        x2 = gate_edge
+                self.rect("Activ", x1, y1, x2, y2)
+                if contacted:
+                    cuts = self._cuts(y1, y2)
+                    for cy in cuts:
+                        self.rect("Cont", column.x - cont / 2, cy - cont / 2, column.x + cont / 2, cy + cont / 2)
+                    setattr(column, f"{net_attr}_cuts", cuts)
+                    span = (cuts[0] - cont / 2 - r["m1_endcap_cont"], cuts[-1] + cont / 2 + r["m1_endcap_cont"])
+                    setattr(column, f"{net_attr}_span", span)
+                    half = r["m1_width"] / 2
+                    self.rect("Metal1", column.x - half, span[0], column.x + half, span[1])
+
+        # gate poly through both bands
+        for column in columns:
+            item = column.item
+            if not isinstance(item, Gate):
+                continue
+            bottom = bands["nmos_bottom"] if item.wn > 0 else self._band(False, item.wp)[0]
+            top = bands["pmos_top"] if item.wp > 0 else self._band(True, item.wn)[1]
+            self.rect("GatPoly", column.x - item.length / 2, bottom - r["gate_endcap"],
+                      column.x + item.length / 2, top + r["gate_endcap"])
+
+    def _band(self, bottom_aligned, width):
+        bands = self.template["bands"]
+        if bottom_aligned:
+            y1, y2 = bands["nmos_bottom"], bands["nmos_bottom"] + width
+            if y2 > bands["nmos_top"] + 1e-9:
+                raise ValueError(f"{self.name}: NMOS width {width} leaves the NMOS band")
+        else:
+            y1, y2 = bands["pmos_top"] - width, bands["pmos_top"]
+            if y1 < bands["pmos_bottom"] - 1e-9:
+                raise ValueError(f"{self.name}: PMOS width {width} leaves the PMOS band")
+        return self.snap(y1), self.snap(y2)
+
+    def _cuts(self, y1, y2):
+        r = self.rules
+        cont, space, margin = r["cont_size"], r["cont_space"], r["activ_over_cont"]
+        room = y2 - y1 - 2 * margin
+        count = int(math.floor((room + space) / (cont + space) + 1e-6))
+        if count < 1:
+            raise ValueError(f"{self.name}: diffusion of {y2 - y1:.3f} um has no room for a contact")
+        pitch = cont + space
+        first = (y1 + y2) / 2 - (count - 1) * pitch / 2
+        return [self.snap(first + k * pitch) for k in range(count)]
+
+    def gate_column(self, net, occurrence=0):
+        found = [c for c in self.columns if isinstance(c.item, Gate) and c.item.net == net]
+        return found[occurrence]
+
+    def diff_columns(self, net):
+        return [c for c in self.columns if isinstance(c.item, Diff) and net in (c.item.n, c.item.p)]
+
+    # wiring
+    def poly_contact(self, column, y):
+        r = self.rules
+        cont = r["cont_size"]
+        half = cont / 2
+        item = column.item
+        if item.length < cont + 2 * r["poly_over_cont"] - 1e-9:
+            raise ValueError(f"{self.name}: gate {item.net} too short for a contact")
+        self.rect("Cont", column.x - half, y - half, column.x + half, y + half)
+        self.rect("Metal1", column.x - half, y - half - r["m1_endcap_cont"], column.x + half,
+                  y + half + r["m1_endcap_cont"])
+        return column.x, y
+
+    def metal1(self, x1, y1, x2, y2):
+        return self.rect("Metal1", x1, y1, x2, y2)
+
+    def hwire(self, y, x1, x2, width=None):
+        half = (width or self.rules["m1_width"]) / 2
+        x1, x2 = sorted((x1, x2))
+        return self.metal1(x1 - half, y - half, x2 + half, y + half)
+
+    def vwire(self, x, y1, y2, width=None):
+        half = (width or self.rules["m1_width"]) / 2
+        y1, y2 = sorted((y1, y2))
+        return self.metal1(x - half, y1, x + half, y2)
+
+    def to_rail(self, column, side):
+        rail = self.template["rails"]["width"] / 2
+        half = self.rules["m1_width"] / 2
+        if side == "n":
+            self.metal1(column.x - half, 0, column.x + half, column.n_span[1])
+        else:
+            self.metal1(column.x - half, column.p_span[0], column.x + half, self.height)
+
+    # template
+    def frame(self):
+        t, r = self.template, self.rules
+        width, height = self.width, self.height
+        wells = t["wells"]
+
+        self.rect("prBoundary", 0, 0, width, height)
+
+        rail = t["rails"]["width"] / 2
+        self.pin("VSS", "Metal1", 0, -rail, width, rail)
+        self.pin("VDD", "Metal1", 0, height - rail, width, height + rail)
+
+        tap = t["taps"]["activ_height"] / 2
+        cont = r["cont_size"] / 2
+        self.rect("Activ", 0, -tap, width, tap)
+        self.rect("Activ", 0, height - tap, width, height + tap)
+        x = t["taps"]["offset"]
+        while x < width:
+            self.rect("Cont", x - cont, -cont, x + cont, cont)
+            self.rect("Cont", x - cont, height - cont, x + cont, height + cont)
+            x += t["taps"]["pitch"]
+        self.rect("pSD", -wells["psd_beyond_side"], -wells["psd_tap_half_height"],
+                  width + wells["psd_beyond_side"], wells["psd_tap_half_height"])
+
+        self.rect("pSD", -wells["psd_beyond_side"], wells["psd_bottom"],
+                  width + wells["psd_beyond_side"], wells["psd_top"])
+        self.rect("NWell", -wells["nwell_beyond_side"], wells["nwell_bottom"],
+                  width + wells["nwell_beyond_side"], wells["nwell_top"])
+        self.rect("ThickGateOx", -wells["tgo_beyond_side"], -wells["tgo_beyond_edge"],
+                  width + wells["tgo_beyond_side"], height + wells["tgo_beyond_edge"])
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(path), options)
+        return path
