@@ -428,8 +428,9 @@ def _arguments(argv):
 
 
 def _setting(arguments):
-    """Corner, netlist and folder, from signoff's environment or from the command line."""
     environment = os.environ
+
+    # under signoff
     if "SIGNOFF_HEADER" in environment:
         if arguments.corner or arguments.netlist or arguments.schematic or arguments.dir:
             raise Failure("under signoff the corner, netlist and folder come from its environment, "
@@ -446,9 +447,10 @@ def _setting(arguments):
         if not header.is_file():
             raise Failure(f"{header}: no such header")
         return dict(corner=environment["SIGNOFF_CORNER"], vdd=vdd, header=header, spiceinit=None,
-                    netlist=Path(environment["SIGNOFF_NETLIST"]), kind="signoff netlist",
+                    netlist=Path(environment["SIGNOFF_NETLIST"]), kind="netlist from signoff",
                     folder=Path(environment["SIGNOFF_DIR"]))
 
+    # by hand
     if not arguments.corner:
         raise Failure("no corner: give --corner, or run under signoff")
     if arguments.netlist and arguments.schematic:

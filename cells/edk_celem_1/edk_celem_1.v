@@ -15,8 +15,6 @@ primitive edk_celem_state (y, a, b);
      x 0 : 1 : 1;
      1 x : 0 : 0;
      x 1 : 0 : 0;
-     x ? : ? : x;
-     ? x : ? : x;
   endtable
 endprimitive
 
@@ -28,8 +26,9 @@ module edk_celem_1 (A, B, Y);
   edk_celem_state state (Y, A, B);
 
   specify
-    (A => Y) = (0.0, 0.0);
-    (B => Y) = (0.0, 0.0);
+    // generated from the typical Liberty by: python3 -m edkeep.verilog --lib build/lib/edkeep_tt_3p30V_25C.lib --cell edk_celem_1 --source cells/edk_celem_1/edk_celem_1.v --out build/verilog/edk_celem_1.v
+    (A => Y) = (0.1535, 0.0578);
+    (B => Y) = (0.1978, 0.1030);
   endspecify
 endmodule
 `endcelldefine

@@ -89,14 +89,6 @@ class Expression:
             return node
         raise CharError(f"cannot read the Liberty expression {self.text!r}")
 
-    def names(self, node=None):
-        node = node or self.tree
-        if node[0] == "name":
-            return {node[1]}
-        if node[0] == "const":
-            return set()
-        return set().union(*(self.names(child) for child in node[1]))
-
     def __call__(self, levels, node=None):
         kind, value = node or self.tree
         if kind == "name":
@@ -155,6 +147,7 @@ class Sensitization:
     output_rising: bool
     side: tuple
     start: tuple
+    rises: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -209,11 +202,12 @@ class Cell:
             for pin in self.inputs:
                 after = dict(levels, **{pin: 1 - levels[pin]})
                 moved = self.evaluate(after, self.settle(after, node))
+                rises = tuple(output for output in self.outputs if moved[output] > outputs[output])
                 for output in self.outputs:
                     if moved[output] != outputs[output]:
                         side = tuple((other, levels[other]) for other in self.inputs if other != pin)
                         start = tuple(levels.items()) + tuple(outputs.items())
-                        found.append(Sensitization(pin, output, bool(after[pin]), bool(moved[output]), side, start))
+                        found.append(Sensitization(pin, output, bool(after[pin]), bool(moved[output]), side, start, rises))
         return found
 
     def leakage_states(self):

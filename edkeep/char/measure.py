@@ -134,7 +134,7 @@ def run_arc(job):
             raise CharError(f"{where}: point {tag} gives a slew of {slew:.4g} s")
         end, _ = window(grid.slews[row], grid.loads[column])
         drawn = -vdd * (supply - standing * (end - START))
-        energy = drawn - (grid.loads[column] * vdd ** 2 if arc.output_rising else 0)
+        energy = drawn - grid.loads[column] * vdd ** 2 * len(arc.rises)
         tables["delay"][row][column] = delay
         tables["slew"][row][column] = slew / SLEW_DERATE
         tables["energy"][row][column] = energy

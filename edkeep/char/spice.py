@@ -18,8 +18,7 @@ def run(deck, folder, name="run"):
     """Run one deck in batch mode in its own folder; {name: value} of what it printed as 'name = value'."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in (f"{name}.log",):
-        (folder / stale).unlink(missing_ok=True)
+    (folder / f"{name}.log").unlink(missing_ok=True)
     setup = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(setup + "\nset num_threads=1\n")
     (folder / f"{name}.sp").write_text(deck)

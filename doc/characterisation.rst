@@ -1,0 +1,281 @@
+Characterisation
+================
+
+The characteriser (``edkeep.char``) simulates each cell's extracted netlist in
+ngspice and writes one Liberty file for each corner. The Verilog generator
+(``edkeep.verilog``) then copies each hand-written Verilog model and fills its
+``specify`` block from the typical Liberty file. Both are plain Python with no
+package beyond the standard library.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Command
+     - Result
+   * - ``python3 -m edkeep.char --corner tt --out build/lib/edkeep_tt_3p30V_25C.lib``
+     - typical Liberty file
+   * - ``python3 -m edkeep.char --corner ss --out build/lib/edkeep_ss_3p00V_125C.lib``
+     - slow Liberty file
+   * - ``python3 -m edkeep.verilog --lib build/lib/edkeep_tt_3p30V_25C.lib --cell NAME --source cells/NAME/NAME.v --out build/verilog/NAME.v``
+     - Verilog model with generated path delays
+
+The cells are the ``[library] cells`` list of ``signoff/edkeep.toml`` unless
+``--cells A,B`` is given. Each cell's netlist is ``build/extracted/NAME.spice``,
+as written by ``signoff extract``, and its area is the ``SIZE`` of
+``build/lef/NAME.lef``. Before a layout exists, ``--schematic`` simulates the
+CDL schematic instead, with every ``M`` device line turned into a call of the
+kit's ``sg13_hv_nmos`` or ``sg13_hv_pmos`` subcircuit. A library built that way
+says so in its ``comment`` attribute and must not be committed. The ngspice
+decks and logs are kept under ``build/char/CORNER/CELL/``, one folder for each
+arc and one for leakage.
+
+Corners
+-------
+
+The corners are read from the configuration, so they always match the ones
+that sign-off simulates. The model lines are the ones that the sign-off tool
+writes into its own decks: every section of the kit's corner libraries
+(``cornerMOSlv``, ``cornerMOShv``, ``cornerRES``, ``cornerCAP``, ``cornerHBT``,
+``cornerDIO``) and the bond-pad library. Only ``cornerMOShv`` bears on the
+present cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Library
+     - MOS section
+     - Passive sections
+     - VDD
+     - Temperature
+   * - tt
+     - ``edkeep_tt_3p30V_25C``
+     - ``mos_tt``
+     - ``res_typ``, ``cap_typ``
+     - 3.3 V
+     - 25 C
+   * - ss
+     - ``edkeep_ss_3p00V_125C``
+     - ``mos_ss``
+     - ``res_wcs``, ``cap_wcs``
+     - 3.0 V
+     - 125 C
+
+Each run folder gets a copy of the kit's ``.spiceinit`` with
+``set num_threads=1`` added, and ngspice runs with ``PDK=ihp-sg13g2``. The
+transient options are ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``.
+
+Measurement conditions
+----------------------
+
+The Liberty header states the conditions below, and every table entry is
+measured under them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Value
+   * - ``input_threshold_pct_rise``, ``input_threshold_pct_fall``
+     - 50
+   * - ``output_threshold_pct_rise``, ``output_threshold_pct_fall``
+     - 50
+   * - ``slew_lower_threshold_pct_rise``, ``slew_lower_threshold_pct_fall``
+     - 20
+   * - ``slew_upper_threshold_pct_rise``, ``slew_upper_threshold_pct_fall``
+     - 80
+   * - ``slew_derate_from_library``
+     - 1
+   * - driver waveform
+     - a straight rail-to-rail ramp (no ``normalized_driver_waveform`` group)
+
+An input slew of S therefore is a ramp of S / 0.6 from rail to rail. The
+ramp starts 50 ps into the run. The run lasts until 1.5 ns plus 100 kOhm times
+the load after the ramp ends, and the output must then lie within 2 % of VDD
+of its final rail, or the run is an error. The largest time step is one
+twentieth of the ramp.
+
+Every run starts from a DC operating point with ``.ic`` on each output at the
+level of the state before the edge, so a held state of the C-element starts
+with the keeper already holding it. No settling cycles are simulated. All
+25 points of one arc run in one ngspice process, which changes the input
+waveform and the load with ``alter`` between transients.
+
+Table index
+-----------
+
+Every delay, transition and energy table uses the same 5 by 5 template.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Variable
+     - Values
+   * - ``index_1``
+     - ``input_net_transition``
+     - 0.05, 0.12, 0.3, 0.8, 2 ns
+   * - ``index_2``
+     - ``total_output_net_capacitance``
+     - 0.001, 0.003, 0.007, 0.02, 0.05 pF
+
+Both axes are close to geometric, with a ratio of about 2.5. The smallest
+slew is near the fastest edge that these hv cells produce (about 20 ps at
+1 fF), and 2 ns covers the slowest output edge of the C-element at the slow
+corner into the largest load (about 1.4 ns). The smallest load is a short wire,
+one input pin of these cells is about 6 fF, and 50 fF is a fan-out of about
+eight. Each output's ``max_capacitance`` is the largest load, and
+``default_max_transition`` is the largest slew, so tools never extrapolate.
+
+Quantities
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Liberty entry
+     - Definition
+   * - ``cell_rise``, ``cell_fall``
+     - Time from the input's 50 % crossing to the output's 50 % crossing.
+       With slow input ramps it can be negative, because the cells switch
+       well before the input reaches half of VDD.
+   * - ``rise_transition``, ``fall_transition``
+     - Time between the output's 20 % and 80 % crossings.
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - Charge delivered by the input source over the whole run, divided by
+       VDD, at the first slew and the first load. This includes the Miller
+       charge. Where several arcs move an input on the same edge, the largest
+       is taken. ``capacitance`` is the larger of the two.
+   * - ``leakage_power``
+     - DC power from every source (supply and inputs) in one stable state,
+       with ``gmin`` at 1e-15. Every stable state gets its own group.
+       ``cell_leakage_power`` is the mean of the states.
+   * - ``rise_power``, ``fall_power``
+     - VDD times the charge that VDD delivers from the start of the ramp to
+       the end of the run, less the final standing current over the same
+       time, less C V\ :sup:`2` of the load for every output that rises. The
+       values are in pJ (capacitive load unit times voltage unit squared).
+
+The VDD definition of energy puts the gate charge that the input pushes into
+VDD on the falling output edge. The inverter's ``fall_power`` is therefore
+slightly negative at fast input slews, while the sum of ``rise_power`` and
+``fall_power`` is the energy of one full cycle.
+
+Arcs and side states
+--------------------
+
+The cell table (``edkeep/char/cells.py``) gives each cell's inputs and output
+functions, and for a stateful cell its Liberty ``statetable``. From this the
+characteriser lists every stable state and every single input edge that moves
+an output. Each such edge is one ngspice run over the whole grid.
+
+For a combinational cell, the edges that differ only in the levels of the
+other inputs are merged into one ``timing`` group without ``when``, and each
+table entry is the largest of them, so the table holds the slowest side state.
+For a stateful cell, each side state gets its own ``timing`` and
+``internal_power`` group with a ``when`` condition on the other inputs, and the
+group holds only the tables of the edges that can happen under it.
+
+The C-element
+-------------
+
+``edk_celem_1`` is written as a ``statetable`` with the internal node ``IQ``,
+and its output ``Y`` has ``state_function : "IQ"``.
+
+.. code-block:: none
+
+   statetable ("A B", "IQ") {
+     table : "L L : - : H, H H : - : L, L H : - : N, H L : - : N";
+   }
+
+Its arcs are conditional, as the table below shows. Each timing group holds
+one delay table and one transition table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Related pin
+     - ``when``
+     - Tables
+     - Edge
+   * - A
+     - ``B``
+     - ``cell_fall``, ``fall_transition``
+     - A rises with B = 1, Y falls
+   * - A
+     - ``!B``
+     - ``cell_rise``, ``rise_transition``
+     - A falls with B = 0, Y rises
+   * - B
+     - ``A``
+     - ``cell_fall``, ``fall_transition``
+     - B rises with A = 1, Y falls
+   * - B
+     - ``!A``
+     - ``cell_rise``, ``rise_transition``
+     - B falls with A = 0, Y rises
+
+The leakage states are the two states set by the inputs (``!A & !B`` and
+``A & B``) and the four held states, whose conditions also name Y (for example
+``!A & B & Y``).
+
+A ``latch`` group was not chosen. It needs an enable and a data input, but A
+and B play the same part in a C-element, so either choice misstates the cell.
+It also makes timing tools treat the enable as a clock pin and expect setup
+and hold checks that the C-element does not have. The statetable states the
+behaviour exactly, with no pin singled out. OpenSTA 3.1 reads it with no
+warning, and lists ``IQ`` as an internal port. Yosys reads it with
+``read_liberty -lib``. Without ``-lib``, Yosys stops at ``Y`` because it does
+not take ``state_function`` as a function, so the C-element cannot be mapped
+by Yosys from this library.
+
+Verilog path delays
+-------------------
+
+The generator keeps every line of the hand-written model outside the
+``specify`` block. Inside it writes one comment line, which names the command
+that generated the block, and one path for each related pin and output that
+has a ``cell_rise`` or ``cell_fall`` table, as ``(A => Y) = (rise, fall);`` in
+ns.
+
+Each delay is the table entry at the third ``index_1`` value and the second
+``index_2`` value, that is 0.3 ns input slew and 0.003 pF load. Where several
+timing groups give the same edge of the same path (the ``when`` groups of a
+stateful cell), the largest entry is used. A value is written with four
+decimals, and with more if rounding would take it outside the range of its
+tables.
+
+Errors
+------
+
+The characteriser and the generator stop with a message that names the file
+or the ngspice log at fault, and exit with status 1. This happens when a
+netlist, LEF, Liberty file, Verilog model or cell is missing, when a line of a
+netlist or Liberty file cannot be read, when ngspice exits with a non-zero
+status or prints an error, a failed measure or a convergence problem, when a
+measure is not printed, when an output has not settled, and when a leakage
+state is lost at the operating point. No value is ever replaced by zero or a
+default.
+
+Run time
+--------
+
+The runs go to a process pool with one worker for each core, and each ngspice
+process uses one thread. The command prints its wall time. Both cells at one
+corner take about 3 s on 8 cores and about 8 s on 2 cores.
+
+Limitations
+-----------
+
+- Latches and other clocked cells need setup, hold and pulse-width
+  constraints, which the characteriser does not measure yet.
+- Input pins have no ``internal_power``. The energy of an input edge that does
+  not move the output (a held C-element) is not in the library.
+- The energy definition assumes that the loads of rising outputs are the only
+  charge that leaves the cell. A cell that passes an input to an output
+  through a transmission gate would need another definition.

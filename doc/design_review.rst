@@ -1,0 +1,168 @@
+Design review
+=============
+
+The architecture plan was given, with the requirements and the two papers, to
+three reviewers who had no part in it. Each finding below was shown with a
+concrete failing case, some of them from small ngspice runs on stand-in hv
+devices, and the plan was changed as listed. Section
+letters (B2, C3, E1 and so on) refer to the sections of the edkeep
+architecture plan.
+
+Most parts that cover a finding are not built yet. The parts that exist are
+the rule table, the row template, ``edk_inv_1``, ``edk_celem_1``, the
+characteriser and the Table 1 bench (``modes_celem``). Apart from the stage
+times of R7, no finding is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - A snapshot with TEST = 0 freezes Q. CAPTURE = 0 stops LB from
+       following the flip-flop, so after the next write O1 and O2 differ and
+       the C-element holds the old Q through the whole shift. Power-up with
+       every control input low ends in the same state. Tables 2 and 3 check
+       only SO and cannot see it.
+     - high
+     - C3. Snapshot and economy run with TEST = 1. ``edk_ctrl`` drives the
+       slices' TE as TEST | !CAPTURE, which also covers power-up. Mode
+       sequences check Q every cycle while D toggles during a snapshot.
+     - Not built yet. Arrives with ``edk_mbiser`` (Table 2 sequence checking
+       Q each cycle, bench ``modes_mbiser``) and ``edk_reg8`` (snapshot
+       sequence, bench ``modes_reg8``), both run by the mode-table runner.
+   * - R2
+     - A C-element without its keeper passes every short strike run. Q
+       floats only while O1 and O2 differ, and its charge lasts for
+       microseconds (less than 32 mV of drift in 10 us at ss on the
+       stand-in devices).
+     - high
+     - E3. A hold case follows every strike that leaves O1 and O2 different.
+       The clock stops, as the slow-control clock can, and the run continues
+       at ss until a Q without a keeper would cross mid-rail (about 1 to
+       3 ms on the stand-in devices). The bench prints the hold time. Every
+       probed node is labelled in the slice's top cell, because a layout
+       fault can probe only labelled nets.
+     - Not built yet. Arrives with the upset bench on ``edk_biser``, as the
+       ``keeper_removed`` fault on ``upset_biser`` at ss.
+   * - R3
+     - The excused window sat on the wrong side of the edge. A strike on PH2
+       just before it closes while D toggles makes PH2 and LA latch
+       different values (30 fC on the stand-in latch), and Q keeps its old
+       value for one cycle. The plan counted this as a leak on a clean slice
+       and excused the rest of the cycle, where real leaks could hide. With
+       D held constant the case never ran.
+     - high
+     - E3. The excused window is the capture interval, from the capturing
+       edge less the slice's setup time to the edge plus its CLK-to-Q delay,
+       both from the slice's Liberty at that corner. Strikes run with D held
+       and with D toggling at the struck edge, and a 0 fC control run must
+       leave Q right.
+     - Not built yet. Arrives with the upset bench, with the window figures
+       in each slice datasheet.
+   * - R4
+     - A 500 fC strike on Q itself keeps Q past mid-rail for about 0.6 ns
+       before the C-element restores it, and the plan's test (Q wrong at the
+       next sampling point) counted this as a leak on a clean design. An
+       ideal current source also drives the node several volts below ground
+       at that charge.
+     - high
+     - E3. An upset is Q wrong after the strike has settled. For strikes on
+       PH2, PH1, LA, LB, O1 and O2 a glitch of Q past mid-rail also counts.
+       For strikes on Q the glitch is reported as an unprotected output
+       transient with its critical charge and duration, and is not counted
+       in ``leaks``. The bench prints the extreme voltage of each struck
+       node.
+     - Not built yet. Arrives with the upset bench.
+   * - R5
+     - Only two of the four redundant pairs were spaced. With PH1 placed
+       about 1.3 um from LA, one particle track can flip LA and glitch PH1
+       at once and leave Q wrong until the next edge.
+     - medium
+     - B3. Every pair of a system latch and a scan latch (PH1 or PH2 with LA
+       or LB) is at least 4.0 um apart. The system latches sit together at
+       one end of row 0 and the scan latches at the far end of row 1. Row 0
+       is unflipped and row 1 flipped.
+     - Not built yet. Arrives with ``edk_biser``, as the spacing check and
+       the ``pair_inside_spacing`` fault.
+   * - R6
+     - Table 2 cannot see a bypassed snapshot AND gate. The faulty LB enable
+       SCB | CLK equals the correct one whenever CAPTURE = 1 or CLK is low,
+       and a check of SO only after SCB misses the difference.
+     - medium
+     - E2. The Table 2 sequence holds CLK high between SCA and SCB and checks
+       that SO has not moved, for both stored values.
+     - Not built yet. Arrives with ``edk_mbiser``, as the
+       ``snapshot_and_bypassed`` fault on ``modes_mbiser``.
+   * - R7
+     - The CI budget did not close. Measured per-run costs at schematic
+       level (hv latch 0.6 s for 6 ns, 60 devices 3.1 s for 40 ns, 900
+       devices 71 s for 40 ns) gave 80 to 98 minutes without the macro and
+       more than two hours with a transistor-level macro Liberty, against 60
+       minutes on two cores.
+     - high
+     - E1 and H1. Grids of 5 by 5 for leaf cells and 3 by 3 for slices,
+       scalar constraints by a bracketed bisection of six steps, every point
+       of an arc in one ngspice process, runs started from initial
+       conditions, leakage in sampled states, and a macro Liberty composed
+       by OpenSTA's ``write_timing_model``. The rebuilt budget closes at 60
+       minutes without the macro and not with it (about 16 minutes more), so
+       the macro cost is measured first and the plan returns to review if it
+       does not fit. Stage times are tracked and never used as a pass mark.
+     - Stage wall times printed by ``make check`` in every CI run. The
+       macro's cost is not measured yet and arrives with ``edk_reg8``.
+   * - R8
+     - ThickGateOx drawn past the LEF outline breaks TGO.b, TGO.d and TGO.e
+       beside a thin-oxide row or another macro.
+     - medium
+     - B2 and F. The LEF outline of ``edk_reg8`` includes a keep-out of
+       0.86 um top and bottom and 0.72 um at each end, and the template
+       states that edk rows must not share or touch thin-oxide rows.
+     - Not built yet. The keep-out arrives with the ``edk_reg8`` LEF. No
+       routed-block check beside a thin-oxide kit row is planned, so the
+       row rule is stated and not checked.
+   * - R9
+     - At 32 slices one ``edk_buf_8`` delivers CLK 1.33 ns late with a
+       2.1 ns slew at ss.
+     - low (second release)
+     - F. The 32-bit bank gets repeaters in the control path.
+     - Not built yet. Arrives with the 32-bit bank of the second release
+       and its own design review.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found the cases below. None was simulated, because every part they concern (the slices, ``edk_ctrl`` and ``edk_reg8``) is not built yet. Each case held for the plan as written. The rule that fixes it is carried in the reason of the part's row in ``signoff/pending`` until the part is built and a test covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Status
+   * - S1
+     - With CLK low and D different from Q, PH2 and LA already carry the new D. A strike that pulses the CLK buffer high opens PH1 and LB together, O1 and O2 change as one, and the C-element passes the wrong Q. A shared !CLK inverter does the same while CLK is high. The upset bench as planned strikes only storage nodes, O1, O2 and Q.
+     - The system and scan latches get their own CLK buffers, tracks and inverters, spaced like the latches. The upset bench strikes every internal node of the slices and of ``edk_ctrl``.
+     - Not built yet (``edk_biser``, ``edk_ctrl``, upset bench).
+   * - S2
+     - The spacing rule covers only PH1 and PH2 against LA and LB. One particle between PH1 and the C-element can flip PH1 and pull Q down at once, and the keeper then holds the wrong Q until the next edge.
+     - The C-element output and keeper nets form a third group, at least 4.0 um from the storage nets of all four latches, in the slice template and the spacing check.
+     - Not built yet (``edk_biser``, layout checks).
+   * - S3
+     - Q = D through an inverting C-element needs O2 = !D, so each slice gives SO = O2 = !SI and alternate bits of the register load and read back inverted. A flush test and a bench whose expected values come from the Verilog model both pass.
+     - SO is driven by an inverter on O2. SI to SO, SI to Q after UPDATE and D to SO are all non-inverting, and the register sequences check each bit's Q.
+     - Not built yet (``edk_biser``, register sequences).
+   * - S4
+     - Leaving snapshot with TEST = 0 and CAPTURE = 1 just before a CLK edge leaves LB with the old scan bit while PH1 takes the new D. TE is already 0, so Q keeps its old value for a cycle.
+     - Snapshot and economy keep TEST = 1 until two CLK rising edges have followed the rise of CAPTURE. A mode sequence raises CAPTURE at a CLK edge.
+     - Not built yet (``edk_mbiser``, mode sequences).
+   * - S5
+     - Leaf cells placed against the ``edk_reg8`` outline leave 0.18 um between the ThickGateOx shapes at the ends and 0.02 um at top and bottom, against 0.86 um for TGO.e.
+     - The keep-out is at least 1.40 um at each end and 1.70 um at top and bottom (``doc/template.rst``), and DRC runs once with leaf cells against all four sides of the macro.
+     - Not built yet (``edk_reg8``). The leaf-cell distances are in the row template.

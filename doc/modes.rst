@@ -1,0 +1,230 @@
+Mode tables
+===========
+
+The mode-table runner (``edkeep.modes``) applies a table of steps to one cell
+in two simulators and counts the outputs that differ from the table. Icarus
+Verilog runs the cell's Verilog model from a generated testbench, and ngspice
+runs the extracted netlist at one corner with piecewise-linear sources. Every
+step sets some inputs and checks some outputs, so the same runner serves the
+C-element truth table and the scan sequences of the slices and the register.
+
+Table format
+------------
+
+A table is a CSV file in ``tests/cases/modes/``. Lines that start with ``#``
+are comments and blank lines are skipped. The first remaining line is the
+header, and every line after it is one step, applied in file order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Column
+     - Contents
+   * - ``step``
+     - Step name, required, first column. Letters, digits, ``_``, ``.`` and
+       ``-`` only, and unique within the table.
+   * - ``note``
+     - Optional free text, not read by the runner.
+   * - input pin
+     - ``0`` or ``1`` drives the pin from this step on. Blank or ``-`` leaves
+       it unchanged. The first step must set every input.
+   * - output pin
+     - ``0`` or ``1`` is the expected value at the end of the step. ``-``
+       means not checked. A blank output is an error, so a forgotten value
+       is never read as "not checked".
+
+The direction of each pin is taken from the ``*.PININFO`` line of the cell's
+CDL. Every input of the cell must have a column, outputs may be left out, and
+supply pins (``VDD``, ``VSS``) must not appear. A table that checks no output
+is rejected.
+
+A table is refused, with the file name and line number, for an unknown or
+repeated column, a value other than those above, a missing or repeated step
+name, or a row whose field count differs from the header. Nothing is
+simulated in that case.
+
+Timing and levels
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Value
+     - Option
+   * - step length
+     - 10 ns
+     - ``--step-ns``
+   * - input edge (ngspice)
+     - 100 ps
+     - ``--edge-ns``
+   * - sampling point
+     - end of step less one edge
+     -
+   * - logic 1
+     - above 90 % of VDD
+     -
+   * - logic 0
+     - below 10 % of VDD
+     -
+
+Inputs change together at the start of a step. Two inputs whose order
+matters (for example D before a clock edge) must therefore change in
+separate steps. An ngspice sample between the two levels is reported as
+undecided and counts as a mismatch. In Icarus an ``x`` or ``z`` output
+counts as a mismatch in the same way.
+
+The ngspice run starts from the operating point of the first step's inputs,
+with no settling steps, so a table should begin with steps that define every
+stored value it later checks. A first step that leaves the state open shows
+up as ``x`` in Icarus and as whatever the operating point gives in ngspice.
+
+Running
+-------
+
+By hand, from the project root::
+
+   python3 -m edkeep.modes --table tests/cases/modes/table1.csv --cell edk_celem_1 --corner tt
+
+``--corner`` is ``tt`` (``mos_tt``, 3.3 V, 25 C) or ``ss`` (``mos_ss``,
+3.0 V, 125 C). The runner writes its own header, copies the PDK's
+``.spiceinit`` into each ngspice run folder, and simulates
+``build/extracted/CELL.spice``. ``--schematic`` simulates the CDL instead,
+with each ``M`` device turned into an ``X`` call of the PDK's subcircuit,
+and ``--netlist`` names another file. The runs go to
+``build/modes/CELL/CORNER/TABLE/`` unless ``--dir`` is given. ``--table``
+may be repeated, and the count then covers every table.
+
+Under ``signoff`` the same command runs once per corner as a ``[[bench]]``
+with ``cell`` set. The runner then reads the corner's models from
+``$SIGNOFF_HEADER``, the cell from ``$SIGNOFF_NETLIST`` and VDD from
+``$SIGNOFF_VDD``, works in ``$SIGNOFF_DIR``, and refuses ``--corner``,
+``--netlist``, ``--schematic`` and ``--dir``.
+
+.. code-block:: toml
+
+   [[bench]]
+   name = "modes_celem"
+   cell = "edk_celem_1"
+   command = "python3 -m edkeep.modes --table tests/cases/modes/table1.csv --cell edk_celem_1"
+
+Each table runs as one Icarus job and one single-threaded ngspice job, each in
+its own folder, and the jobs run in parallel.
+
+Output
+------
+
+One line is printed for each mismatch, then one summary line per table, and
+last the figure judged by the specification row::
+
+   mismatch  table1_one_wrong  step 7 q0_hold_10  icarus  Y  expected 1  seen 0
+   mismatch  table1_one_wrong  step 7 q0_hold_10  ngspice  Y  expected 1  seen 0 (0.000 V)
+   table1_one_wrong on edk_celem_1 at tt (extracted): 9 steps, 9 checks, icarus 1 and ngspice 1 mismatching
+   mismatches = 2
+
+``mismatches`` is the sum over both simulators and every table. The exit
+status is 0 whenever the count was made, whatever its value. The runner
+exits with status 2 and prints the reason, without a count, when the count
+cannot be made: a garbled table, a missing table, schematic, model or
+netlist, a netlist whose ports differ from the schematic's pins, a tool
+missing from ``PATH``, a compile or ngspice error, a time-out (``--minutes``,
+10 by default), or a sample that a simulator did not print.
+
+Table 1
+-------
+
+``table1.csv`` is the C-element truth table of "CSER: BISER-Based Concurrent
+Soft-Error Resilience" (Section 2, Table 1). O1, O2 and Q of the paper are A,
+B and Y of ``edk_celem_1``, which inverts when its inputs are equal. Each step
+moves one input, so the sequence passes through all eight single-input
+transitions, and each unequal row is checked holding 1 and holding 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 10 10 45
+
+   * - Step
+     - A
+     - B
+     - Y
+     - Row of Table 1
+   * - ``q1_set``
+     - 0
+     - 0
+     - 1
+     - 0, 0 gives 1
+   * - ``q1_hold_01``
+     - 0
+     - 1
+     - 1
+     - 0, 1 keeps 1
+   * - ``q1_back``
+     - 0
+     - 0
+     - 1
+     - 0, 0 gives 1
+   * - ``q1_hold_10``
+     - 1
+     - 0
+     - 1
+     - 1, 0 keeps 1
+   * - ``q0_set``
+     - 1
+     - 1
+     - 0
+     - 1, 1 gives 0
+   * - ``q0_hold_01``
+     - 0
+     - 1
+     - 0
+     - 0, 1 keeps 0
+   * - ``q0_back``
+     - 1
+     - 1
+     - 0
+     - 1, 1 gives 0
+   * - ``q0_hold_10``
+     - 1
+     - 0
+     - 0
+     - 1, 0 keeps 0
+   * - ``q1_again``
+     - 0
+     - 0
+     - 1
+     - 0, 0 gives 1
+
+Results
+-------
+
+Every ``signoff run signoff/edkeep.toml`` runs the bench ``modes_celem`` at tt and ss on the extracted netlist, and the specification row ``celem_table1`` requires ``mismatches`` to be 0 at both corners. The counts of the latest run are in ``build/signoff/edkeep/report.json``.
+
+Tests
+-----
+
+``tests/test_modes.py`` runs the runner on the inputs in
+``tests/cases/modes/``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Input
+     - Expected result
+   * - ``table1.csv``, schematic, tt and ss
+     - ``mismatches = 0``
+   * - ``table1_one_wrong.csv`` (``q0_hold_10`` expects 1)
+     - exactly one mismatch in Icarus and one in ngspice, ``mismatches = 2``
+   * - ``celem_nand.v`` in place of the model
+     - ``q0_hold_01`` and ``q0_hold_10`` in Icarus only
+   * - ``celem_midrail.spice`` (Y at VDD/2)
+     - nine undecided ngspice samples, ``mismatches = 9``
+   * - ``table1_unchanged.csv`` (blank and ``-`` inputs)
+     - ``mismatches = 0`` and the expected PWL source
+   * - ``garbled_*.csv``
+     - exit status 2, message with file and line
+   * - ``celem_broken.spice``, a missing netlist, a missing ``iverilog``,
+       a missing PDK, a time-out, no corner
+     - exit status 2, no count printed

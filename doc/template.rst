@@ -1,0 +1,88 @@
+Row template
+============
+
+Every edkeep row cell sits on one site, ``edk_hv_site``, and carries its own substrate and well taps. The devices are sg13_hv_nmos and sg13_hv_pmos under ThickGateOx. The numbers below are those of ``tech/template.toml``, which the layout scripts read together with the rule table ``tech/rules.toml``. They were fixed by edk_inv_1 and edk_celem_1, which pass the kit's DRC alone and in abutted rows in the drc and abutment checks of ``signoff run signoff/edkeep.toml`` (run by ``make check``).
+
+Site and rails
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Site
+     - ``edk_hv_site``, 0.48 um by 7.14 um
+   * - Cell width
+     - a multiple of 0.48 um
+   * - VSS rail
+     - Metal1, 0.44 um wide, centred on y = 0
+   * - VDD rail
+     - Metal1, 0.44 um wide, centred on y = 7.14 um
+   * - Substrate tap
+     - Activ and pSD strip under VSS, Activ 0.30 um high, Cont on x = 0.24 + 0.48 k
+   * - Well tap
+     - Activ strip under VDD, 0.30 um high, Cont on x = 0.24 + 0.48 k
+   * - Row orientation
+     - rows alternate, so two rows meet at VDD (shared NWell) or at VSS (shared substrate tap)
+
+The tap contacts sit on the site centres, so two cells that meet at a rail land their contacts either on top of each other or a full site apart. Every shape that crosses a rail is symmetric about it, because a mirrored row otherwise brings an edge inside a spacing rule.
+
+Device bands and implants
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value (y, um)
+     - Set by
+   * - NMOS Activ
+     - 0.58 to 2.10, bottom aligned
+     - pSD.j1 (0.40 um) from the tap's pSD at 0.18
+   * - PMOS Activ
+     - 3.34 to 6.56, top aligned
+     - pSD.i1 and pSD.d1 against the well tap at 6.99
+   * - NWell
+     - 2.72 to 7.91, and 0.62 um past each side
+     - NW.c1 and NW.d1 (0.62 um), NW.e1 around the well tap
+   * - pSD over the PMOS band
+     - 2.94 to 6.96, and 0.18 um past each side
+     - pSD.i1 (0.40 um), pSD.c (0.18 um)
+   * - pSD over the substrate tap
+     - -0.18 to 0.18, and 0.18 um past each side
+     - pSD.c1, symmetric about VSS
+   * - ThickGateOx
+     - the cell outline grown by 0.27 um in x and 0.42 um in y
+     - TGO.a, TGO.e (abutted cells merge)
+   * - Activ to the cell side
+     - at least 0.105 um
+     - half of Act.b
+
+The NWell, pSD and ThickGateOx shapes reach past the cell outline by the same amount in every cell, so abutted cells merge them. No DigiBnd marker is drawn, so the relaxed rules inside it are never relied on.
+
+Transistors are placed as columns of diffusion and gate at the closest pitch the rule table allows. Gate poly runs vertically through both bands. Contacts on a gate lie in the gap between the bands. Where two devices of different width share a contacted diffusion, the wider Activ ends 0.07 um (Gat.d) short of the narrower gate.
+
+Routing
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - Metal1
+     - cell wiring, rails and pins
+   * - Metal2
+     - vertical, 0.48 um pitch, offset 0.24 um
+   * - Metal3
+     - horizontal, 0.42 um pitch
+
+Keep-out from thin-oxide cells
+------------------------------
+
+ThickGateOx is drawn past the outline (0.27 um at the sides, 0.42 um at top and bottom), so edkeep rows never share or touch a row of thin-oxide cells. Outside the ThickGateOx, thin-oxide Activ must stay 0.27 um away (TGO.b) and thin-oxide gates 0.34 um (TGO.d). A block therefore keeps thin-oxide cells at least 0.86 um from an edkeep outline, which covers both rules with the ThickGateOx overhang on every side.
+
+Two ThickGateOx regions must either merge or stay 0.86 um apart (TGO.e). edkeep cells that abut merge theirs. Two edkeep cells or blocks that do not abut must be at least 0.86 um plus both overhangs apart, which is 1.40 um side by side and 1.70 um top to bottom.
+
+The NWell also reaches past the outline, by 0.62 um at the sides and 0.77 um above the VDD edge. A thin-oxide N+ Activ outside that NWell must stay 0.31 um from it (NW.d), which makes the keep-out 0.93 um at the sides and 1.08 um at a VDD edge where the neighbour's NWell does not merge with edkeep's. These distances come from the rule values. No block that mixes edkeep and thin-oxide cells has been run through DRC yet.

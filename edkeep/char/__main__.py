@@ -1,0 +1,63 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import cells as table
+from .characterise import characterise, library
+from .corners import corners, read_config
+from .errors import CharError
+from .liberty import dump
+from .netlist import lef_area, read_netlist
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m edkeep.char", description="Characterise the edkeep cells into Liberty.")
+    parser.add_argument("--corner", required=True, help="corner name from the configuration (tt, ss)")
+    parser.add_argument("--out", required=True, help="Liberty file to write")
+    parser.add_argument("--config", default="signoff/edkeep.toml", help="sign-off configuration with the corners and cells")
+    parser.add_argument("--cells", help="comma-separated cells (default: the configuration's [library] cells)")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the schematic (CDL) in place of build/extracted/CELL.spice, for work before layout")
+    parser.add_argument("--work", default="build/char", help="folder for the ngspice runs")
+    parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: every core)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
+    began = time.monotonic()
+    try:
+        config = read_config(options.config)
+        known = corners(config, options.config)
+        if options.corner not in known:
+            raise CharError(f"{options.config}: no corner {options.corner} (known: {', '.join(known) or 'none'})")
+        corner = known[options.corner]
+        settings = config.get("library", {})
+        names = options.cells.split(",") if options.cells else settings.get("cells", [])
+        if not names:
+            raise CharError(f"{options.config}: [library] lists no cells, and --cells is not given")
+        chosen = [table.cell(name) for name in names]
+        netlists, areas = {}, {}
+        for name in names:
+            if options.schematic:
+                path = settings.get("schematic", "cells/{cell}/{cell}.cdl").format(cell=name)
+            else:
+                path = f"build/extracted/{name}.spice"
+            netlists[name] = read_netlist(path, name)
+            areas[name] = lef_area(f"build/lef/{name}.lef", name)
+        results = characterise(chosen, corner, netlists, areas, Path(options.work) / corner.name, workers=options.workers)
+        source = "schematics" if options.schematic else "extracted netlists"
+        text = dump(library(f"edkeep_{corner.label}", corner, results, netlists=source))
+        out = Path(options.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except CharError as error:
+        print(f"edkeep.char: error: {error}", file=sys.stderr)
+        return 1
+    print(f"edkeep.char: wrote {out} ({len(chosen)} cells, corner {corner.name}) in {time.monotonic() - began:.1f} s wall time")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,226 @@
+import os
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import measure
+from .errors import CharError
+from .liberty import Complex, Group, Text, number, numbers, table
+from .logic import condition
+
+SLEWS_NS = (0.05, 0.12, 0.3, 0.8, 2.0)
+LOADS_PF = (0.001, 0.003, 0.007, 0.02, 0.05)
+GRID = measure.Grid(tuple(ns * 1e-9 for ns in SLEWS_NS), tuple(pf * 1e-12 for pf in LOADS_PF))
+DELAY_TEMPLATE = "delay_template_5x5"
+ENERGY_TEMPLATE = "energy_template_5x5"
+
+
+@dataclass
+class Timing:
+    output: str
+    pin: str
+    when: str | None
+    tables: dict
+
+
+@dataclass
+class CellResult:
+    cell: object
+    area: float
+    timing: list
+    capacitance: dict
+    leakage: list
+
+
+def worst(tables):
+    """Point by point, the largest of several equal-sized tables."""
+    if not tables:
+        raise CharError("no table to take the worst of")
+    shapes = {(len(rows), tuple(len(row) for row in rows)) for rows in tables}
+    if len(shapes) != 1:
+        raise CharError("tables of different shapes cannot be merged")
+    return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
+
+
+def jobs(cell, netlist, corner, grid, folder):
+    folder = Path(folder)
+    arcs = []
+    for arc in cell.sensitizations():
+        side = "".join(f"_{pin}{level}" for pin, level in arc.side)
+        name = f"{arc.pin}{'r' if arc.rising else 'f'}_{arc.output}{'r' if arc.output_rising else 'f'}{side}"
+        arcs.append(measure.ArcJob(cell, netlist, corner, arc, grid, str(folder / name)))
+    return arcs, measure.LeakageJob(cell, netlist, corner, str(folder / "leakage"))
+
+
+def run_all(tasks, workers=None):
+    """Run (function, job) pairs on a process pool; results in the same order."""
+    workers = workers or os.cpu_count() or 1
+    if workers == 1 or len(tasks) == 1:
+        return [function(job) for function, job in tasks]
+    with ProcessPoolExecutor(max_workers=min(workers, len(tasks))) as pool:
+        futures = [pool.submit(function, job) for function, job in tasks]
+        return [future.result() for future in futures]
+
+
+def collect(cell, area, arc_jobs, arc_tables, leakage):
+    timing, groups = [], {}
+    for job, tables in zip(arc_jobs, arc_tables):
+        arc = job.arc
+        when = condition(dict(arc.side)) if cell.state is not None and arc.side else None
+        groups.setdefault((arc.output, arc.pin, when), {}).setdefault(arc.output_rising, []).append(tables)
+    for (output, pin, when), edges in sorted(groups.items(), key=lambda item: (item[0][0], item[0][1], item[0][2] or "")):
+        merged = {rising: {kind: worst([tables[kind] for tables in found]) for kind in ("delay", "slew", "energy")}
+                  for rising, found in sorted(edges.items(), reverse=True)}
+        timing.append(Timing(output, pin, when, merged))
+
+    capacitance = {}
+    for pin in cell.inputs:
+        edges = {}
+        for rising in (True, False):
+            found = [tables["capacitance"][0][0] for job, tables in zip(arc_jobs, arc_tables)
+                     if job.arc.pin == pin and job.arc.rising == rising]
+            if not found:
+                raise CharError(f"{cell.name}: no arc moves on a {'rising' if rising else 'falling'} {pin}, "
+                                f"so its capacitance is not measured")
+            edges[rising] = max(found)
+        capacitance[pin] = edges
+    return CellResult(cell, area, timing, capacitance, leakage)
+
+
+def characterise(cells, corner, netlists, areas, folder, grid=GRID, workers=None):
+    """CellResult for each cell at one corner; netlists and areas are keyed by cell name."""
+    tasks, plan = [], []
+    for cell in cells:
+        arc_jobs, leakage_job = jobs(cell, netlists[cell.name], corner, grid, Path(folder) / cell.name)
+        plan.append((cell, arc_jobs, len(tasks)))
+        tasks += [(measure.run_arc, job) for job in arc_jobs] + [(measure.run_leakage, leakage_job)]
+    results = run_all(tasks, workers)
+    found = []
+    for cell, arc_jobs, first in plan:
+        arc_tables = results[first:first + len(arc_jobs)]
+        leakage = results[first + len(arc_jobs)]
+        found.append(collect(cell, areas[cell.name], arc_jobs, arc_tables, leakage))
+    return found
+
+
+def sense(cell, output, pin):
+    pairs = {(arc.rising, arc.output_rising) for arc in cell.sensitizations() if arc.output == output and arc.pin == pin}
+    if all(rising == moved for rising, moved in pairs):
+        return "positive_unate"
+    if all(rising != moved for rising, moved in pairs):
+        return "negative_unate"
+    return "non_unate"
+
+
+def library(name, corner, results, grid=GRID, netlists="extracted netlists"):
+    vdd = corner.vdd
+    top = Group("library", name)
+    top.set("comment", Text(f"characterised with ngspice from {netlists} by python3 -m edkeep.char"))
+    top.set("delay_model", "table_lookup")
+    top.set("technology", Complex(["cmos"]))
+    top.set("revision", Text("1.0"))
+    for key, unit in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1uA"),
+                      ("pulling_resistance_unit", "1kohm"), ("leakage_power_unit", "1nW")):
+        top.set(key, Text(unit))
+    top.set("capacitive_load_unit", Complex(["1", "pf"]))
+    top.set("nom_process", 1.0)
+    top.set("nom_voltage", vdd)
+    top.set("nom_temperature", corner.temp)
+    top.set("voltage_map", Complex(["VDD", number(vdd)]))
+    top.set("voltage_map", Complex(["VSS", "0"]))
+    top.set("default_operating_conditions", corner.label)
+    for edge in ("rise", "fall"):
+        top.set(f"input_threshold_pct_{edge}", float(measure.DELAY_PCT))
+        top.set(f"output_threshold_pct_{edge}", float(measure.DELAY_PCT))
+        top.set(f"slew_lower_threshold_pct_{edge}", float(measure.SLEW_PCT[0]))
+        top.set(f"slew_upper_threshold_pct_{edge}", float(measure.SLEW_PCT[1]))
+    top.set("slew_derate_from_library", measure.SLEW_DERATE)
+    top.set("default_max_transition", grid.slews[-1] * 1e9)
+    top.set("default_fanout_load", 1.0)
+    top.set("default_input_pin_cap", 0.0)
+    top.set("default_output_pin_cap", 0.0)
+    top.set("default_inout_pin_cap", 0.0)
+    top.set("default_leakage_power_density", 0.0)
+    top.set("default_cell_leakage_power", 0.0)
+
+    conditions = top.add("operating_conditions", corner.label)
+    conditions.set("process", 1.0)
+    conditions.set("voltage", vdd)
+    conditions.set("temperature", corner.temp)
+    conditions.set("tree_type", "balanced_tree")
+
+    slews = [slew * 1e9 for slew in grid.slews]
+    loads = [load * 1e12 for load in grid.loads]
+    for kind, template in (("lu_table_template", DELAY_TEMPLATE), ("power_lut_template", ENERGY_TEMPLATE)):
+        group = top.add(kind, template)
+        group.set("variable_1", "input_net_transition")
+        group.set("variable_2", "total_output_net_capacitance")
+        group.set("index_1", Complex([Text(numbers(slews))]))
+        group.set("index_2", Complex([Text(numbers(loads))]))
+
+    for result in sorted(results, key=lambda result: result.cell.name):
+        write_cell(top, result, vdd, loads)
+    return top
+
+
+def write_cell(top, result, vdd, loads):
+    cell = result.cell
+    group = top.add("cell", cell.name)
+    group.set("area", result.area)
+    watts = [power for _, power in result.leakage]
+    group.set("cell_leakage_power", sum(watts) / len(watts) * 1e9)
+    for when, power in result.leakage:
+        leak = group.add("leakage_power")
+        leak.set("when", Text(when))
+        leak.set("value", power * 1e9)
+    for pin, pg_type in zip(cell.supplies, ("primary_power", "primary_ground")):
+        supply = group.add("pg_pin", pin)
+        supply.set("voltage_name", pin)
+        supply.set("pg_type", pg_type)
+    if cell.state is not None:
+        state = group.add("statetable", f'"{" ".join(cell.state.inputs)}", "{cell.state.node}"')
+        state.set("table", Text(", ".join(cell.state.rows)))
+
+    for pin in cell.inputs:
+        entry = group.add("pin", pin)
+        entry.set("direction", "input")
+        entry.set("related_power_pin", cell.supplies[0])
+        entry.set("related_ground_pin", cell.supplies[1])
+        edges = result.capacitance[pin]
+        entry.set("capacitance", max(edges.values()) * 1e12)
+        entry.set("rise_capacitance", edges[True] * 1e12)
+        entry.set("fall_capacitance", edges[False] * 1e12)
+
+    for output, function in cell.functions:
+        entry = group.add("pin", output)
+        entry.set("direction", "output")
+        entry.set("related_power_pin", cell.supplies[0])
+        entry.set("related_ground_pin", cell.supplies[1])
+        if cell.state is not None and cell.state.node in function:
+            entry.set("state_function", Text(function))
+        else:
+            entry.set("function", Text(function))
+        entry.set("max_capacitance", loads[-1])
+        timings = [timing for timing in result.timing if timing.output == output]
+        for timing in timings:
+            arc = entry.add("timing")
+            arc.set("related_pin", Text(timing.pin))
+            arc.set("timing_sense", sense(cell, output, timing.pin))
+            arc.set("timing_type", "combinational")
+            if timing.when:
+                arc.set("when", Text(timing.when))
+            for rising, tables in timing.tables.items():
+                edge = "rise" if rising else "fall"
+                table(arc, f"cell_{edge}", DELAY_TEMPLATE, scaled(tables["delay"], 1e9))
+                table(arc, f"{edge}_transition", DELAY_TEMPLATE, scaled(tables["slew"], 1e9))
+        for timing in timings:
+            power = entry.add("internal_power")
+            power.set("related_pin", Text(timing.pin))
+            if timing.when:
+                power.set("when", Text(timing.when))
+            for rising, tables in timing.tables.items():
+                table(power, f"{'rise' if rising else 'fall'}_power", ENERGY_TEMPLATE, scaled(tables["energy"], 1e12))
+
+
+def scaled(rows, factor):
+    return [[value * factor for value in row] for row in rows]

@@ -1,0 +1,121 @@
+import argparse
+import re
+import shlex
+import sys
+from pathlib import Path
+
+from edkeep.char import liberty
+from edkeep.char.errors import CharError
+
+SLEW_ENTRY = 2
+LOAD_ENTRY = 1
+
+
+def largest(values):
+    """The largest of several delays for one edge of one path."""
+    if not values:
+        raise CharError("no delay to choose from")
+    return max(values)
+
+
+def entry(group, where):
+    rows = liberty.values(group)
+    if len(rows) <= SLEW_ENTRY or any(len(row) <= LOAD_ENTRY for row in rows):
+        raise CharError(f"{where}: {group.kind} is smaller than {SLEW_ENTRY + 1} by {LOAD_ENTRY + 1}")
+    return rows[SLEW_ENTRY][LOAD_ENTRY], min(map(min, rows)), max(map(max, rows))
+
+
+def delays(library, cell_name, where):
+    """{(related pin, output): {"rise": (delay, low, high), "fall": ...}} in ns, from cell_rise and cell_fall."""
+    cell = next((group for group in library.all("cell") if group.name == cell_name), None)
+    if cell is None:
+        raise CharError(f"{where}: no cell {cell_name}")
+    found = {}
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            related = timing.get("related_pin")
+            if not related:
+                raise CharError(f"{where}: a timing group of {cell_name}/{pin.name} has no related_pin")
+            for edge in ("rise", "fall"):
+                table = timing.first(f"cell_{edge}")
+                if table is not None:
+                    for source in str(related).split():
+                        found.setdefault((source, pin.name), {}).setdefault(edge, []).append(
+                            entry(table, f"{where}: {cell_name}/{pin.name} from {source}"))
+    if not found:
+        raise CharError(f"{where}: cell {cell_name} has no cell_rise or cell_fall table")
+    paths = {}
+    for key, edges in found.items():
+        paths[key] = {}
+        for edge, entries in edges.items():
+            chosen = largest([value for value, _, _ in entries])
+            paths[key][edge] = (chosen, min(low for _, low, _ in entries), max(high for _, _, high in entries))
+    return paths
+
+
+def figure(value, low, high):
+    for digits in (4, 6, 9):
+        text = f"{value:.{digits}f}"
+        if low <= float(text) <= high:
+            return text
+    raise CharError(f"{value} ns cannot be written inside its table's range {low} to {high}")
+
+
+def specify_lines(paths, indent):
+    lines = []
+    for (source, output), edges in paths.items():
+        if "rise" in edges and "fall" in edges:
+            text = f"({figure(*edges['rise'])}, {figure(*edges['fall'])})"
+        else:
+            text = figure(*next(iter(edges.values())))
+        lines.append(f"{indent}({source} => {output}) = {text};")
+    return lines
+
+
+def rewrite(source_text, cell_name, paths, command, where):
+    module = re.search(rf"^\s*module\s+{re.escape(cell_name)}\b.*?^\s*endmodule\b", source_text, re.M | re.S)
+    if not module:
+        raise CharError(f"{where}: no module {cell_name}")
+    body = module[0]
+    blocks = list(re.finditer(r"^([ \t]*)specify\b[^\n]*\n(.*?)^([ \t]*)endspecify\b", body, re.M | re.S))
+    if len(blocks) != 1:
+        raise CharError(f"{where}: module {cell_name} has {len(blocks)} specify blocks, where one is needed")
+    block = blocks[0]
+    indent = block[1] + "  "
+    old = [line for line in block[2].splitlines() if line.strip()]
+    if old:
+        indent = re.match(r"[ \t]*", old[0])[0]
+    inner = [f"{indent}// generated from the typical Liberty by: {command}", *specify_lines(paths, indent)]
+    start, end = module.start() + block.start(2), module.start() + block.end(2)
+    return source_text[:start] + "\n".join(inner) + "\n" + source_text[end:]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m edkeep.verilog",
+                                     description="Copy a cell's Verilog model with its specify block taken from Liberty.")
+    parser.add_argument("--lib", required=True, help="typical-corner Liberty file")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--source", required=True, help="hand-written Verilog model")
+    parser.add_argument("--out", required=True)
+    options = parser.parse_args(argv)
+    command = shlex.join(["python3", "-m", "edkeep.verilog", "--lib", options.lib, "--cell", options.cell,
+                          "--source", options.source, "--out", options.out])
+    try:
+        library = liberty.read(options.lib)
+        paths = delays(library, options.cell, options.lib)
+        source = Path(options.source)
+        if not source.is_file():
+            raise CharError(f"{source}: Verilog model not found")
+        text = rewrite(source.read_text(), options.cell, paths, command, options.source)
+        out = Path(options.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except CharError as error:
+        print(f"edkeep.verilog: error: {error}", file=sys.stderr)
+        return 1
+    print(f"edkeep.verilog: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

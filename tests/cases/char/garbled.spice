@@ -1,0 +1,5 @@
+.subckt edk_inv_1 A Y VDD VSS
+X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
+.param wide=2u
+X1 Y A VDD VDD sg13_hv_pmos w=2u l=0.45u
+.ends edk_inv_1

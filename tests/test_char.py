@@ -1,0 +1,302 @@
+import os
+import re
+import stat
+from pathlib import Path
+
+import pytest
+
+from edkeep.char import characterise, corners, liberty, logic, measure, netlist, spice
+from edkeep.char.__main__ import main
+from edkeep.char.cells import CELLS
+from edkeep.char.errors import CharError
+
+CASES = Path(__file__).parent / "cases" / "char"
+MODELS = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-unset"), "ihp-sg13g2/libs.tech/ngspice/models")
+TT = corners.Corner("tt", "tt", 3.3, 25.0)
+COX_F_PER_UM2 = 3.9 * 8.854e-12 / 7.4e-9 * 1e-12
+GRID = measure.Grid((0.1e-9, 0.5e-9), (5e-15, 20e-15))
+
+
+def inverter():
+    return netlist.read_netlist(CASES / "edk_inv_1.cdl", "edk_inv_1")
+
+
+# netlists and views
+
+def test_missing_netlist_fails():
+    with pytest.raises(CharError, match="nosuch.spice: netlist not found"):
+        netlist.read_netlist(CASES / "nosuch.spice", "edk_inv_1")
+
+
+def test_cdl_devices_become_calls():
+    found = inverter()
+    assert found.ports == ("A", "Y", "VDD", "VSS")
+    assert re.search(r"^XN0 Y A VSS VSS sg13_hv_nmos", found.text, re.M)
+    assert not re.search(r"^M", found.text, re.M)
+
+
+@pytest.mark.parametrize("case, message", [("garbled.spice", "cannot read the line"), ("unended.spice", "has no .ends")])
+def test_garbled_netlist_fails(case, message):
+    with pytest.raises(CharError, match=message):
+        netlist.read_netlist(CASES / case, "edk_inv_1")
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(CharError, match="no .subckt edk_nand2_1"):
+        netlist.read_netlist(CASES / "edk_inv_1.cdl", "edk_nand2_1")
+
+
+def test_lef_area():
+    assert netlist.lef_area(CASES / "edk_inv_1.lef", "edk_inv_1") == pytest.approx(1.44 * 7.14)
+
+
+@pytest.mark.parametrize("case, message", [("nosuch.lef", "LEF not found"), ("nosize.lef", "no SIZE line")])
+def test_missing_or_garbled_lef_fails(case, message):
+    with pytest.raises(CharError, match=message):
+        netlist.lef_area(CASES / case, "edk_inv_1")
+
+
+def test_command_fails_on_missing_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    status = main(["--config", str(CASES / "edkeep.toml"), "--corner", "tt", "--out", str(tmp_path / "tt.lib")])
+    assert status == 1
+    assert "build/extracted/edk_inv_1.spice: netlist not found" in capsys.readouterr().err
+    assert not (tmp_path / "tt.lib").exists()
+
+
+def test_command_fails_on_missing_lef(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build/extracted").mkdir(parents=True)
+    (tmp_path / "build/extracted/edk_inv_1.spice").write_text((CASES / "edk_inv_1.cdl").read_text())
+    status = main(["--config", str(CASES / "edkeep.toml"), "--corner", "tt", "--out", str(tmp_path / "tt.lib")])
+    assert status == 1
+    assert "build/lef/edk_inv_1.lef: LEF not found" in capsys.readouterr().err
+
+
+def test_command_fails_on_unknown_cell(tmp_path, capsys):
+    status = main(["--config", str(CASES / "edkeep.toml"), "--corner", "tt", "--cells", "edk_nand2_1",
+                   "--out", str(tmp_path / "tt.lib")])
+    assert status == 1
+    assert "edk_nand2_1 is not in the characteriser's cell table" in capsys.readouterr().err
+
+
+def test_command_fails_on_unknown_corner(tmp_path, capsys):
+    status = main(["--config", str(CASES / "edkeep.toml"), "--corner", "ff", "--out", str(tmp_path / "ff.lib")])
+    assert status == 1
+    assert "no corner ff" in capsys.readouterr().err
+
+
+# corners
+
+def test_corners_and_names():
+    found = corners.corners(corners.read_config(CASES / "edkeep.toml"))
+    assert found["tt"].label == "tt_3p30V_25C"
+    assert found["ss"].label == "ss_3p00V_125C"
+    assert any(line.endswith("cornerRES.lib res_wcs") for line in found["ss"].models())
+    assert any(line.endswith("cornerMOShv.lib mos_tt") for line in found["tt"].models())
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(CharError, match="nokit"):
+        corners.read_config(CASES / "nokit.toml")
+
+
+# logic
+
+def test_expressions():
+    expression = logic.Expression("!(A & B) | C'")
+    assert expression({"A": 1, "B": 1, "C": 1}) == 0
+    assert expression({"A": 1, "B": 1, "C": 0}) == 1
+    assert logic.Expression("A B")({"A": 1, "B": 0}) == 0
+    assert logic.Expression("A ^ B")({"A": 1, "B": 0}) == 1
+
+
+@pytest.mark.parametrize("text", ["A &", "(A | B", "A $ B"])
+def test_garbled_expression_fails(text):
+    with pytest.raises(CharError):
+        logic.Expression(text)({"A": 0, "B": 0})
+
+
+def test_celem_arcs_and_states():
+    cell = CELLS["edk_celem_1"]
+    arcs = {(arc.pin, arc.rising, arc.side, arc.output_rising) for arc in cell.sensitizations()}
+    assert arcs == {("A", True, (("B", 1),), False), ("A", False, (("B", 0),), True),
+                    ("B", True, (("A", 1),), False), ("B", False, (("A", 0),), True)}
+    states = [when for when, _, _ in cell.leakage_states()]
+    assert states == ["!A & !B", "!A & B & !Y", "!A & B & Y", "A & !B & !Y", "A & !B & Y", "A & B"]
+
+
+# pickers
+
+def test_worst_takes_the_larger_in_both_orders():
+    low, high = [[1.0, 5.0]], [[2.0, 4.0]]
+    assert characterise.worst([low, high]) == [[2.0, 5.0]]
+    assert characterise.worst([high, low]) == [[2.0, 5.0]]
+
+
+def test_worst_refuses_unequal_shapes():
+    with pytest.raises(CharError):
+        characterise.worst([[[1.0, 2.0]], [[1.0]]])
+
+
+# ngspice runs
+
+def fake_ngspice(tmp_path, monkeypatch, text, status):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {status}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_ngspice_exit_status_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "delay = 1e-10", 3)
+    with pytest.raises(CharError, match="exited with 3"):
+        spice.run("* deck\n.end\n", tmp_path / "run")
+
+
+def test_failed_measure_in_output_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "meas tran delay trig v(a) val=1 rise=1 targ v(y) val=1 fall=3 failed!", 0)
+    with pytest.raises(CharError, match="failed"):
+        spice.run("* deck\n.end\n", tmp_path / "run")
+
+
+def test_real_failed_measure_fails(tmp_path):
+    deck = "\n".join(["* failed measure", "va a 0 pwl(0 0 1n 0 1.1n 1)", "r1 a 0 1k", ".control", "tran 10p 2n",
+                      "meas tran delay trig v(a) val=0.5 rise=1 targ v(a) val=0.5 rise=3", "quit", ".endc", ".end"])
+    with pytest.raises(CharError, match="run.log"):
+        spice.run(deck, tmp_path / "run")
+
+
+def test_broken_deck_fails(tmp_path):
+    with pytest.raises(CharError, match="run.log"):
+        spice.run("* broken\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n", tmp_path / "run")
+
+
+def test_missing_value_is_an_error():
+    with pytest.raises(CharError, match="printed no slew_0_0"):
+        spice.need({"delay_0_0": 1e-10}, ["delay_0_0", "slew_0_0"], "arc.log")
+
+
+def test_printed_twice_is_an_error():
+    with pytest.raises(CharError, match="twice"):
+        spice.values("delay = 1\ndelay = 2\n", "arc.log")
+
+
+def arc_values(final):
+    found = {}
+    for row, column in GRID.points():
+        tag = f"{row}_{column}"
+        found |= {f"delay_{tag}": 1e-10, f"slew_{tag}": 1e-10, f"supply_{tag}": -1e-14, f"standing_{tag}": 0.0,
+                  f"gate_{tag}": 1e-14, f"final_{tag}": final}
+    return found
+
+
+def arc_job(tmp_path):
+    cell = CELLS["edk_inv_1"]
+    arc = next(arc for arc in cell.sensitizations() if arc.rising)
+    return measure.ArcJob(cell, inverter(), TT, arc, GRID, str(tmp_path))
+
+
+@pytest.mark.parametrize("final, ok", [(0.02 * 3.3 - 0.001, True), (0.02 * 3.3 + 0.001, False)])
+def test_unsettled_output_fails(tmp_path, monkeypatch, final, ok):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: arc_values(final))
+    if ok:
+        assert measure.run_arc(arc_job(tmp_path))["delay"][0][0] == 1e-10
+    else:
+        with pytest.raises(CharError, match="not settled"):
+            measure.run_arc(arc_job(tmp_path))
+
+
+@pytest.mark.parametrize("level, ok", [(3.3 - 0.32, True), (3.3 - 0.34, False)])
+def test_lost_leakage_state_fails(tmp_path, monkeypatch, level, ok):
+    cell = CELLS["edk_inv_1"]
+    found = {"power_0": 1e-12, "level_0_y": level, "power_1": 1e-12, "level_1_y": 0.0}
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: found)
+    job = measure.LeakageJob(cell, inverter(), TT, str(tmp_path))
+    if ok:
+        assert measure.run_leakage(job) == [("!A", 1e-12), ("A", 1e-12)]
+    else:
+        with pytest.raises(CharError, match="lost Y"):
+            measure.run_leakage(job)
+
+
+# Liberty
+
+def sample_result():
+    cell = CELLS["edk_celem_1"]
+    tables = {"delay": [[0.1e-9, 0.2e-9], [0.3e-9, 0.4e-9]], "slew": [[0.05e-9, 0.1e-9], [0.15e-9, 0.2e-9]],
+              "energy": [[1e-14, 2e-14], [3e-14, 4e-14]]}
+    timing = [characterise.Timing("Y", "A", "B", {False: tables}), characterise.Timing("Y", "A", "!B", {True: tables})]
+    capacitance = {"A": {True: 6e-15, False: 5.9e-15}, "B": {True: 6.1e-15, False: 6e-15}}
+    leakage = [(when, 1e-12 * (at + 1)) for at, (when, _, _) in enumerate(cell.leakage_states())]
+    return characterise.CellResult(cell, 34.272, timing, capacitance, leakage)
+
+
+def test_liberty_parses_back_and_is_deterministic():
+    texts = [liberty.dump(characterise.library("edkeep_tt_3p30V_25C", TT, [sample_result()], GRID)) for _ in range(2)]
+    assert texts[0] == texts[1]
+    top = liberty.parse(texts[0])
+    assert top.name == "edkeep_tt_3p30V_25C"
+    assert top.get("slew_lower_threshold_pct_rise") == "20"
+    assert top.get("nom_voltage") == "3.3"
+    cell = top.first("cell", "edk_celem_1")
+    assert cell.get("area") == "34.272"
+    assert [group.get("when") for group in cell.all("leakage_power")][1] == "!A & B & !Y"
+    assert float(cell.get("cell_leakage_power")) == pytest.approx(3.5e-3)
+    output = cell.first("pin", "Y")
+    falls = output.all("timing")[0]
+    assert falls.get("when") == "B"
+    assert falls.first("cell_rise") is None
+    assert liberty.values(falls.first("cell_fall")) == [[0.1, 0.2], [0.3, 0.4]]
+    power = output.all("internal_power")[1]
+    assert liberty.values(power.first("rise_power")) == [[0.01, 0.02], [0.03, 0.04]]
+    assert float(cell.first("pin", "A").get("rise_capacitance")) == pytest.approx(0.006)
+
+
+@pytest.mark.parametrize("text", ["library (x) {\n  cell (a) {\n    area : 1;\n", "library (x) { area 1; }", "cell (a) { }"])
+def test_garbled_liberty_fails(text):
+    with pytest.raises(CharError):
+        liberty.parse(text, "garbled.lib")
+
+
+# against hand-built figures
+
+HAND_DECK = """* inverter by hand, A rising at {slew} s 20-80, load {load} F
+.lib {models}/cornerMOShv.lib mos_tt
+.temp 25
+.subckt inv A Y VDD VSS
+XN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+XP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
+.ends
+vdd vdd 0 3.3
+va a 0 pwl(0 0 1n 0 {end} 3.3)
+x1 a y vdd 0 inv
+cl y 0 {load}
+.control
+tran 1p 8n
+meas tran fall trig v(a) val=1.65 rise=1 targ v(y) val=1.65 fall=1
+quit
+.endc
+.end
+"""
+
+
+def test_inverter_against_hand_deck(tmp_path):
+    cell = CELLS["edk_inv_1"]
+    (result,) = characterise.characterise([cell], TT, {cell.name: inverter()}, {cell.name: 10.0}, tmp_path / "char",
+                                          grid=GRID, workers=2)
+    (timing,) = result.timing
+    row, column = 1, 0
+    slew, load = GRID.slews[row], GRID.loads[column]
+    deck = HAND_DECK.format(slew=slew, load=load, models=MODELS, end=1e-9 + slew / 0.6)
+    (fall,) = spice.need(spice.run(deck, tmp_path / "hand"), ["fall"], "hand deck")
+    assert timing.tables[False]["delay"][row][column] == pytest.approx(fall, rel=0.03)
+    assert timing.tables[True]["delay"][row][column] != pytest.approx(fall, rel=0.1)
+
+    gate_area = (1.0 + 2.0) * 0.45
+    estimate = COX_F_PER_UM2 * gate_area
+    for farads in result.capacitance["A"].values():
+        assert estimate / 1.5 < farads < estimate * 1.5
+    assert all(power > 0 for _, power in result.leakage)

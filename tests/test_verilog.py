@@ -1,0 +1,64 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from edkeep import verilog
+from edkeep.char import liberty
+from edkeep.char.errors import CharError
+
+CASES = Path(__file__).parent / "cases" / "char"
+
+
+def run(tmp_path, cell="edk_buf_1", source="edk_buf_1.v", lib="edk_buf_1.lib"):
+    out = tmp_path / "out.v"
+    status = verilog.main(["--lib", str(CASES / lib), "--cell", cell, "--source", str(CASES / source), "--out", str(out)])
+    return status, out
+
+
+def test_largest_in_both_orders():
+    assert verilog.largest([0.6, 0.65]) == 0.65
+    assert verilog.largest([0.65, 0.6]) == 0.65
+
+
+def test_delays_take_the_named_entry_and_the_slower_group():
+    paths = verilog.delays(liberty.read(CASES / "edk_buf_1.lib"), "edk_buf_1", "edk_buf_1.lib")
+    assert paths[("A", "Y")]["rise"] == (0.65, 0.10, 0.65)
+    assert paths[("A", "Y")]["fall"] == (0.61, 0.11, 0.61)
+
+
+def test_only_the_specify_body_changes(tmp_path):
+    status, out = run(tmp_path)
+    assert status == 0
+    source = (CASES / "edk_buf_1.v").read_text().splitlines()
+    made = out.read_text().splitlines()
+    assert made[:source.index("  specify") + 1] == source[:source.index("  specify") + 1]
+    assert made[made.index("  endspecify"):] == source[source.index("  endspecify"):]
+    body = made[made.index("  specify") + 1:made.index("  endspecify")]
+    assert re.match(r"\s*// generated from the typical Liberty by: python3 -m edkeep.verilog --lib .*edk_buf_1.lib", body[0])
+    assert body[1:] == ["    (A => Y) = (0.6500, 0.6100);"]
+
+
+def test_rounding_stays_inside_the_table():
+    assert verilog.figure(0.65, 0.1, 0.65) == "0.6500"
+    assert verilog.figure(0.123456, 0.1, 0.12346) == "0.123456"
+    with pytest.raises(CharError):
+        verilog.figure(0.7, 0.1, 0.65)
+
+
+@pytest.mark.parametrize("cell, source, message", [
+    ("edk_nand2_1", "edk_buf_1.v", "no cell edk_nand2_1"),
+    ("edk_buf_1", "twice.v", "2 specify blocks"),
+    ("edk_buf_1", "nosuch.v", "Verilog model not found"),
+])
+def test_errors_exit_non_zero(tmp_path, capsys, cell, source, message):
+    status, out = run(tmp_path, cell, source)
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    status, _ = run(tmp_path, lib="nosuch.lib")
+    assert status == 1
+    assert "nosuch.lib: Liberty file not found" in capsys.readouterr().err

@@ -1,0 +1,105 @@
+import importlib.util
+
+import klayout.db as db
+import pytest
+
+from edkeep import datasheet, lef
+from edkeep.char import liberty
+from edkeep.draw import Cell, Diff, Gate, ROOT
+
+
+def build(cell):
+    spec = importlib.util.spec_from_file_location(cell, ROOT / "cells" / cell / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.build()
+
+
+@pytest.fixture(scope="module")
+def inverter_gds(tmp_path_factory):
+    return build("edk_inv_1").write(tmp_path_factory.mktemp("gds") / "edk_inv_1.gds")
+
+
+def test_inverter_pitch_by_hand():
+    # contact to gate 0.08 + 0.11 + 0.225, activ end 0.15 and side margin 0.105
+    cell = build("edk_inv_1")
+    source, gate, drain = cell.columns
+    assert gate.x - source.x == pytest.approx(0.415)
+    assert drain.x - gate.x == pytest.approx(0.415)
+    assert cell.width == pytest.approx(1.44)
+
+
+def test_series_gates_keep_poly_space():
+    cell = Cell("pair")
+    cell.place([Diff("VSS", "VDD"), Gate("A", 0.45, 1.0, 2.0), Diff("n", "p", False, False),
+                Gate("B", 0.45, 1.0, 2.0), Diff("Y", "Y")])
+    first, second = cell.columns[1], cell.columns[3]
+    assert second.x - first.x == pytest.approx(0.45 + 0.25)
+
+
+def test_narrow_gate_beside_wide_diffusion_keeps_gat_d():
+    cell = Cell("jog")
+    cell.place([Diff("VSS", "VDD"), Gate("A", 0.45, 1.0, 1.0), Diff("Y", "Y"), Gate("B", 0.45, 0.3, 0.3),
+                Diff("VSS", "VDD")])
+    contact, narrow = cell.columns[2], cell.columns[3]
+    assert narrow.x - contact.x == pytest.approx(0.08 + 0.07 + 0.07 + 0.225)
+
+
+def test_device_outside_band_fails():
+    cell = Cell("wide")
+    cell.place([Diff("VSS", "VDD"), Gate("A", 0.45, 1.6, 2.0), Diff("Y", "Y")])
+    cell.frame()
+    with pytest.raises(ValueError, match="leaves the NMOS band"):
+        cell.draw_devices()
+
+
+def test_abstract_size_and_pins(inverter_gds):
+    lines = lef.abstract(inverter_gds, ROOT / "cells/edk_inv_1/edk_inv_1.cdl", "edk_inv_1")
+    assert "  SIZE 1.44 BY 7.14 ;" in lines
+    assert [line.split()[1] for line in lines if line.startswith("  PIN ")] == ["A", "Y", "VDD", "VSS"]
+
+
+def test_abstract_label_off_metal_fails(tmp_path, inverter_gds):
+    layout = db.Layout()
+    layout.read(str(inverter_gds))
+    cell = layout.cell("edk_inv_1")
+    cell.shapes(layout.layer(8, 25)).insert(db.DText("A", 0.05, 5.0))
+    broken = tmp_path / "broken.gds"
+    layout.write(str(broken))
+    with pytest.raises(lef.LefError, match="label A on Metal1 is not on metal"):
+        lef.abstract(broken, ROOT / "cells/edk_inv_1/edk_inv_1.cdl", "edk_inv_1")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".SUBCKT edk_x A Y VDD VSS\n.ENDS\n", "no .SUBCKT edk_x with a"),
+    (".SUBCKT edk_x A Y VDD VSS\n*.PININFO A:I Y:Q VDD:B VSS:B\n.ENDS\n", "pin Y:Q has no known direction"),
+    (".SUBCKT edk_x A Y VDD VSS\n*.PININFO A:I VDD:B VSS:B\n.ENDS\n", "differ in Y"),
+])
+def test_garbled_pininfo_fails(tmp_path, text, message):
+    path = tmp_path / "edk_x.cdl"
+    path.write_text(text)
+    with pytest.raises(lef.LefError, match=message):
+        lef.pin_info(path, "edk_x")
+
+
+def table_group(rows):
+    text = "library (x) { cell (c) { pin (Y) { timing () { cell_rise (t) { values ( %s ); } } } } }" % \
+        ", ".join(f'"{", ".join(str(v) for v in row)}"' for row in rows)
+    return liberty.parse(text).first("cell").first("pin").first("timing").first("cell_rise")
+
+
+def test_datasheet_reads_the_middle_entry():
+    rows = [[10 * row + column for column in range(5)] for row in range(5)]
+    assert datasheet.middle(table_group(rows), "x") == 22
+    rows[2][2], rows[2][3] = 23, 22
+    assert datasheet.middle(table_group(rows), "x") == 23
+
+
+def test_datasheet_small_table_fails():
+    with pytest.raises(datasheet.DatasheetError, match="not a table of at least 3 by 3"):
+        datasheet.middle(table_group([[1, 2], [3, 4]]), "x")
+
+
+def test_datasheet_without_about_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="about.rst: missing"):
+        datasheet.render("edk_inv_1", root=tmp_path)

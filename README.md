@@ -1,0 +1,32 @@
+# edkeep
+
+edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, built from thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) only. Its storage element is the BISER cell with a C-element and keeper, and it will grow into a tiled register macro with the CSER extensions for scan, snapshot and signature analysis.
+
+Every layout is drawn by a klayout.db script from the rule table `tech/rules.toml` and the row template `tech/template.toml`. No PCell or kit cell is used. The schematics (`cells/NAME/NAME.cdl`) are written by hand.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | builds every layout, LEF, extracted netlist, Liberty file and Verilog model from source under `build/` |
+| `make check` | the test command: unit tests, the same build, then `signoff run signoff/edkeep.toml` on it, with the wall time of every stage |
+| `make views` | copies the fresh LEF, Liberty and Verilog over the committed ones, for a developer to commit |
+
+Neither `make` nor `make check` writes a committed file, so the sign-off's `rebuilt` check compares the committed views with fresh ones. `.ci/run` installs the packages it uses, runs `make check` and prints `signoff/pending`.
+
+## Tools
+
+The project needs the machine's EDA tools on PATH (KLayout with its Python module, Magic, Netgen, ngspice, Icarus Verilog, OpenSTA) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Python 3.11 with pytest runs the project's own code.
+
+Sign-off is the command `signoff`, installed on the machine. The project configures it in `signoff/edkeep.toml`, which includes the locked limits in `signoff/edkeep.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+
+## Layout
+
+| folder | contents |
+| --- | --- |
+| `tech/` | rule table and row template |
+| `cells/NAME/` | schematic, layout script and Verilog model of each cell |
+| `edkeep/` | drawing code, LEF writer, characteriser and mode-table runner |
+| `lef/`, `lib/` | committed LEF and Liberty views |
+| `tests/` | unit tests, with the project's own inputs in `tests/cases/` |
+| `doc/` | reference manual in reStructuredText |
