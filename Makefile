@@ -59,7 +59,7 @@ build/verilog/%.v: build/lib/edkeep_tt_3p30V_25C.lib cells/$$*/$$*.v edkeep/veri
 	$(PYTHON) -m edkeep.verilog --lib $< --cell $* --source cells/$*/$*.v --out $@
 
 # datasheets are read from the committed views, so they are remade after the copy
-build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.lib) cells/$$*/$$*.cdl edkeep/datasheet.py
+build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.lib) cells/$$*/$$*.cdl edkeep/datasheet.py edkeep/char/liberty.py
 	$(PYTHON) -m edkeep.datasheet --cell $* --out $@
 
 views: all

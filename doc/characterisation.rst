@@ -185,9 +185,7 @@ The C-element
 -------------
 
 ``edk_celem_1`` is written as a ``statetable`` with the internal node ``IQ``,
-and its output ``Y`` has ``state_function : "IQ"``.
-
-.. code-block:: none
+and its output ``Y`` has ``state_function : "IQ"``::
 
    statetable ("A B", "IQ") {
      table : "L L : - : H, H H : - : L, L H : - : N, H L : - : N";
@@ -267,7 +265,7 @@ Run time
 
 The runs go to a process pool with one worker for each core, and each ngspice
 process uses one thread. The command prints its wall time. Both cells at one
-corner take about 3 s on 8 cores and about 8 s on 2 cores.
+corner took about 3 s on 8 cores and about 8 s on 2 workers when the command was run by hand, as its own wall-time line printed.
 
 Limitations
 -----------

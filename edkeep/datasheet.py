@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ CORNERS = (
     ("ss", "lib/edkeep_ss_3p00V_125C.lib"),
 )
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_PEERS = {"edk_inv_1": "sg13g2_inv_1"}
 
 
 class DatasheetError(Exception):
@@ -50,6 +53,76 @@ def index(library, where):
     slews = [float(v) for v in template.get("index_1")[0].split(",")]
     loads = [float(v) for v in template.get("index_2")[0].split(",")]
     return slews[len(slews) // 2], loads[len(loads) // 2]
+
+
+def axis(group, name, where):
+    entry = group.get(name)
+    if entry is None:
+        raise DatasheetError(f"{where}: {group.kind} has no {name}")
+    return [float(value) for value in entry[0].split(",")]
+
+
+def interpolate(group, slew, load, where, template=None):
+    """Bilinear value of a delay table at one slew and load, inside its index."""
+    source = group if group.get("index_1") is not None else template
+    if source is None:
+        raise DatasheetError(f"{where}: {group.kind} has no index")
+    slews, loads = axis(source, "index_1", where), axis(source, "index_2", where)
+    rows = liberty.values(group)
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise DatasheetError(f"{where}: {slew} ns and {load} pF lie outside the table")
+
+    def bracket(points, value):
+        for k in range(len(points) - 1):
+            if points[k] <= value <= points[k + 1]:
+                return k, (value - points[k]) / (points[k + 1] - points[k])
+        raise DatasheetError(f"{where}: index is not increasing")
+
+    i, u = bracket(slews, slew)
+    j, v = bracket(loads, load)
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def kit_comparison(cell, library, path):
+    peer = KIT_PEERS.get(cell)
+    if peer is None:
+        return []
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set")
+    kit_path = Path(root) / KIT_LIBRARY
+    kit_library = liberty.read(kit_path)
+    slew, load = index(library, path)
+    ours, theirs = find_cell(library, cell, path), find_cell(kit_library, peer, kit_path)
+    template = library.first("lu_table_template")
+
+    def arc(cell_group, kind, where, template=None):
+        pin = next(p for p in cell_group.all("pin") if p.all("timing"))
+        values = [interpolate(t.first(kind), slew, load, where, template)
+                  for t in pin.all("timing") if t.first(kind) is not None]
+        if not values:
+            raise DatasheetError(f"{where}: no {kind} table")
+        return max(values)
+
+    def leakage(cell_group, library_group):
+        unit = str(library_group.get("leakage_power_unit")).strip('"')
+        scale = {"1nW": 1.0, "1pW": 1e-3, "1uW": 1e3}.get(unit)
+        if scale is None:
+            raise DatasheetError(f"unknown leakage unit {unit}")
+        return float(cell_group.get("cell_leakage_power")) * scale
+
+    rows = [["Area (um2)", f"{float(ours.get('area')):.2f}", f"{float(theirs.get('area')):.2f}"]]
+    for kind, label in (("cell_rise", "Rise delay (ps)"), ("cell_fall", "Fall delay (ps)")):
+        rows.append([label, f"{arc(ours, kind, path, template) * 1000:.0f}", f"{arc(theirs, kind, kit_path) * 1000:.0f}"])
+    rows.append(["Leakage (nW)", f"{leakage(ours, library):.3g}", f"{leakage(theirs, kit_library):.3g}"])
+    title = "Beside the kit"
+    return [title, "-" * len(title), "",
+            f"The kit has no 3.3 V core cells. The nearest kit cell is {peer}, a thin-oxide cell for 1.2 V. The "
+            f"table gives both at their typical corners ({library.name} and the kit's typical 1.2 V, 25 C library), "
+            f"with delays interpolated to an input slew of {slew:g} ns and a load of {load * 1000:g} fF. Both "
+            "libraries use 50 % delay and 20 % to 80 % transition thresholds.", ""] + \
+        table(["Figure", cell, peer], rows) + [""]
 
 
 def table(header, rows):
@@ -120,6 +193,8 @@ def render(cell, root=ROOT):
         lines += [f"The mean leakage over the states listed in the Liberty file is {float(leakage):.4g} "
                   f"{str(unit).lstrip('1')}.", ""]
 
+    tt_library, tt_path = libraries["tt"]
+    lines += kit_comparison(cell, tt_library, tt_path)
     lines += ["Source of the figures", "---------------------", "",
               "The Liberty files are written by the characteriser (``python3 -m edkeep.char``, run by ``make``) "
               "on the netlists that ``signoff extract`` writes from the layout. The arcs check of "

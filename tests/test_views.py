@@ -103,3 +103,33 @@ def test_datasheet_small_table_fails():
 def test_datasheet_without_about_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="about.rst: missing"):
         datasheet.render("edk_inv_1", root=tmp_path)
+
+
+def indexed_group(rows, slews, loads):
+    text = ('library (x) { cell (c) { pin (Y) { timing () { cell_rise (t) { index_1 ("%s"); index_2 ("%s"); '
+            'values ( %s ); } } } } }') % (", ".join(map(str, slews)), ", ".join(map(str, loads)),
+                                          ", ".join(f'"{", ".join(str(v) for v in row)}"' for row in rows))
+    return liberty.parse(text).first("cell").first("pin").first("timing").first("cell_rise")
+
+
+def test_interpolation_by_hand():
+    # a quarter of the way in slew and half way in load: 1 + 0.25 * 2 + 0.5 * 4
+    group = indexed_group([[1, 5], [3, 7]], [0.1, 0.5], [0.001, 0.003])
+    assert datasheet.interpolate(group, 0.2, 0.002, "x") == pytest.approx(3.5)
+    # the same steps with the axes exchanged: 1 + 0.25 * 4 + 0.5 * 2
+    swapped = indexed_group([[1, 3], [5, 7]], [0.1, 0.5], [0.001, 0.003])
+    assert datasheet.interpolate(swapped, 0.2, 0.002, "x") == pytest.approx(3.0)
+
+
+def test_interpolation_outside_the_table_fails():
+    group = indexed_group([[1, 5], [3, 7]], [0.1, 0.5], [0.001, 0.003])
+    with pytest.raises(datasheet.DatasheetError, match="outside the table"):
+        datasheet.interpolate(group, 0.6, 0.002, "x")
+
+
+def test_kit_inverter_delay_by_hand():
+    # bilinear by hand from the kit's sg13g2_inv_1 cell_rise at 0.3 ns and 7 fF: 97.8 ps
+    lines = datasheet.kit_comparison("edk_inv_1", liberty.read(ROOT / "lib/edkeep_tt_3p30V_25C.lib"),
+                                     "lib/edkeep_tt_3p30V_25C.lib")
+    rise = lines[lines.index("   * - Rise delay (ps)") + 2]
+    assert rise == "     - 98"

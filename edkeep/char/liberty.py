@@ -99,21 +99,22 @@ TOKENS = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\s*\n
 
 
 def lex(text, where):
-    items, at = [], 0
+    items, at, line = [], 0, 1
     while at < len(text):
         match = TOKENS.match(text, at)
         if not match or match.end() == at:
             if text[at:].strip() == "":
                 break
-            line = text.count("\n", 0, at) + 1
             raise CharError(f"{where}:{line}: cannot read {text[at:at + 20]!r}")
         comment, quoted, symbol, _, word = match.groups()
+        start = line + text.count("\n", at, match.start(match.lastindex))
         if quoted is not None:
-            items.append(("text", quoted[1:-1].replace("\\\n", ""), text.count("\n", 0, at) + 1))
+            items.append(("text", quoted[1:-1].replace("\\\n", ""), start))
         elif symbol is not None:
-            items.append(("symbol", symbol, text.count("\n", 0, at) + 1))
+            items.append(("symbol", symbol, start))
         elif word is not None:
-            items.append(("word", word, text.count("\n", 0, at) + 1))
+            items.append(("word", word, start))
+        line += text.count("\n", at, match.end())
         at = match.end()
     return items
 

@@ -1,0 +1,14 @@
+edkeep
+======
+
+edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, drawn in thick-oxide devices only. The storage element is the BISER cell, in which a C-element with keeper joins a system flip-flop and its scan portion.
+
+.. toctree::
+   :maxdepth: 1
+
+   template
+   cells/edk_inv_1
+   cells/edk_celem_1
+   characterisation
+   modes
+   design_review
