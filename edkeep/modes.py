@@ -492,7 +492,7 @@ def main(argv=None):
         verilog = arguments.verilog or Path(f"cells/{arguments.cell}/{arguments.cell}.v")
         libraries = sorted(path for path in Path("cells").iterdir() if path.is_dir())
 
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2 * len(tables), os.cpu_count() or 1))) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2 * len(tables), len(os.sched_getaffinity(0))))) as pool:
             jobs = []
             for table in tables:
                 where = setting["folder"] / table.name

@@ -54,7 +54,7 @@ def jobs(cell, netlist, corner, grid, folder):
 
 def run_all(tasks, workers=None):
     """Run (function, job) pairs on a process pool; results in the same order."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     if workers == 1 or len(tasks) == 1:
         return [function(job) for function, job in tasks]
     with ProcessPoolExecutor(max_workers=min(workers, len(tasks))) as pool:
