@@ -49,11 +49,9 @@ build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
 	test -s $@
 
-build/lib/edkeep_tt_3p30V_25C.lib: $(NETLISTS) $(LEF) $(wildcard edkeep/char/*.py)
-	$(PYTHON) -m edkeep.char --corner tt --out $@
-
-build/lib/edkeep_ss_3p00V_125C.lib: $(NETLISTS) $(LEF) $(wildcard edkeep/char/*.py)
-	$(PYTHON) -m edkeep.char --corner ss --out $@
+# the corner is the first word of the library's suffix (tt_3p30V_25C gives tt)
+build/lib/edkeep_%.lib: $(NETLISTS) $(LEF) $(wildcard edkeep/char/*.py)
+	$(PYTHON) -m edkeep.char --corner $(firstword $(subst _, ,$*)) --out $@
 
 build/verilog/%.v: build/lib/edkeep_tt_3p30V_25C.lib cells/$$*/$$*.v edkeep/verilog.py
 	$(PYTHON) -m edkeep.verilog --lib $< --cell $* --source cells/$*/$*.v --out $@

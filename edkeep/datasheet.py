@@ -1,11 +1,11 @@
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 from edkeep.char import liberty
 from edkeep.char.errors import CharError
+from edkeep.char.netlist import lef_size
 from edkeep.lef import pin_info
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,15 +20,6 @@ KIT_PEERS = {"edk_inv_1": "sg13g2_inv_1"}
 
 class DatasheetError(Exception):
     pass
-
-
-def lef_size(path, cell):
-    text = Path(path).read_text()
-    macro = re.search(rf"^MACRO {cell}\b(.*?)^END {cell}\b", text, re.M | re.S)
-    size = macro and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro.group(1))
-    if not size:
-        raise DatasheetError(f"{path}: no SIZE for {cell}")
-    return float(size.group(1)), float(size.group(2))
 
 
 def find_cell(library, name, where):
@@ -50,8 +41,7 @@ def index(library, where):
     template = library.first("lu_table_template")
     if template is None:
         raise DatasheetError(f"{where}: no lu_table_template")
-    slews = [float(v) for v in template.get("index_1")[0].split(",")]
-    loads = [float(v) for v in template.get("index_2")[0].split(",")]
+    slews, loads = axis(template, "index_1", where), axis(template, "index_2", where)
     return slews[len(slews) // 2], loads[len(loads) // 2]
 
 

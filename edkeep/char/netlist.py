@@ -75,8 +75,8 @@ def read_netlist(path, name):
     return Netlist(str(path), name, ports, text)
 
 
-def lef_area(path, name):
-    """Width times height of MACRO NAME in square microns."""
+def lef_size(path, name):
+    """Width and height of MACRO NAME in microns."""
     path = Path(path)
     if not path.is_file():
         raise CharError(f"{path}: LEF not found; build the LEF of {name} first, since its size is the Liberty area")
@@ -93,4 +93,10 @@ def lef_area(path, name):
         raise CharError(f"{path}: cannot read the SIZE line {size[0].strip()!r}") from None
     if width <= 0 or height <= 0:
         raise CharError(f"{path}: MACRO {name} has the size {width} by {height}")
+    return width, height
+
+
+def lef_area(path, name):
+    """Width times height of MACRO NAME in square microns."""
+    width, height = lef_size(path, name)
     return width * height
