@@ -5,14 +5,21 @@ export PYTHONPATH := $(CURDIR)
 export PDK ?= ihp-sg13g2
 
 CELLS := edk_inv_1 edk_buf_4 edk_celem_1 edk_celemt_1 edk_and2_1 edk_or2_1 edk_mux2_1 edk_dlat_1 edk_dlat2_1 edk_tap_1
+BLOCKS := edk_biser
 CORNERS := tt_3p30V_25C ss_3p00V_125C
 
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef) build/lef/edk_hv_site.lef
-NETLISTS := $(CELLS:%=build/extracted/%.spice)
+# leaf cells placed in the slices
+BISER_LEAVES := edk_inv_1 edk_celemt_1 edk_and2_1 edk_or2_1 edk_dlat_1 edk_dlat2_1 edk_tap_1
+
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(CELL_GDS) $(BLOCKS:%=build/gds/%.gds)
+CELL_LEF := $(CELLS:%=build/lef/%.lef) build/lef/edk_hv_site.lef
+LEF := $(CELL_LEF) $(BLOCKS:%=build/lef/%.lef)
+CELL_NETLISTS := $(CELLS:%=build/extracted/%.spice)
+NETLISTS := $(CELL_NETLISTS) $(BLOCKS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/edkeep_%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
-DATASHEETS := $(CELLS:%=build/doc/cells/%.rst)
+VERILOG := $(CELLS:%=build/verilog/%.v) $(BLOCKS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/doc/cells/%.rst) $(BLOCKS:%=build/doc/cells/%.rst)
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PLATFORM_DIR := build/platform/edkeep
@@ -45,6 +52,9 @@ datasheets: $(DATASHEETS)
 build/gds/%.gds: cells/%/layout.py edkeep/draw.py tech/rules.toml tech/template.toml
 	$(PYTHON) $< $@
 
+# a slice reads its leaves' GDS, and their layout scripts for the inner nets it labels
+build/gds/edk_biser.gds: edkeep/slice.py $(BISER_LEAVES:%=build/gds/%.gds) $(BISER_LEAVES:%=cells/%/layout.py)
+
 build/lef/edk_hv_site.lef: edkeep/lef.py tech/template.toml
 	$(PYTHON) -m edkeep.lef --site --out $@
 
@@ -53,6 +63,7 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl edkeep/lef.py
 
 # OpenROAD counts a master as a filler only under CLASS CORE SPACER
 build/lef/edk_tap_1.lef: LEF_OPTIONS := --spacer
+$(BLOCKS:%=build/lef/%.lef): LEF_OPTIONS := --block
 
 # signoff extract needs the LEF for the port order
 build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
@@ -60,11 +71,16 @@ build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 	test -s $@
 
 # the corner is the first word of the library's suffix (tt_3p30V_25C gives tt)
-build/lib/edkeep_%.lib: $(NETLISTS) $(LEF) $(wildcard edkeep/char/*.py)
+build/lib/edkeep_%.lib: $(CELL_NETLISTS) $(CELL_LEF) $(wildcard edkeep/char/*.py)
 	$(PYTHON) -m edkeep.char --corner $(firstword $(subst _, ,$*)) --out $@
 
 build/verilog/%.v: build/lib/edkeep_tt_3p30V_25C.lib cells/$$*/$$*.v edkeep/verilog.py
 	$(PYTHON) -m edkeep.verilog --lib $< --cell $* --source cells/$*/$*.v --out $@
+
+# the slice has no Liberty yet, so its model is used as written, with no specify block
+build/verilog/edk_biser.v: cells/edk_biser/edk_biser.v
+	mkdir -p $(@D)
+	cp $< $@
 
 # datasheets are read from the committed views, so they are remade after the copy
 build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.lib) cells/$$*/$$*.cdl edkeep/datasheet.py edkeep/char/liberty.py
@@ -73,7 +89,8 @@ build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.li
 # platform for OpenROAD-flow-scripts, from the kit's technology files and the fresh views
 platform: $(PLATFORM_DIR)/config.mk
 
-$(PLATFORM_DIR)/config.mk: $(wildcard flow/platform/*) $(GDS) $(LEF) $(LIBS)
+# row cells only: the leaf bank places no slice
+$(PLATFORM_DIR)/config.mk: $(wildcard flow/platform/*) $(CELL_GDS) $(CELL_LEF) $(LIBS)
 	rm -rf $(PLATFORM_DIR)
 	mkdir -p $(PLATFORM_DIR)/lef $(PLATFORM_DIR)/lib $(PLATFORM_DIR)/gds
 	cp $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(PLATFORM_DIR)/lef/
@@ -81,9 +98,9 @@ $(PLATFORM_DIR)/config.mk: $(wildcard flow/platform/*) $(GDS) $(LEF) $(LIBS)
 	sed 's|<map-file>sg13g2.map</map-file>|<map-file>$(CURDIR)/$(PLATFORM_DIR)/sg13g2.map</map-file>|' \
 		$(KIT)/libs.tech/klayout/tech/sg13g2.lyt > $(PLATFORM_DIR)/sg13g2.lyt
 	grep -q '<map-file>/' $(PLATFORM_DIR)/sg13g2.lyt
-	cp $(LEF) $(PLATFORM_DIR)/lef/
+	cp $(CELL_LEF) $(PLATFORM_DIR)/lef/
 	cp $(LIBS) $(PLATFORM_DIR)/lib/
-	cp $(GDS) $(PLATFORM_DIR)/gds/
+	cp $(CELL_GDS) $(PLATFORM_DIR)/gds/
 	cp flow/platform/*.tcl $(PLATFORM_DIR)/
 	cp flow/platform/config.mk $@
 
@@ -102,7 +119,7 @@ $(ROUTED)/6_final.gds: $(PLATFORM_DIR)/config.mk $(wildcard flow/leafbank/*)
 views: $(LEF) $(LIBS) $(VERILOG)
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
-	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	for cell in $(CELLS) $(BLOCKS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	$(MAKE) --no-print-directory datasheets
 	cp $(DATASHEETS) doc/cells/
 

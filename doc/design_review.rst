@@ -9,12 +9,14 @@ letters (B2, C3, E1 and so on) refer to the sections of the edkeep
 architecture plan.
 
 Most parts that cover a finding are not built yet. The parts that exist are
-the rule table, the row template, the leaf cells (``edk_inv_1``,
+the rule table, the row and slice templates, the leaf cells (``edk_inv_1``,
 ``edk_buf_4``, ``edk_celem_1``, ``edk_celemt_1``, ``edk_dlat_1``,
 ``edk_dlat2_1``, ``edk_and2_1``, ``edk_or2_1``, ``edk_mux2_1`` and
-``edk_tap_1``), the characteriser, the Table 1 benches (``modes_celem``, and
-``modes_celemt`` with the test bypass) and the routed block ``flow/leafbank``.
-Apart from the stage times of R7, no finding is covered yet.
+``edk_tap_1``), the BISER slice ``edk_biser`` with its mode sequences
+(bench ``modes_biser``), the characteriser, the Table 1 benches
+(``modes_celem``, and ``modes_celemt`` with the test bypass) and the routed
+block ``flow/leafbank``. The slice has no Liberty, spacing check or cut
+check yet.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +92,14 @@ Apart from the stage times of R7, no finding is covered yet.
        or LB) is at least 4.0 um apart. The system latches sit together at
        one end of row 0 and the scan latches at the far end of row 1. Row 0
        is unflipped and row 1 flipped.
-     - Not built yet. Arrives with ``edk_biser``, as the spacing check and
-       the ``pair_inside_spacing`` fault.
+     - Partly built. R17 replaced the placement by row: ``edk_biser``
+       places the system group at the left end of both rows, the scan group
+       at the right end and the C-element in a column between them, with
+       3.84 um between the outlines of neighbouring groups, which is 4.05 um
+       between their Activ at the leaf cells' side margins of 0.105 um
+       (``tests/test_slice.py`` checks the outline gaps). Nothing measures
+       the Activ distance yet. The spacing check and the
+       ``pair_inside_spacing`` fault arrive with the slice's layout checks.
    * - R6
      - Table 2 cannot see a bypassed snapshot AND gate. The faulty LB enable
        SCB | CLK equals the correct one whenever CAPTURE = 1 or CLK is low,
@@ -140,7 +148,7 @@ Apart from the stage times of R7, no finding is covered yet.
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification found the cases below. None was simulated, because every part they concern (the slices, ``edk_ctrl`` and ``edk_reg8``) is not built yet. Each case held for the plan as written. The rule that fixes it is carried in the reason of the part's row in ``signoff/pending`` until the part is built and a test covers it.
+A second reading of the plan and the specification found the cases below. S1 to S5 are the findings R10 to R14 of the plan's own review record. None was simulated, because every part they concern (the slices, ``edk_ctrl`` and ``edk_reg8``) is not built yet. Each case held for the plan as written. The rule that fixes it is carried in the reason of the part's row in ``signoff/pending`` until the part is built and a test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -153,15 +161,15 @@ A second reading of the plan and the specification found the cases below. None w
    * - S1
      - With CLK low and D different from Q, PH2 and LA already carry the new D. A strike that pulses the CLK buffer high opens PH1 and LB together, O1 and O2 change as one, and the C-element passes the wrong Q. A shared !CLK inverter does the same while CLK is high. The upset bench as planned strikes only storage nodes, O1, O2 and Q.
      - The system and scan latches get their own CLK buffers, tracks and inverters, spaced like the latches. The upset bench strikes every internal node of the slices and of ``edk_ctrl``.
-     - Not built yet (``edk_biser``, ``edk_ctrl``, upset bench).
+     - Partly built. ``edk_biser`` has its own system and scan clock inverters (``xsys``, ``xscan``) placed with their latches, on their own Metal3 tracks (CLK_SYS and CLK_SCAN), and labels their clock nets in the top cell. ``edk_ctrl`` and the upset bench that strikes the clock nodes are not built yet.
    * - S2
      - The spacing rule covers only PH1 and PH2 against LA and LB. One particle between PH1 and the C-element can flip PH1 and pull Q down at once, and the keeper then holds the wrong Q until the next edge.
      - The C-element output and keeper nets form a third group, at least 4.0 um from the storage nets of all four latches, in the slice template and the spacing check.
-     - Not built yet (``edk_biser``, layout checks).
+     - Partly built. ``edk_biser`` places the C-element (``xcel``) in a column with 3.84 um between its outline and those of both latch groups, and labels Q and the keeper net ``xcel_yb`` in the top cell. The spacing check that measures it arrives with the slice's layout checks.
    * - S3
      - Q = D through an inverting C-element needs O2 = !D, so each slice gives SO = O2 = !SI and alternate bits of the register load and read back inverted. A flush test and a bench whose expected values come from the Verilog model both pass.
      - SO is driven by an inverter on O2. SI to SO, SI to Q after UPDATE and D to SO are all non-inverting, and the register sequences check each bit's Q.
-     - Not built yet (``edk_biser``, register sequences).
+     - Covered for one slice. ``edk_biser`` drives SO through an inverter on O2 (``xso``). ``biser.csv`` shifts 1, 1, 0, 1, 0, 0 and checks SO after every SCB pulse and Q after each UPDATE, so an inverting chain gives mismatches. The bench ``modes_biser`` runs it on the extracted slice at tt and ss in Icarus and ngspice. The register sequences that check each bit's Q arrive with ``edk_reg8``.
    * - S4
      - Leaving snapshot with TEST = 0 and CAPTURE = 1 just before a CLK edge leaves LB with the old scan bit while PH1 takes the new D. TE is already 0, so Q keeps its old value for a cycle.
      - Snapshot and economy keep TEST = 1 until two CLK rising edges have followed the rise of CAPTURE. A mode sequence raises CAPTURE at a CLK edge.
@@ -199,7 +207,7 @@ One more reviewer read the requirements and the plan with S1 to S5 folded in, an
      - The three spacing groups left out each half's clock and enable nodes and the places where O1 and O2 enter the other half. One track through LB's enable and Q (stand-in: 150 fC each at tt), through the system clock and Q, or through PH1's storage node and the O2 diffusion of a pass-gate UPDATE port leaves the keeper holding a wrong Q.
      - medium
      - B3 and E4. The groups are taken by half (system, scan, C-element), measured on every Activ of every net of a group, and a net enters another group's cell only on gates. The groups are separated in x and each uses both rows.
-     - Partly built. ``edk_dlat2_1`` takes both data inputs on clocked-inverter gates, never on diffusion (``cells/edk_dlat2_1/edk_dlat2_1.cdl``). The spacing check and the ``pair_inside_spacing`` fault arrive with ``edk_biser``.
+     - Partly built. ``edk_dlat2_1`` takes both data inputs on clocked-inverter gates, never on diffusion (``cells/edk_dlat2_1/edk_dlat2_1.cdl``). ``edk_biser`` groups its cells by half, separated in x, each group in both rows, and O1 and O2 enter other groups' cells only on gates. The spacing check and the ``pair_inside_spacing`` fault arrive with the slice's layout checks.
    * - R18
      - The end keep-out of S5 (1.40 um) fails NW.b1. The macro's end NWell and a neighbour's, on different nets until the power grid joins them, keep only 0.16 um of PWell against 1.8 um. The thin-oxide keep-out of the row template (0.86 um) left no PWell at all between a 3.3 V and a 1.2 V NWell.
      - medium

@@ -93,7 +93,11 @@ By hand, from the project root::
 ``.spiceinit`` into each ngspice run folder, and simulates
 ``build/extracted/CELL.spice``. ``--schematic`` simulates the CDL instead,
 with each ``M`` device turned into an ``X`` call of the PDK's subcircuit,
-and ``--netlist`` names another file. The runs go to
+and ``--netlist`` names another file. A slice's CDL calls leaf cells, so
+``--schematic`` also reads ``cells/LEAF/LEAF.cdl`` for every subcircuit that
+an ``X`` line calls and that is not defined in the file itself, and does the
+same within each leaf. A leaf without its CDL stops the run with exit
+status 2. The runs go to
 ``build/modes/CELL/CORNER/TABLE/`` unless ``--dir`` is given. ``--table``
 may be repeated, and the count then covers every table.
 
@@ -313,6 +317,107 @@ column.
      - 0
      - 1, 1 gives 0
 
+BISER slice
+-----------
+
+``biser.csv`` takes ``edk_biser``, the BISER cell of Fig. 1 of "CSER:
+BISER-Based Concurrent Soft-Error Resilience" (Section 2), through system,
+shift, update, capture and economy mode and back to system mode in 78 steps.
+The slice is built from the leaf cells as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 25 25 20
+
+   * - Latch
+     - Cell
+     - Port 1
+     - Port 2
+     - Output
+   * - PH2
+     - ``edk_dlat_1``
+     - D while CLK_SYS = 0
+     -
+     - inverted
+   * - PH1
+     - ``edk_dlat2_1``
+     - PH2 output while CLK_SYS = 1
+     - O2 while UPDATE = 1
+     - O1, non-inverting
+   * - LA
+     - ``edk_dlat2_1``
+     - SI while SCA = 1
+     - D while CAPTURE & !CLK_SCAN
+     - non-inverting
+   * - LB
+     - ``edk_dlat_1``
+     - LA output while SCB | CLK_SCAN
+     -
+     - O2, inverted
+
+The C-element (``edk_celemt_1``) gives Q = !O1 when O1 = O2 or TEST = 1 and
+holds Q otherwise. SO is driven by an inverter on O2, so SI to SO, SI to Q
+after an update and D to SO are all non-inverting.
+
+CLK_SYS and CLK_SCAN always carry the same value, because both come from one
+CLK. Apart from that pair one input changes per step, so a data input does
+not change in the same step as the enable that samples it. CLK_SYS and
+UPDATE are not high together, SCA is not raised while CAPTURE = 1 with CLK
+low, and SCA and SCB do not overlap. Q is checked at each step from the
+first write on, and SO at each step where LB holds a written bit (154
+checks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 35 30
+
+   * - Steps
+     - Mode
+     - Inputs
+     - Checks
+   * - ``power_up`` to ``sys_low5``
+     - system
+     - TEST = 0, CAPTURE = 1. Five CLK pulses with D = 0, 1, 0, 1, 0, and
+       one change of D while CLK is high.
+     - Q and SO take D at each rising edge and hold otherwise. SO holds when
+       CLK falls after D has changed, because LB closes before LA opens.
+   * - ``test_on``, ``capture_off``
+     - test
+     - TEST rises, then CAPTURE falls.
+     - Q and SO hold.
+   * - ``shift1_si`` to ``shift6_scb_off``
+     - shift
+     - CLK = 0. SI = 1, 1, 0, 1, 0, 0, each bit loaded by an SCA pulse and
+       then an SCB pulse.
+     - SO holds through the SCA pulse and equals the new bit from the SCB
+       pulse on. Q holds.
+   * - ``update1``, ``update2``
+     - update
+     - One UPDATE pulse after the fourth and one after the sixth bit.
+     - Q takes the last shifted bit (1, then 0).
+   * - ``capture_d1`` to ``capture_done``
+     - capture
+     - D = 1 with CAPTURE = 0, then CAPTURE = 1, one CLK pulse, and
+       CAPTURE = 0.
+     - Q and SO take D = 1 at the same edge.
+   * - ``economy_on`` to ``economy_low3``
+     - economy
+     - SCB = 1, CAPTURE = 0, TEST = 1. Three CLK pulses with D = 0, 1, 0.
+     - Q follows D every cycle. SO holds the captured 1.
+   * - ``return_scb_off`` to ``return_test_off``
+     - return
+     - SCB falls and CAPTURE rises. TEST stays 1 for two CLK pulses and
+       then falls.
+     - SO follows the flip-flop again, and Q holds when TEST falls.
+   * - ``system_d0`` to ``system_low2``
+     - system
+     - TEST = 0. Two CLK pulses with D = 0, 1.
+     - Q and SO take D, which needs O2 to agree with O1 again.
+
+The bench ``modes_biser`` of ``signoff/edkeep.toml`` runs the table on the
+extracted slice at tt and ss, and the specification row ``biser_modes``
+judges its mismatches. The unit tests run it on the schematic at tt.
+
 Results
 -------
 
@@ -347,6 +452,15 @@ Tests
        ``te_on_a1_b0`` in Icarus only
    * - ``table1.csv`` on ``edk_celemt_1``
      - exit status 2, TE has no column
+   * - ``biser.csv`` on ``edk_biser``, schematic, tt
+     - ``mismatches = 0``
+   * - ``biser_one_wrong.csv`` (``economy_edge1`` expects Q = 1)
+     - one mismatch in Icarus and one in ngspice, both at
+       ``economy_edge1``, ``mismatches = 2``
+   * - ``biser_garbled.csv`` (``shift2_sca`` one field short)
+     - exit status 2, message with file and line
+   * - ``edk_biser`` with the CDL of ``edk_dlat2_1`` missing
+     - exit status 2, the missing leaf schematic named
    * - ``table1_unchanged.csv`` (blank and ``-`` inputs)
      - ``mismatches = 0`` and the expected PWL source
    * - ``garbled_*.csv``

@@ -97,6 +97,7 @@ class Cell:
         self.site = self.template["site"]["width"]
         self.width = None
         self.columns = []
+        self.marks = {}
 
     # geometry
     def snap(self, value):
@@ -112,6 +113,12 @@ class Cell:
 
     def label(self, layer, text, x, y):
         self.top.shapes(self.layers[layer]).insert(db.DText(text, self.snap(x), self.snap(y)))
+
+    def mark(self, net, x, y):
+        """A point on the Metal1 of an inner net, where a slice can label it. Nothing is drawn."""
+        if net in self.marks:
+            raise ValueError(f"{self.name}: net {net} is marked twice")
+        self.marks[net] = (self.snap(x), self.snap(y))
 
     def pin(self, net, layer, x1, y1, x2, y2):
         self.rect(layer, x1, y1, x2, y2)
@@ -472,9 +479,13 @@ class Cell:
                   width + wells["tgo_beyond_side"], height + wells["tgo_beyond_edge"])
 
     def write(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        self.layout.write(str(path), options)
-        return path
+        return write_layout(self.layout, path)
+
+
+def write_layout(layout, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return path

@@ -84,6 +84,9 @@ def abstract(gds, cdl, cell_name, site=None, block=False, spacer=False):
             if not shape.is_text():
                 continue
             net = shape.text_string
+            # a block's pins are labelled in its top cell, and its other labels name inner nets
+            if block and (not text.cell_index() == cell.cell_index() or net not in ports):
+                continue
             point = text.trans() * db.Point(shape.text_pos)
             probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
             piece = drawn.interacting(probe)

@@ -310,8 +310,32 @@ NGSPICE_ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|
 
 
 def schematic_netlist(schematic, folder):
+    if not schematic.is_file():
+        raise Failure(f"{schematic}: no such schematic")
+    texts, wanted = [], [(schematic, None)]
+    defined, read = set(), set()
+    while wanted:
+        source, caller = wanted.pop(0)
+        if source in read:
+            continue
+        if not source.is_file():
+            raise Failure(f"{source}: no such schematic for the subcircuit {source.stem} called by {caller}")
+        read.add(source)
+        text = source.read_text()
+        texts.append(text)
+        lines = _joined(text)
+        defined |= {line.split()[1].lower() for line in lines
+                    if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"}
+        if caller and source.stem.lower() not in defined:
+            raise Failure(f"{source}: no .subckt {source.stem}, called by {caller}")
+        for line in lines:
+            words = [word for word in line.split() if "=" not in word and word != "/"]
+            if len(words) >= 2 and words[0][0] in "Xx" and words[-1].lower() not in defined:
+                wanted.append((source.parents[1] / words[-1] / f"{words[-1]}.cdl", f"{words[0]} in {source}"))
+
+    # the kit's MOS models are subcircuits
     folder.mkdir(parents=True, exist_ok=True)
-    text = re.sub(r"(?m)^([Mm])", r"X\1", schematic.read_text())
+    text = re.sub(r"(?m)^([Mm])", r"X\1", "\n".join(texts))
     path = folder / "schematic.spice"
     path.write_text(text)
     return path

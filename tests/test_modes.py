@@ -126,6 +126,54 @@ def test_test_mode_table_needs_the_te_column(tmp_path):
     assert f"{CASES / 'table1.csv'}:4: the cell's input TE has no column" in done.stderr
 
 
+# the modes_biser bench of signoff runs the extracted slice at tt and ss
+def test_biser_sequence_passes_on_schematic(tmp_path):
+    done = run("--table", CASES / "biser.csv", "--corner", "tt", "--schematic", "--dir", tmp_path, cell="edk_biser")
+    assert done.returncode == 0, done.stderr
+    assert total(done) == 0
+    assert "78 steps, 154 checks" in done.stdout
+
+
+def test_biser_one_wrong_value_is_one_mismatch_in_each_simulator(tmp_path):
+    done = run("--table", CASES / "biser_one_wrong.csv", "--corner", "tt", "--schematic", "--dir", tmp_path,
+               cell="edk_biser")
+    assert done.returncode == 0, done.stderr
+    lines = mismatch_lines(done)
+    assert sorted(line[5] for line in lines) == ["icarus", "ngspice"]
+    assert all(line[3:5] == ["56", "economy_edge1"] and line[6] == "Q" for line in lines)
+    assert total(done) == 2
+
+
+def test_biser_garbled_row_fails(tmp_path):
+    done = run("--table", CASES / "biser_garbled.csv", "--corner", "tt", "--schematic", "--dir", tmp_path,
+               cell="edk_biser")
+    assert done.returncode == 2
+    assert f"{CASES / 'biser_garbled.csv'}:25: 12 fields, the header has 13" in done.stderr
+    assert "mismatches" not in done.stdout
+
+
+def test_schematic_takes_leaf_subcircuits_once(tmp_path):
+    text = modes.schematic_netlist(ROOT / "cells/edk_biser/edk_biser.cdl", tmp_path).read_text()
+    defined = [line.split()[1] for line in text.splitlines() if line.upper().startswith(".SUBCKT")]
+    assert sorted(defined) == ["edk_and2_1", "edk_biser", "edk_celemt_1", "edk_dlat2_1", "edk_dlat_1",
+                               "edk_inv_1", "edk_or2_1"]
+    assert not [line for line in text.splitlines() if line.startswith(("M", "m"))]
+
+
+def test_missing_leaf_schematic_fails(tmp_path):
+    for cell in (ROOT / "cells").iterdir():
+        if cell.name != "edk_dlat2_1":
+            shutil.copytree(cell, tmp_path / "cells" / cell.name)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(ROOT)
+    done = subprocess.run([sys.executable, "-m", "edkeep.modes", "--cell", "edk_biser", "--table", CASES / "biser.csv",
+                           "--corner", "tt", "--schematic", "--dir", tmp_path / "run"], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
+    assert "cells/edk_dlat2_1/edk_dlat2_1.cdl: no such schematic for the subcircuit edk_dlat2_1" in done.stderr
+    assert "mismatches" not in done.stdout
+
+
 def test_signoff_environment(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f".lib {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss\n"

@@ -28,6 +28,7 @@ def build():
     cell.vwire(pull_up.x, wire, pull_up.p_span[1])
     cell.hwire(wire, stack_out.x, inverter.x)
     cell.poly_contact(inverter, wire)
+    cell.mark("xb", stack_out.x, wire)
 
     # pins
     m1 = cell.rules["m1_width"]

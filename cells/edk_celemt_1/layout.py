@@ -42,6 +42,8 @@ def build():
         cell.vwire(column.x, column.p_span[0], SP_TIE)
     cell.hwire(SN_TIE, stack_a.x, stack_b.x)
     cell.hwire(SP_TIE, stack_a.x, stack_b.x)
+    cell.mark("sn", stack_a.x, SN_TIE)
+    cell.mark("sp", stack_a.x, SP_TIE)
 
     # test enable and its inverse
     cell.vwire(inverted.x, inverted.n_span[0], inverted.p_span[1])
@@ -50,6 +52,7 @@ def build():
     cell.hwire(1.95, inverter.x, split.x)
     cell.poly_contact(split, 3.25)
     cell.hwire(3.25, inverted.x, split.x)
+    cell.mark("ten", inverted.x, 3.25)
 
     # output and keeper loop
     for column in (out, kept, out_b):
@@ -58,6 +61,7 @@ def build():
     cell.hwire(3.70, out.x, feedback.x)
     cell.poly_contact(keeper, 2.60)
     cell.hwire(2.60, keeper.x, out_b.x)
+    cell.mark("yb", out_b.x, 2.60)
 
     # pins
     for net, gate in (("A", gate_a), ("B", gate_b)):

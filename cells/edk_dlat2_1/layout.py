@@ -71,6 +71,7 @@ def build():
     cell.poly_contact(feedback1_clock, 2.27)
     cell.hwire(g1n, clock1_out.x, feedback1_clock.x)
     cell.vwire(feedback1_clock.x, 2.27, g1n)
+    cell.mark("g1n", clock1_out.x, g1n)
 
     # storage node m, from the port 1 stack across the cell to the output
     high = 3.80
@@ -84,6 +85,7 @@ def build():
     cell.poly_contact(forward, m_mid, cuts=2)
     cell.vwire(store_2.x, store_2.n_span[0], store_2.p_span[1])
     cell.poly_contact(output, m_mid, cuts=2)
+    cell.mark("m", join, (low + high) / 2)
 
     # storage node mb, joined through its own gate so that three tracks can pass its drain
     cell.poly_contact(feedback, low - 0.17, cuts=2)
@@ -92,6 +94,7 @@ def build():
     cell.hwire(mb_high, feedback.x, store_b.x)
     cell.vwire(store_b.x, store_b.n_span[0], low)
     cell.vwire(store_b.x, mb_high, store_b.p_span[1])
+    cell.mark("mb", store_b.x, low)
 
     # G2 changes track on its inverter's gate to pass under g2n
     cell.poly_contact(feedback2_clock, g2_high)
@@ -110,6 +113,7 @@ def build():
     cell.hwire(g2n_high, clock2_out.x, input2_clock.x)
     cell.vwire(clock2_out.x, clock2_out.n_span[0], g2n_low)
     cell.vwire(clock2_out.x, g2n_high, clock2_out.p_span[1])
+    cell.mark("g2n", clock2_out.x, g2n_high)
 
     # data and output
     x, y = cell.poly_contact(data1, 2.60)

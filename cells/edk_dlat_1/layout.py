@@ -53,6 +53,7 @@ def build():
     cell.poly_contact(feedback_clock, 2.27)
     cell.hwire(gn, clock_out.x, feedback_clock.x)
     cell.vwire(feedback_clock.x, 2.27, gn)
+    cell.mark("gn", clock_out.x, gn)
 
     # storage node m, joined over the feedback stack
     high = 3.80
@@ -63,6 +64,7 @@ def build():
     cell.hwire(high, store.x, join)
     cell.vwire(join, low, high)
     cell.poly_contact(forward, 2.02, cuts=2)
+    cell.mark("m", join, (low + high) / 2)
 
     # storage node mb
     mb = 3.00
@@ -70,6 +72,7 @@ def build():
     cell.poly_contact(feedback, mb, cuts=2)
     cell.poly_contact(output, mb, cuts=2)
     cell.hwire(mb, feedback.x, output.x)
+    cell.mark("mb", store_b.x, mb)
 
     # data and output
     x, y = cell.poly_contact(data, 2.60)

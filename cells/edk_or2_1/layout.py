@@ -28,6 +28,7 @@ def build():
     cell.vwire(pull_down.x, pull_down.n_span[0], wire)
     cell.hwire(wire, stack_out.x, inverter.x)
     cell.poly_contact(inverter, wire)
+    cell.mark("xb", stack_out.x, wire)
 
     # pins
     m1 = cell.rules["m1_width"]

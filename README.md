@@ -1,8 +1,8 @@
 # edkeep
 
-edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, built from thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) only. Its storage element is the BISER cell with a C-element and keeper, and it will grow into a tiled register macro with the CSER extensions for scan, snapshot and signature analysis.
+edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, built from thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) only. Its storage element is the BISER cell with a C-element and keeper, built as the bit slice `edk_biser` from the library's own leaf cells, and it will grow into a tiled register macro with the CSER extensions for scan, snapshot and signature analysis.
 
-Every layout is drawn by a klayout.db script from the rule table `tech/rules.toml` and the row template `tech/template.toml`. No PCell or kit cell is used. The schematics (`cells/NAME/NAME.cdl`) are written by hand.
+Every layout is drawn by a klayout.db script from the rule table `tech/rules.toml` and the row and slice template `tech/template.toml`. A slice's script places the leaf layouts as instances and draws only its own wiring. No PCell or kit cell is used. The schematics (`cells/NAME/NAME.cdl`) are written by hand.
 
 ## Commands
 
@@ -26,9 +26,9 @@ Sign-off is the command `signoff`, installed on the machine. The project configu
 
 | folder | contents |
 | --- | --- |
-| `tech/` | rule table and row template |
+| `tech/` | rule table, row template and slice template |
 | `cells/NAME/` | schematic, layout script and Verilog model of each cell |
-| `edkeep/` | drawing code, LEF writer, characteriser and mode-table runner |
+| `edkeep/` | drawing code for cells and slices, LEF writer, characteriser and mode-table runner |
 | `lef/`, `lib/` | committed LEF and Liberty views |
 | `flow/platform/` | OpenROAD-flow-scripts platform settings for the edkeep cells |
 | `flow/leafbank/` | the routed block: netlist, constraints and design configuration |
