@@ -15,8 +15,7 @@ CELL_GDS := $(CELLS:%=build/gds/%.gds)
 GDS := $(CELL_GDS) $(BLOCKS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/%.lef) build/lef/edk_hv_site.lef
 LEF := $(CELL_LEF) $(BLOCKS:%=build/lef/%.lef)
-CELL_NETLISTS := $(CELLS:%=build/extracted/%.spice)
-NETLISTS := $(CELL_NETLISTS) $(BLOCKS:%=build/extracted/%.spice)
+NETLISTS := $(CELLS:%=build/extracted/%.spice) $(BLOCKS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/edkeep_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v) $(BLOCKS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/doc/cells/%.rst) $(BLOCKS:%=build/doc/cells/%.rst)
@@ -71,20 +70,18 @@ build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 	test -s $@
 
 # the corner is the first word of the library's suffix (tt_3p30V_25C gives tt)
-build/lib/edkeep_%.lib: $(CELL_NETLISTS) $(CELL_LEF) $(wildcard edkeep/char/*.py)
+build/lib/edkeep_%.lib: $(NETLISTS) $(LEF) $(wildcard edkeep/char/*.py)
 	$(PYTHON) -m edkeep.char --corner $(firstword $(subst _, ,$*)) --out $@
 
 build/verilog/%.v: build/lib/edkeep_tt_3p30V_25C.lib cells/$$*/$$*.v edkeep/verilog.py
 	$(PYTHON) -m edkeep.verilog --lib $< --cell $* --source cells/$*/$*.v --out $@
 
-# the slice has no Liberty yet, so its model is used as written, with no specify block
-build/verilog/edk_biser.v: cells/edk_biser/edk_biser.v
-	mkdir -p $(@D)
-	cp $< $@
-
 # datasheets are read from the committed views, so they are remade after the copy
 build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.lib) cells/$$*/$$*.cdl edkeep/datasheet.py edkeep/char/liberty.py
 	$(PYTHON) -m edkeep.datasheet --cell $* --out $@
+
+# a slice's datasheet also gives the distances that the layout check measures on its layout
+$(BLOCKS:%=build/doc/cells/%.rst): build/doc/cells/%.rst: build/gds/%.gds cells/%/layout.py edkeep/layoutcheck.py signoff/edkeep.toml
 
 # platform for OpenROAD-flow-scripts, from the kit's technology files and the fresh views
 platform: $(PLATFORM_DIR)/config.mk

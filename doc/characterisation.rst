@@ -383,6 +383,82 @@ runs of the edge alone, from each of the four states with TE = 1, and the
 energy of that edge is not in the library. There are ten leakage states: the
 eight input vectors, with the two holding vectors under TE = 0 split by Y.
 
+Slices
+------
+
+A slice is described to Liberty by one ``statetable`` whose internal nodes are
+its storage loops. For ``edk_biser`` they are IPH2 (ph2_qn, the PH2 output),
+IPH1 (O1), ILA (the LA output), ILB (O2) and IQ (Q), and the outputs are
+``Q = IQ`` and ``SO = !ILB``. One ``latch`` or ``ff`` group holds one storage
+element, so it cannot describe four latches and a C-element, while the
+statetable gives the settled next state of all five loops for every legal
+input vector and every state. ``signoff``'s logic check simulates the slice
+against this function and the Verilog model, and its liberty check derives
+from it which input edges move which output, so a missing arc is found. The
+characteriser writes the table from the Python model of the slice
+(``edkeep/char/block.py``), one group of rows for each legal level of the
+control inputs, with an input or node left as ``-`` wherever the next state
+does not depend on it. A unit test checks that every legal vector and state
+meets exactly one row and that the row gives the model's answer.
+
+The table covers the legal input space of the slice, which the sign-off
+configuration states as ``legal`` and the datasheet lists. CLK_SYS and
+CLK_SCAN switch together, because both come from the one CLK of the control
+column, which buffers it onto two tracks only so that one strike cannot open
+both halves. SCA and SCB never run with the clock (Section 2 of "CSER:
+BISER-Based Concurrent Soft-Error Resilience"), UPDATE is raised only with
+the clock low, SCA and SCB never overlap, and neither two-port latch opens
+both ports (SCA and CAPTURE, SCB and CAPTURE). TEST is high whenever CAPTURE
+is low, as the control column drives the slices' TE (TEST | !CAPTURE). With
+TEST and CAPTURE both low, LA no longer takes D, so at a clock edge O1 and O2
+change to different values at different times, and the C-element can catch
+the moment at which they are equal. The logic check showed exactly that (Q
+went to 1 where the function holds 0) before the rule was added. Every arc,
+constraint and quiet edge of a clock pin moves both clock pins. The sign-off
+configuration also gives the power-up state (``start``): every loop at 0,
+which the Liberty statetable takes as its first state and the Verilog
+model's primitives as their ``initial`` value. Without it the liberty check
+reported that no state follows from the Liberty function.
+
+Sixteen input edges move an output in that space, in eight timing groups:
+CLK_SYS and CLK_SCAN each to Q and SO, SCB to Q and SO, UPDATE to Q (all
+``rising_edge``) and TEST to Q (``combinational``, non-unate, on the rising
+edge only). The two clock pins give the same tables, because they move
+together. SCA has no arc to SO, because LB is closed whenever SCA is high,
+and D and SI reach the outputs only through a clock edge.
+
+Each arc edge has many side states, up to 48. The delay of an arc must be
+that of its slowest side state, so the characteriser first runs every
+candidate at the middle point of the grid (0.3 ns, 7 fF). It then runs the
+3 by 3 table (0.05, 0.3 and 2 ns, and 1, 7 and 50 fF) in the slowest state
+and in up to two more whose delay there is within 15 % of it, and writes the
+largest value of each point. One state alone was not enough: at 50 fF a
+state that is not the slowest at 7 fF gave an SCB to Q delay 7.5 % longer
+than the table.
+Candidates that differ only in the level of D or SI while no open latch port
+takes that input are run once, and the CLK_SCAN arcs take the state found
+for CLK_SYS. Each run starts from ``.ic`` lines that set
+the storage nets of every closed loop, and leaves open latches to their
+inputs.
+
+Setup and hold are scalar, found by the six-step bisection of the latches on
+the storage nets that the closing edge leaves. The clock edge closes PH2
+(``xph2_m``) and, through the scan clock inverter and the AND2, LA
+(``xla_m``), and D must reach both in time, so a trial passes only when both
+nets keep the wanted level. The result is written against CLK_SYS and
+against CLK_SCAN. SI is checked against the fall of SCA on ``xla_m``. The
+brackets are -0.4 to 0.6 ns for setup and -0.6 to 0.4 ns for hold, because
+the slice's clock inverters and gating move the closing point away from the
+latch's own. Judged on LA alone, the setup of D was 22 ps at tt, and the
+sign-off arcs check still saw Q move at 51 ps, because PH2 closes first.
+
+Leakage is written for a sample of twelve states, two stored values in each
+of the system mode with the clocks low and high, with D at 0 and 1, the shift
+state and the economy state, each with a ``when`` over the inputs and both
+outputs. The energy of every input is measured for a rise and the fall back
+from the first of those states in which neither edge moves an output, and
+written under a ``when`` over the other inputs.
+
 Cells without logic
 -------------------
 
@@ -442,6 +518,10 @@ trial of a constraint search is an ngspice process of its own, and about
 Limitations
 -----------
 
+- The sign-off arcs check does not simulate the setup and hold of SI against
+  SCA, because no legal input sequence shows the stored bit at an output
+  before SCB moves it on. Only the characteriser's own bisection on the LA
+  storage net stands behind those figures.
 - Constraints are scalars at 50 ps edges. The sign-off arcs check simulates
   setup and hold again at those edges, but not the pulse width, which
   ``tests/test_latch.py`` compares once with a hand-written deck.

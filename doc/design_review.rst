@@ -13,10 +13,11 @@ the rule table, the row and slice templates, the leaf cells (``edk_inv_1``,
 ``edk_buf_4``, ``edk_celem_1``, ``edk_celemt_1``, ``edk_dlat_1``,
 ``edk_dlat2_1``, ``edk_and2_1``, ``edk_or2_1``, ``edk_mux2_1`` and
 ``edk_tap_1``), the BISER slice ``edk_biser`` with its mode sequences
-(bench ``modes_biser``), the characteriser, the Table 1 benches
-(``modes_celem``, and ``modes_celemt`` with the test bypass) and the routed
-block ``flow/leafbank``. The slice has no Liberty, spacing check or cut
-check yet.
+(bench ``modes_biser``), its Liberty and its layout checks (bench
+``layout_biser`` with the ``pair_inside_spacing`` and ``o1_single_cut``
+faults), the characteriser, the Table 1 benches (``modes_celem``, and
+``modes_celemt`` with the test bypass) and the routed block
+``flow/leafbank``.
 
 .. list-table::
    :header-rows: 1
@@ -92,14 +93,12 @@ check yet.
        or LB) is at least 4.0 um apart. The system latches sit together at
        one end of row 0 and the scan latches at the far end of row 1. Row 0
        is unflipped and row 1 flipped.
-     - Partly built. R17 replaced the placement by row: ``edk_biser``
-       places the system group at the left end of both rows, the scan group
-       at the right end and the C-element in a column between them, with
-       3.84 um between the outlines of neighbouring groups, which is 4.05 um
-       between their Activ at the leaf cells' side margins of 0.105 um
-       (``tests/test_slice.py`` checks the outline gaps). Nothing measures
-       the Activ distance yet. The spacing check and the
-       ``pair_inside_spacing`` fault arrive with the slice's layout checks.
+     - Covered for ``edk_biser``. R17 replaced the placement by row: the
+       system group fills the left end of both rows, the scan group the right
+       end and the C-element a column between them. The spacing check
+       (bench ``layout_biser``, row ``biser_spacing``) measures every Activ
+       of every net of each group, and the ``pair_inside_spacing`` fault,
+       which moves LA next to PH1, must fail it.
    * - R6
      - Table 2 cannot see a bypassed snapshot AND gate. The faulty LB enable
        SCB | CLK equals the correct one whenever CAPTURE = 1 or CLK is low,
@@ -165,7 +164,7 @@ A second reading of the plan and the specification found the cases below. S1 to 
    * - S2
      - The spacing rule covers only PH1 and PH2 against LA and LB. One particle between PH1 and the C-element can flip PH1 and pull Q down at once, and the keeper then holds the wrong Q until the next edge.
      - The C-element output and keeper nets form a third group, at least 4.0 um from the storage nets of all four latches, in the slice template and the spacing check.
-     - Partly built. ``edk_biser`` places the C-element (``xcel``) in a column with 3.84 um between its outline and those of both latch groups, and labels Q and the keeper net ``xcel_yb`` in the top cell. The spacing check that measures it arrives with the slice's layout checks.
+     - Covered for ``edk_biser``. The C-element (``xcel``) stands in a column between the two latch groups, Q and the keeper net ``xcel_yb`` are labelled in the top cell, and the spacing check measures the C-element group against both latch groups (bench ``layout_biser``, row ``biser_spacing``).
    * - S3
      - Q = D through an inverting C-element needs O2 = !D, so each slice gives SO = O2 = !SI and alternate bits of the register load and read back inverted. A flush test and a bench whose expected values come from the Verilog model both pass.
      - SO is driven by an inverter on O2. SI to SO, SI to Q after UPDATE and D to SO are all non-inverting, and the register sequences check each bit's Q.
@@ -207,7 +206,7 @@ One more reviewer read the requirements and the plan with S1 to S5 folded in, an
      - The three spacing groups left out each half's clock and enable nodes and the places where O1 and O2 enter the other half. One track through LB's enable and Q (stand-in: 150 fC each at tt), through the system clock and Q, or through PH1's storage node and the O2 diffusion of a pass-gate UPDATE port leaves the keeper holding a wrong Q.
      - medium
      - B3 and E4. The groups are taken by half (system, scan, C-element), measured on every Activ of every net of a group, and a net enters another group's cell only on gates. The groups are separated in x and each uses both rows.
-     - Partly built. ``edk_dlat2_1`` takes both data inputs on clocked-inverter gates, never on diffusion (``cells/edk_dlat2_1/edk_dlat2_1.cdl``). ``edk_biser`` groups its cells by half, separated in x, each group in both rows, and O1 and O2 enter other groups' cells only on gates. The spacing check and the ``pair_inside_spacing`` fault arrive with the slice's layout checks.
+     - Partly built. ``edk_dlat2_1`` takes both data inputs on clocked-inverter gates, never on diffusion (``cells/edk_dlat2_1/edk_dlat2_1.cdl``). ``edk_biser`` groups its cells by half, separated in x, each group in both rows, and O1 and O2 enter other groups' cells only on gates. The spacing check counts every diffusion of a net in the group that drives it, and stops on a net with diffusion in two groups, so an O2 diffusion inside PH1 would be measured against PH1's storage node. The ``pair_inside_spacing`` fault covers the placement.
    * - R18
      - The end keep-out of S5 (1.40 um) fails NW.b1. The macro's end NWell and a neighbour's, on different nets until the power grid joins them, keep only 0.16 um of PWell against 1.8 um. The thin-oxide keep-out of the row template (0.86 um) left no PWell at all between a 3.3 V and a 1.2 V NWell.
      - medium

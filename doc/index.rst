@@ -21,4 +21,5 @@ edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, drawn in thick-o
    characterisation
    flow
    modes
+   layout_checks
    design_review

@@ -61,7 +61,7 @@ Device bands and implants
 
 The NWell, pSD and ThickGateOx shapes reach past the cell outline by the same amount in every cell, so abutted cells merge them. No DigiBnd marker is drawn, so the relaxed rules inside it are never relied on.
 
-Transistors are placed as columns of diffusion and gate at the closest pitch the rule table allows. Gate poly runs vertically through both bands. Contacts on a gate lie in the gap between the bands. Gates of one net can be joined there by a horizontal GatPoly strap, which keeps 0.07 um (Gat.d) from every Activ. Where two devices of different width share a diffusion, contacted or not, the wider Activ ends 0.07 um (Gat.d) short of the narrower gate.
+Transistors are placed as columns of diffusion and gate at the closest pitch the rule table allows. Gate poly runs vertically through both bands. Contacts on a gate lie in the gap between the bands. Gates of one net can be joined there by a horizontal GatPoly strap, which keeps 0.07 um (Gat.d) from every Activ. Where two devices of different width share a diffusion, contacted or not, the wider Activ ends 0.07 um (Gat.d) short of the narrower gate. A contacted diffusion can also ask for a number of cuts that its gates are too narrow to hold. Its Activ is then drawn tall enough for them at the contacts only, and ends 0.07 um short of each narrower gate in the same way, so the device widths do not change.
 
 A clocked inverter has complementary clocks on its NMOS and PMOS devices at the same place in the stack, so its gate column is split into an NMOS piece and a PMOS piece. Both pieces end in the gap, at least 0.18 um (Gat.c) past their Activ and at least 0.25 um from each other (the rule table's gate space, Gat.b1, which is wider than the 0.18 um of Gat.b), and a contact must lie wholly on one piece. A strap may join the pieces of one net in neighbouring split columns, and keeps 0.25 um from every piece of another net. Where the devices of a cell cannot form one diffusion strip, a strip ends and the next begins 0.21 um (Act.b) further on.
 

@@ -1,7 +1,10 @@
 import argparse
+import contextlib
 import importlib.util
+import io
 import os
 import re
+import tomllib
 import sys
 from pathlib import Path
 
@@ -215,18 +218,96 @@ def render_block(cell, root=ROOT):
     rows = [[port, directions[port].lower(), place(pins[port], width, height)] for port in ports]
     lines += table(["Pin", "Direction", "Layer and place"], rows)
 
+    libraries = {corner: (liberty.read(root / path), path) for corner, path in CORNERS}
+    lines += block_timing(cell, libraries, module_legal(cell, root))
+
     placed, module = floorplan(cell, root)
     lines += ["", "Floorplan", "---------", ""]
     lines += [f"Positions are in um from the lower left corner of the slice. Row 0 runs from y = 0 to "
               f"{height / 2:g} um and row 1, mirrored, from {height / 2:g} to {height:g} um. The groups are kept "
               f"at least {module.SPACING:g} um apart on every Activ of their nets.", ""]
     lines += table(["Instance", "Leaf cell", "Group", "Row", "x from", "x to"], placed)
-    lines += ["", "Source of the figures", "---------------------", "",
+    lines += [""] + spacing(cell, root)
+    lines += ["Source of the figures", "---------------------", "",
               "The outline, the pins and the positions are read from the committed LEF, which ``make views`` writes "
               "from the layout that the script builds, and from the placement table of the script itself. The "
-              "``signoff run`` lvs check reports the drawn extent of the layout, wells and thick-oxide overhang "
-              f"included, as the figure {cell}.area_um2.", ""]
+              "timing, capacitance and leakage are read from the committed Liberty files, which the ``make views`` "
+              "run that last changed them wrote with the characteriser on the netlist that ``signoff extract`` "
+              "writes. The distances and cuts are printed by ``python3 -m edkeep.layoutcheck`` on the layout that "
+              "``make`` builds. The ``signoff run`` lvs check reports the drawn extent of the layout, wells and "
+              f"thick-oxide overhang included, as the figure {cell}.area_um2.", ""]
     return "\n".join(lines)
+
+
+def module_legal(cell, root):
+    """The legal input space of a block from the sign-off configuration."""
+    with open(root / "signoff" / "edkeep.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    entry = next((item for item in config.get("cell", []) if item.get("name") == cell), None)
+    if entry is None or not entry.get("legal"):
+        raise DatasheetError(f"signoff/edkeep.toml: {cell} has no [[cell]] with a legal input space")
+    return entry["legal"]
+
+
+def block_timing(cell, libraries, legal):
+    lines = ["", "Legal inputs", "------------", "",
+             "The slice is characterised and signed off for the inputs that satisfy the Liberty expression below. "
+             "CLK_SYS and CLK_SCAN switch together, the scan clocks never run with the clock, UPDATE rises only "
+             "with the clock low, and no two-port latch opens both ports.", "", f"``{legal}``", ""]
+    for corner, (library, path) in libraries.items():
+        group = find_cell(library, cell, path)
+        title = f"Timing at {corner}"
+        lines += [title, "-" * len(title), ""]
+        lines += [f"Figures are read from ``{path}`` at an input slew of 0.3 ns and a load of 7 fF, the middle "
+                  "point of each 3 by 3 table, in the slowest side state of each arc. Thresholds are 50 % for delay "
+                  "and 20 % to 80 % for transition.", ""]
+        rows = []
+        for pin in group.all("pin"):
+            for timing in pin.all("timing"):
+                figures = [f"{middle(timing.first(kind), path) * 1000:.0f}" if timing.first(kind) is not None else ""
+                           for kind in TABLES]
+                if any(figures):
+                    kind = "rising edge" if timing.get("timing_type") == "rising_edge" else "level"
+                    rows.append([f"{timing.get('related_pin')} to {pin.name}", kind] + figures)
+        if not rows:
+            raise DatasheetError(f"{path}: {cell} has no timing table")
+        lines += table(["Arc", "Input", "Rise delay (ps)", "Fall delay (ps)", "Rise transition (ps)",
+                        "Fall transition (ps)"], rows) + [""]
+        lines += constraints(group, path)
+        caps = []
+        for pin in group.all("pin"):
+            if pin.get("direction") == "input":
+                caps.append([pin.name, f"{float(pin.get('capacitance')) * 1000:.2f}"])
+        lines += table(["Input", "Capacitance (fF)"], caps) + [""]
+        leakage, unit = cell_leakage(library, cell, path)
+        lines += [f"The mean leakage over the sampled states listed in the Liberty file is {leakage:.4g} {unit}.", ""]
+    return lines
+
+
+def spacing(cell, root):
+    """Smallest Activ distance of each pair of groups and the single-cut count, from the layout check."""
+    from edkeep import layoutcheck
+
+    gds = root / "build" / "gds" / f"{cell}.gds"
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        status = layoutcheck.main(["--cell", cell, "--gds", str(gds)])
+    if status:
+        raise DatasheetError(f"{gds}: the layout check of {cell} failed")
+    rows, cuts = [], None
+    for line in out.getvalue().splitlines():
+        found = re.match(r"spacing (.+?) to (.+?): ([\d.]+) um, from (.+?) Activ .*? to (.+?) Activ", line)
+        if found:
+            rows.append([f"{found[1]} to {found[2]}", found[3], found[4], found[5]])
+        elif line.startswith("single_cuts = "):
+            cuts = int(line.split("=")[1])
+    if not rows or cuts is None:
+        raise DatasheetError(f"{gds}: the layout check of {cell} printed no spacing or cut count")
+    return ["Redundant groups", "----------------", "",
+            "The smallest distance between the Activ of two groups, over every net of each group, with the nets "
+            f"whose Activ sets it. The limit is 4.0 um. {cuts} connection{'' if cuts == 1 else 's'} of a storage "
+            "net, O1, O2, Q or the keeper net has a single cut.", ""] + \
+        table(["Groups", "Distance (um)", "Net in the first group", "Net in the second group"], rows) + [""]
 
 
 def render(cell, root=ROOT):
@@ -356,12 +437,12 @@ def constraints(cell_group, path):
     for pin in cell_group.all("pin"):
         for timing in pin.all("timing"):
             kind = timing.get("timing_type")
-            if kind not in ("setup_falling", "hold_falling"):
+            if kind not in ("setup_falling", "hold_falling", "setup_rising", "hold_rising"):
                 continue
             where = f"{path}: {cell_group.name}/{pin.name}"
             figures = [f"{liberty.scalar(timing.first(f'{edge}_constraint'), where) * 1000:.1f}" for edge in ("rise", "fall")]
-            rows.append([f"{kind.split('_')[0].capitalize()} of {pin.name}", f"{timing.get('related_pin')} falling"]
-                        + figures)
+            check, edge = kind.split("_")
+            rows.append([f"{check.capitalize()} of {pin.name}", f"{timing.get('related_pin')} {edge}"] + figures)
         width = pin.get("min_pulse_width_high")
         if width is not None:
             rows.append([f"Pulse width of {pin.name} high", "", f"{float(width) * 1000:.1f}", ""])
@@ -369,12 +450,14 @@ def constraints(cell_group, path):
         return []
     if cell_group.first("latch") is not None:
         form = "a ``latch`` group"
+    elif cell_group.first("statetable") is not None and " " in cell_group.first("statetable").name.split(",")[-1].strip():
+        form = "a ``statetable`` with one internal node for each storage loop"
     elif cell_group.first("statetable") is not None:
         form = "a ``statetable`` whose rows leave out every state with two enables high"
     else:
         raise DatasheetError(f"{path}: {cell_group.name} has constraints but neither a latch group nor a statetable")
-    lines = [f"The Liberty cell describes the storage with {form}. Setup and hold are taken against the closing "
-             "(falling) edge of the enable, for a rising and a falling data edge. They and the pulse width were "
+    lines = [f"The Liberty cell describes the storage with {form}. Setup and hold are taken against the edge that "
+             "closes the latch, for a rising and a falling data edge. They and the pulse width, where one is listed, were "
              "found by a bisection of six steps with 50 ps edges on data and enable.", ""]
     return lines + table(["Constraint", "Against", "Data rise (ps)", "Data fall (ps)"], rows) + [""]
 

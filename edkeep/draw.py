@@ -64,6 +64,7 @@ class Diff:
     p_contact: bool = True
     n_window: tuple = None
     p_window: tuple = None
+    min_cuts: int = 1
 
 
 class Break:
@@ -182,13 +183,25 @@ class Cell:
                 widths.append(getattr(columns[neighbour].item, side))
         return widths
 
+    def contact_height(self, cuts):
+        """Activ height that holds a column of cuts with its Cnt.c enclosure."""
+        r = self.rules
+        return cuts * r["cont_size"] + (cuts - 1) * r["cont_space"] + 2 * r["activ_over_cont"]
+
+    def _diff_height(self, diff, widths, contacted):
+        """Activ height of a diffusion in one band: its widest gate, or more where its contacts need it."""
+        height = max(widths)
+        if contacted and diff.min_cuts > 1:
+            height = max(height, self.snap(self.contact_height(diff.min_cuts)))
+        return height
+
     def _diff_to_gate(self, diff, gate, columns, diff_index, contact_to_gate, jog_to_gate):
         step = gate.length / 2 + self.rules["gate_space"] / 2
         for side, net, contacted in (("wn", diff.n, diff.n_contact), ("wp", diff.p, diff.p_contact)):
             if not net:
                 continue
             widths = self._neighbour_widths(columns, diff_index, side)
-            wider = max(widths) > getattr(gate, side) + 1e-9
+            wider = self._diff_height(diff, widths, contacted) > getattr(gate, side) + 1e-9
             if contacted:
                 step = max(step, gate.length / 2 + (jog_to_gate if wider else contact_to_gate))
             elif wider:
@@ -225,8 +238,8 @@ class Cell:
                 if left is None and right is None:
                     raise ValueError(f"{self.name}: diffusion {net} has no gate beside it")
                 widths = [getattr(c.item, side) for c in (left, right) if c]
-                width = max(widths)
                 contacted = getattr(item, contact_attr)
+                width = self._diff_height(item, widths, contacted)
                 y1, y2 = self._band(bottom_aligned, width)
                 x1 = column.x - end if left is None else column.x
                 x2 = column.x + end if right is None else column.x
@@ -249,6 +262,9 @@ class Cell:
                 self.rect("Activ", x1, y1, x2, y2)
                 if contacted:
                     cuts = self._cuts(y1, y2, getattr(item, f"{net_attr}_window"))
+                    if len(cuts) < item.min_cuts:
+                        raise ValueError(f"{self.name}: diffusion {net} has room for {len(cuts)} of its "
+                                         f"{item.min_cuts} contacts")
                     for cy in cuts:
                         self.rect("Cont", column.x - cont / 2, cy - cont / 2, column.x + cont / 2, cy + cont / 2)
                     setattr(column, f"{net_attr}_cuts", cuts)

@@ -20,9 +20,11 @@ def largest(values):
 
 def entry(group, where):
     rows = liberty.values(group)
-    if len(rows) <= SLEW_ENTRY or any(len(row) <= LOAD_ENTRY for row in rows):
-        raise CharError(f"{where}: {group.kind} is smaller than {SLEW_ENTRY + 1} by {LOAD_ENTRY + 1}")
-    return rows[SLEW_ENTRY][LOAD_ENTRY], min(map(min, rows)), max(map(max, rows))
+    # a slice's 3 by 3 table is read at its middle slew and load
+    slew, load = (1, 1) if len(rows) == 3 and all(len(row) == 3 for row in rows) else (SLEW_ENTRY, LOAD_ENTRY)
+    if len(rows) <= slew or any(len(row) <= load for row in rows):
+        raise CharError(f"{where}: {group.kind} is smaller than {slew + 1} by {load + 1}")
+    return rows[slew][load], min(map(min, rows)), max(map(max, rows))
 
 
 def delays(library, cell_name, where):
@@ -75,6 +77,7 @@ def checks(library, cell_name, where):
     cell = find_cell(library, cell_name, where)
     edges, found = set(), []
     for pin in cell.all("pin"):
+        closing = {}
         if pin.get("min_pulse_width_high") is not None:
             width = float(pin.get("min_pulse_width_high"))
             found.append(("width", pin.name, None, (width, width, width)))
@@ -83,18 +86,23 @@ def checks(library, cell_name, where):
             kind, related = timing.get("timing_type"), str(timing.get("related_pin", ""))
             if kind == "rising_edge":
                 edges.add((related, pin.name))
-            elif kind in ("setup_falling", "hold_falling"):
+            elif kind in ("setup_falling", "hold_falling", "setup_rising", "hold_rising"):
                 values = [liberty.scalar(timing.first(f"{edge}_constraint"), f"{where}: {cell_name}/{pin.name}")
                           for edge in ("rise", "fall") if timing.first(f"{edge}_constraint") is not None]
                 if not values:
                     raise CharError(f"{where}: {cell_name}/{pin.name} has a {kind} check with no constraint")
-                pairs[kind.split("_")[0], related] = (largest(values), min(values), max(values))
+                check, edge = kind.split("_")
+                pairs[check, related] = (largest(values), min(values), max(values))
+                closing.setdefault(related, set()).add("posedge" if edge == "rising" else "negedge")
             elif kind not in (None, "combinational"):
                 raise CharError(f"{where}: {cell_name}/{pin.name} has a timing type {kind} that the model cannot carry")
         for related in sorted({related for _, related in pairs}):
             if ("setup", related) not in pairs or ("hold", related) not in pairs:
                 raise CharError(f"{where}: {cell_name}/{pin.name} needs both setup and hold against {related}")
-            found.append(("setuphold", pin.name, related, pairs["setup", related], pairs["hold", related]))
+            if len(closing[related]) != 1:
+                raise CharError(f"{where}: {cell_name}/{pin.name} is checked against both edges of {related}")
+            (edge,) = closing[related]
+            found.append(("setuphold", pin.name, related, pairs["setup", related], pairs["hold", related], edge))
     return edges, found
 
 
@@ -106,9 +114,8 @@ def specify_lines(paths, indent, edges=(), constraints=()):
             text = f"({figure(*timing['rise'])}, {figure(*timing['fall'])})"
         else:
             text = figure(*next(iter(timing.values())))
-        if (source, output) in edges:
-            if source not in data:
-                raise CharError(f"the edge of {source} to {output} has no data pin checked against {source}")
+        # an edge that no data pin is checked against (a scan or update clock of a slice) gets a plain path
+        if (source, output) in edges and source in data:
             lines.append(f"{indent}(posedge {source} => ({output} : {data[source]})) = {text};")
         else:
             lines.append(f"{indent}({source} => {output}) = {text};")
@@ -116,8 +123,8 @@ def specify_lines(paths, indent, edges=(), constraints=()):
         if kind == "width":
             lines.append(f"{indent}$width(posedge {pin}, {figure(*values[0])});")
         else:
-            setup, hold = values
-            lines.append(f"{indent}$setuphold(negedge {related}, {pin}, {figure(*setup)}, {figure(*hold)});")
+            setup, hold, edge = values
+            lines.append(f"{indent}$setuphold({edge} {related}, {pin}, {figure(*setup)}, {figure(*hold)});")
     return lines
 
 

@@ -22,7 +22,7 @@ MACRO edk_biser
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.475 12.95 18.675 14.28 ;
+        RECT 18.445 12.95 18.645 14.28 ;
     END
   END Q
   PIN SI
@@ -112,7 +112,7 @@ MACRO edk_biser
         RECT 6.935 7.36 7.095 9.7 ;
         RECT 7.235 4.58 7.395 6.92 ;
         RECT 9.275 4.58 9.435 6.92 ;
-        RECT 15.495 7.36 15.655 9.7 ;
+        RECT 15.465 7.36 15.625 9.7 ;
         RECT 20.375 7.36 20.535 8 ;
         RECT 25.665 7.36 25.825 9.7 ;
         RECT 25.765 4.48 25.925 6.92 ;
@@ -150,7 +150,7 @@ MACRO edk_biser
         RECT 2.535 12.73 2.695 14.06 ;
         RECT 5.595 12.73 5.755 14.06 ;
         RECT 6.935 12.73 7.095 14.06 ;
-        RECT 15.495 12.73 15.655 14.06 ;
+        RECT 15.465 12.73 15.625 14.06 ;
         RECT 20.375 13.42 20.535 14.06 ;
         RECT 25.665 12.73 25.825 14.06 ;
         RECT 27.205 13.075 27.365 14.06 ;
@@ -245,34 +245,34 @@ MACRO edk_biser
       RECT 9.69 3.32 9.85 3.92 ;
       RECT 10.08 5.84 10.29 6.54 ;
       RECT 10.105 0.61 10.265 5.84 ;
-      RECT 14.635 7.75 14.795 10.95 ;
-      RECT 14.635 10.95 16.74 11.11 ;
-      RECT 14.635 11.11 14.795 13.58 ;
-      RECT 15.025 11.98 15.235 12.25 ;
-      RECT 15.025 12.25 16.74 12.41 ;
-      RECT 15.025 12.41 15.235 12.68 ;
-      RECT 15.885 11.33 16.095 12.03 ;
-      RECT 16.325 7.58 18.145 7.74 ;
-      RECT 16.325 7.74 16.485 9.7 ;
-      RECT 16.325 12.73 16.485 13.68 ;
-      RECT 16.325 13.68 17.985 13.84 ;
-      RECT 16.74 10.9 16.9 11.16 ;
-      RECT 16.74 12.2 16.9 12.46 ;
-      RECT 17.155 8 17.315 10.5 ;
-      RECT 17.155 10.5 20.79 10.66 ;
-      RECT 17.155 10.66 17.315 13.41 ;
-      RECT 17.545 11.33 17.755 12.03 ;
-      RECT 17.985 7.74 18.145 9.7 ;
-      RECT 17.985 12.73 18.145 13.84 ;
-      RECT 18.47 12.95 18.68 13.65 ;
-      RECT 18.495 7.74 18.655 10.5 ;
-      RECT 18.495 10.66 18.655 12.95 ;
-      RECT 18.495 13.65 18.655 13.68 ;
-      RECT 19.435 11.55 19.595 11.6 ;
-      RECT 19.435 11.6 21.205 11.76 ;
-      RECT 19.435 11.76 19.595 11.81 ;
-      RECT 20.79 10.45 20.95 10.71 ;
-      RECT 21.205 7.74 21.365 13.68 ;
+      RECT 14.605 7.75 14.765 10.95 ;
+      RECT 14.605 10.95 16.71 11.11 ;
+      RECT 14.605 11.11 14.765 13.58 ;
+      RECT 14.995 11.98 15.205 12.25 ;
+      RECT 14.995 12.25 16.71 12.41 ;
+      RECT 14.995 12.41 15.205 12.68 ;
+      RECT 15.855 11.33 16.065 12.03 ;
+      RECT 16.295 7.58 18.115 7.74 ;
+      RECT 16.295 7.74 16.455 9.7 ;
+      RECT 16.295 12.73 16.455 13.68 ;
+      RECT 16.295 13.68 17.955 13.84 ;
+      RECT 16.71 10.9 16.87 11.16 ;
+      RECT 16.71 12.2 16.87 12.46 ;
+      RECT 17.125 8 17.285 10.5 ;
+      RECT 17.125 10.5 20.79 10.66 ;
+      RECT 17.125 10.66 17.285 13.41 ;
+      RECT 17.515 11.33 17.725 12.03 ;
+      RECT 17.955 7.74 18.115 9.7 ;
+      RECT 17.955 12.73 18.115 13.84 ;
+      RECT 18.44 12.95 18.65 13.65 ;
+      RECT 18.465 7.74 18.625 10.5 ;
+      RECT 18.465 10.66 18.625 12.95 ;
+      RECT 18.465 13.65 18.625 13.68 ;
+      RECT 19.435 11.38 19.595 11.6 ;
+      RECT 19.435 11.6 21.235 11.76 ;
+      RECT 19.435 11.76 19.595 11.98 ;
+      RECT 20.79 10.28 20.95 10.88 ;
+      RECT 21.235 7.74 21.395 13.68 ;
       RECT 25.765 0.61 25.925 2.02 ;
       RECT 25.765 2.02 27.9 2.18 ;
       RECT 26.055 11.23 26.265 11.93 ;
@@ -398,12 +398,12 @@ MACRO edk_biser
       RECT 12.13 -0.1 12.83 0.1 ;
       RECT 12.13 14.18 12.83 14.38 ;
       RECT 12.38 0.1 12.58 14.18 ;
-      RECT 14.78 8.09 15.48 8.29 ;
-      RECT 15.03 8.29 15.23 12.68 ;
-      RECT 15.64 7.67 16.34 7.87 ;
-      RECT 15.89 7.87 16.09 12.03 ;
-      RECT 17.3 6.83 18 7.03 ;
-      RECT 17.55 7.03 17.75 12.03 ;
+      RECT 14.75 8.09 15.45 8.29 ;
+      RECT 15 8.29 15.2 12.68 ;
+      RECT 15.61 7.67 16.31 7.87 ;
+      RECT 15.86 7.87 16.06 12.03 ;
+      RECT 17.27 6.83 17.97 7.03 ;
+      RECT 17.52 7.03 17.72 12.03 ;
       RECT 23.17 -0.1 23.87 0.1 ;
       RECT 23.17 14.18 23.87 14.38 ;
       RECT 23.42 0.1 23.62 14.18 ;
@@ -449,7 +449,7 @@ MACRO edk_biser
       RECT 1.295 7.25 8.195 7.45 ;
       RECT 2.68 3.89 36.88 4.09 ;
       RECT 7.38 6.83 38.74 7.03 ;
-      RECT 9.835 7.67 16.34 7.87 ;
+      RECT 9.835 7.67 16.31 7.87 ;
       RECT 25.66 4.73 26.675 4.93 ;
       RECT 28.045 0.95 36.02 1.15 ;
       RECT 29.485 13.13 31.32 13.33 ;

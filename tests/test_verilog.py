@@ -81,3 +81,20 @@ def test_missing_arcs_fail(tmp_path, capsys, cell, source, message):
     assert status == 1
     assert message in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_slice_checks_keep_their_clock_edge():
+    constraints = [("setuphold", "D", "CLK_SYS", (0.08, 0.08, 0.08), (-0.01, -0.01, -0.01), "posedge"),
+                   ("setuphold", "SI", "SCA", (0.18, 0.18, 0.18), (-0.12, -0.12, -0.12), "negedge")]
+    paths = {("CLK_SYS", "Q"): {"rise": (0.63, 0.1, 0.9), "fall": (0.41, 0.1, 0.9)},
+             ("UPDATE", "Q"): {"rise": (0.61, 0.1, 0.9), "fall": (0.41, 0.1, 0.9)}}
+    lines = verilog.specify_lines(paths, "  ", edges={("CLK_SYS", "Q"), ("UPDATE", "Q")}, constraints=constraints)
+    assert lines == ["  (posedge CLK_SYS => (Q : D)) = (0.6300, 0.4100);",
+                     "  (UPDATE => Q) = (0.6100, 0.4100);",
+                     "  $setuphold(posedge CLK_SYS, D, 0.0800, -0.0100);",
+                     "  $setuphold(negedge SCA, SI, 0.1800, -0.1200);"]
+
+
+def test_three_by_three_table_is_read_at_its_middle(monkeypatch):
+    monkeypatch.setattr(liberty, "values", lambda group: [[1, 2, 3], [4, 5, 6], [7, 8, 9]])
+    assert verilog.entry(None, "case") == (5, 1, 9)

@@ -214,6 +214,33 @@ def test_narrow_gate_beside_uncontacted_diffusion_keeps_gat_d():
     assert narrow.x - inner.x == pytest.approx(0.08 + 0.07 + 0.07 + 0.225)
 
 
+def test_two_cut_drain_beside_narrow_gate():
+    # two cuts need 0.64 um of Activ, which ends Gat.d short of the 0.3 um keeper gate
+    cell = Cell("keeper")
+    cell.place([Diff("Y", "Y", min_cuts=2), Gate("yb", 1.5, 0.3, 0.3), Diff("VSS", "VDD")])
+    drain, gate = cell.columns[0], cell.columns[1]
+    assert gate.x - drain.x == pytest.approx(0.08 + 0.07 + 0.07 + 0.75)
+    cell.frame()
+    cell.draw_devices()
+    assert drain.n_cuts == pytest.approx([0.73, 1.07])
+    assert drain.p_cuts == pytest.approx([6.07, 6.41])
+    poly = db.Region(cell.top.shapes(cell.layers["GatPoly"]))
+    channels = [box.height() * 0.001 for box in (polygon.bbox() for polygon in (activ_in_band(cell, 0.5, 6.7) & poly).each())]
+    assert channels == pytest.approx([0.3, 0.3])
+    wide = activ_in_band(cell, 0.89, 6.25)
+    assert not wide.is_empty()
+    assert wide.separation_check(poly, 70).is_empty()
+    assert not wide.separation_check(poly, 71).is_empty()
+
+
+def test_two_cut_drain_without_room_fails():
+    cell = Cell("keeper")
+    cell.place([Diff("Y", "Y", n_window=(0.90, None), min_cuts=2), Gate("yb", 1.5, 0.3, 0.3), Diff("VSS", "VDD")])
+    cell.frame()
+    with pytest.raises(ValueError, match="room for 1 of its 2 contacts"):
+        cell.draw_devices()
+
+
 def test_latch_width_by_hand():
     # nine steps of 0.415, four of 0.35 across stacks, 0.445 at the jog to the clock inverter, 0.51 at the break
     cell = build("edk_dlat_1")

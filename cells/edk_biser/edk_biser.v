@@ -5,6 +5,9 @@ primitive edk_biser_latch (qn, d, g);
   reg qn;
   input d, g;
 
+  // power-up state of sign-off's logic check, which starts every storage node of the slice at 0
+  initial qn = 0;
+
   table
   // d g : qn : qn+
      0 1 : ? : 1;
@@ -19,6 +22,8 @@ primitive edk_biser_latch2 (q, d1, g1, d2, g2);
   output q;
   reg q;
   input d1, g1, d2, g2;
+
+  initial q = 0;
 
   table
   // d1 g1 d2 g2 : q : q+
@@ -47,6 +52,8 @@ primitive edk_biser_celement (y, a, b, te);
   output y;
   reg y;
   input a, b, te;
+
+  initial y = 0;
 
   table
   // a b te : y : y+
@@ -90,5 +97,20 @@ module edk_biser (D, Q, SI, SO, TEST, CAPTURE, UPDATE, SCA, SCB, CLK_SYS, CLK_SC
 
   // output
   edk_biser_celement cel (Q, o1, o2, TEST);
+
+  specify
+    // generated from the typical Liberty by: python3 -m edkeep.verilog --lib build/lib/edkeep_tt_3p30V_25C.lib --cell edk_biser --source cells/edk_biser/edk_biser.v --out build/verilog/edk_biser.v
+    (posedge CLK_SCAN => (Q : D)) = (0.7281, 0.7995);
+    (posedge CLK_SYS => (Q : D)) = (0.7281, 0.7995);
+    (SCB => Q) = (1.0243, 1.0455);
+    (TEST => Q) = (0.2740, 0.1454);
+    (UPDATE => Q) = (0.6145, 0.4070);
+    (posedge CLK_SCAN => (SO : D)) = (0.6066, 0.7273);
+    (posedge CLK_SYS => (SO : D)) = (0.6066, 0.7273);
+    (SCB => SO) = (0.5945, 0.7161);
+    $setuphold(posedge CLK_SCAN, D, 0.084375, 0.0250);
+    $setuphold(posedge CLK_SYS, D, 0.084375, 0.0250);
+    $setuphold(negedge SCA, SI, 0.1781, -0.115620);
+  endspecify
 endmodule
 `endcelldefine

@@ -27,6 +27,15 @@ GROUPS = {
     "scan": ["xla", "xlb", "xscan", "xand", "xor", "xso"],
 }
 
+# critical nets, two cuts at every layer change
+CRITICAL = [
+    "xph2_m", "xph2_mb",
+    "xph1_m", "xph1_mb",
+    "xla_m", "xla_mb",
+    "xlb_m", "xlb_mb",
+    "o1", "o2", "Q", "xcel_yb",
+]
+
 # tap cells between and beside the groups, as (x from, x to, row)
 FILLERS = [
     (10.56, 25.44, 0),

@@ -35,9 +35,9 @@ module edk_celemt_1 (A, B, TE, Y);
 
   specify
     // generated from the typical Liberty by: python3 -m edkeep.verilog --lib build/lib/edkeep_tt_3p30V_25C.lib --cell edk_celemt_1 --source cells/edk_celemt_1/edk_celemt_1.v --out build/verilog/edk_celemt_1.v
-    (A => Y) = (0.2554, 0.1539);
-    (B => Y) = (0.2135, 0.1164);
-    (TE => Y) = (0.2279, 0.1124);
+    (A => Y) = (0.2575, 0.1552);
+    (B => Y) = (0.2160, 0.1182);
+    (TE => Y) = (0.2298, 0.1140);
   endspecify
 endmodule
 `endcelldefine

@@ -21,11 +21,11 @@ def build():
         Diff("Y", "Y", n_window=(SN_TIE + clear, None), p_window=(None, SP_TIE - clear)),
         Gate("B", 0.45, wn=1.0, wp=2.0),
         Diff("sn", "sp"),
-        Diff("Y", "Y"),
+        Diff("Y", "Y", min_cuts=2),
         Gate("yb", 1.5, wn=0.3, wp=0.3),
         Diff("VSS", "VDD"),
         Gate("Y", 0.45, wn=0.3, wp=0.3),
-        Diff("yb", "yb"),
+        Diff("yb", "yb", min_cuts=2),
     ])
     cell.frame()
     cell.draw_devices()
@@ -57,15 +57,15 @@ def build():
     # output and keeper loop
     for column in (out, kept, out_b):
         cell.vwire(column.x, column.n_span[0], column.p_span[1])
-    cell.poly_contact(feedback, 3.70)
+    cell.poly_contact(feedback, 3.70, cuts=2)
     cell.hwire(3.70, out.x, feedback.x)
-    cell.poly_contact(keeper, 2.60)
+    cell.poly_contact(keeper, 2.60, cuts=2)
     cell.hwire(2.60, keeper.x, out_b.x)
     cell.mark("yb", out_b.x, 2.60)
 
     # pins
     for net, gate in (("A", gate_a), ("B", gate_b)):
-        x, y = cell.poly_contact(gate, 2.60)
+        x, y = cell.poly_contact(gate, 2.60, cuts=2)
         cell.pin(net, "Metal1", x - m1 / 2, y - 0.35, x + m1 / 2, y + 0.35)
     cell.pin("TE", "Metal1", inverter.x - m1 / 2, 1.60, inverter.x + m1 / 2, 2.30)
     cell.pin("Y", "Metal1", out.x - m1 / 2, 3.90, out.x + m1 / 2, 4.50)

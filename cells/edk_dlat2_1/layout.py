@@ -118,7 +118,7 @@ def build():
     # data and output
     x, y = cell.poly_contact(data1, 2.60)
     cell.pin("D1", "Metal1", x - m1 / 2, y - 0.35, x + m1 / 2, y + 0.35)
-    x, y = cell.poly_contact(data2, 3.01)
+    x, y = cell.poly_contact(data2, 3.01, cuts=2)
     cell.pin("D2", "Metal1", x - m1 / 2, y - 0.35, x + m1 / 2, y + 0.35)
     cell.vwire(out.x, out.n_span[0], out.p_span[1])
     cell.pin("Q", "Metal1", out.x - m1 / 2, 2.20, out.x + m1 / 2, 3.80)

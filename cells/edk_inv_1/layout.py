@@ -20,7 +20,7 @@ def build():
     # output strap and input contact
     m1 = cell.rules["m1_width"]
     cell.vwire(drain.x, drain.n_span[0], drain.p_span[1])
-    x, y = cell.poly_contact(gate, 2.70)
+    x, y = cell.poly_contact(gate, 2.70, cuts=2)
     cell.pin("A", "Metal1", x - m1 / 2, y - 0.35, x + m1 / 2, y + 0.35)
     cell.pin("Y", "Metal1", drain.x - m1 / 2, 2.20, drain.x + m1 / 2, 3.80)
     return cell

@@ -16,7 +16,7 @@ def arguments(argv):
     parser.add_argument("--corner", required=True, help="corner name from the configuration (tt, ss)")
     parser.add_argument("--out", required=True, help="Liberty file to write")
     parser.add_argument("--config", default="signoff/edkeep.toml", help="sign-off configuration with the corners and cells")
-    parser.add_argument("--cells", help="comma-separated cells (default: the configuration's [library] cells)")
+    parser.add_argument("--cells", help="comma-separated cells (default: the configuration's [library] cells and its blocks)")
     parser.add_argument("--schematic", action="store_true",
                         help="simulate the schematic (CDL) in place of build/extracted/CELL.spice, for work before layout")
     parser.add_argument("--work", default="build/char", help="folder for the ngspice runs")
@@ -34,7 +34,8 @@ def main(argv=None):
             raise CharError(f"{options.config}: no corner {options.corner} (known: {', '.join(known) or 'none'})")
         corner = known[options.corner]
         settings = config.get("library", {})
-        names = options.cells.split(",") if options.cells else settings.get("cells", [])
+        blocks = [entry["name"] for entry in config.get("cell", []) if entry.get("row") is False]
+        names = options.cells.split(",") if options.cells else settings.get("cells", []) + blocks
         if not names:
             raise CharError(f"{options.config}: [library] lists no cells, and --cells is not given")
         chosen = [table.cell(name) for name in names]

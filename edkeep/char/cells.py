@@ -1,3 +1,4 @@
+from .block import Biser
 from .latch import Latch
 from .logic import Cell, StateTable
 
@@ -17,6 +18,7 @@ CELLS = {
         Latch("edk_dlat2_1", (("D1", "G1"), ("D2", "G2")), "Q", inverting=False, storage_inverts=True),
         Cell("edk_mux2_1", ("A0", "A1", "S"), (("X", "(S & A1) | (!S & A0)"),)),
         Cell("edk_tap_1", (), ()),
+        Biser(),
     )
 }
 

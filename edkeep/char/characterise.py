@@ -3,7 +3,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import latch, measure
+from . import block, latch, measure
 from .errors import CharError
 from .liberty import Complex, Group, Text, number, numbers, table
 from .logic import condition
@@ -11,9 +11,12 @@ from .logic import condition
 SLEWS_NS = (0.05, 0.12, 0.3, 0.8, 2.0)
 LOADS_PF = (0.001, 0.003, 0.007, 0.02, 0.05)
 GRID = measure.Grid(tuple(ns * 1e-9 for ns in SLEWS_NS), tuple(pf * 1e-12 for pf in LOADS_PF))
+# a slice takes the first, middle and last slew and load of the leaf grid
+BLOCK_GRID = measure.Grid(tuple(GRID.slews[k] for k in (0, 2, 4)), tuple(GRID.loads[k] for k in (0, 2, 4)))
 DELAY_TEMPLATE = "delay_template_5x5"
 ENERGY_TEMPLATE = "energy_template_5x5"
 INPUT_ENERGY_TEMPLATE = "input_energy_template_5"
+BLOCK_TEMPLATES = ("delay_template_3x3", "energy_template_3x3", "input_energy_template_3")
 
 
 @dataclass
@@ -75,6 +78,8 @@ def jobs(cell, netlist, corner, grid, folder):
 def run_all(tasks, workers=None):
     """Run (function, job) pairs on a process pool; results in the same order."""
     workers = workers or len(os.sched_getaffinity(0))
+    if not tasks:
+        return []
     if workers == 1 or len(tasks) == 1:
         return [function(job) for function, job in tasks]
     with ProcessPoolExecutor(max_workers=min(workers, len(tasks))) as pool:
@@ -133,14 +138,28 @@ def collect(cell, area, tasks, results):
 
 
 def characterise(cells, corner, netlists, areas, folder, grid=GRID, workers=None):
-    """CellResult for each cell at one corner; netlists and areas are keyed by cell name."""
-    plan = [(cell, jobs(cell, netlists[cell.name], corner, grid, Path(folder) / cell.name)) for cell in cells]
-    results = run_all([(function, job) for _, tasks in plan for _, function, job in tasks], workers)
-    found, at = [], 0
-    for cell, tasks in plan:
-        found.append(collect(cell, areas[cell.name], tasks, results[at:at + len(tasks)]))
-        at += len(tasks)
-    return found
+    """CellResult for each cell at one corner; netlists and areas are keyed by cell name.
+
+    A block first searches for the slowest side state of each arc, alongside the row cells, and then runs its
+    tables in those states."""
+    blocks = [cell for cell in cells if isinstance(cell, block.Block)]
+    plan = [(cell, jobs(cell, netlists[cell.name], corner, grid, Path(folder) / cell.name))
+            for cell in cells if cell not in blocks]
+    searches = [(cell, block.search(cell, netlists[cell.name], corner, BLOCK_GRID, Path(folder) / cell.name))
+                for cell in blocks]
+    first = [task for _, tasks in plan + searches for task in tasks]
+    results = run_all([(function, job) for _, function, job in first], workers)
+    done = dict(zip(map(id, first), results))
+
+    later = []
+    for cell, tasks in searches:
+        arcs = block.slowest(tasks, [done[id(task)] for task in tasks])
+        later.append((cell, block.jobs(cell, netlists[cell.name], corner, BLOCK_GRID, Path(folder) / cell.name,
+                                       arcs)))
+    second = [task for _, tasks in later for task in tasks]
+    done.update(zip(map(id, second), run_all([(function, job) for _, function, job in second], workers)))
+
+    return [collect(cell, areas[cell.name], tasks, [done[id(task)] for task in tasks]) for cell, tasks in plan + later]
 
 
 def stateful(cell):
@@ -199,26 +218,38 @@ def library(name, corner, results, grid=GRID, netlists="extracted netlists"):
 
     slews = [slew * 1e9 for slew in grid.slews]
     loads = [load * 1e12 for load in grid.loads]
-    # opensta's internal power model reads only input_transition_time as the slew axis
-    for kind, template, slew_axis in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
-                                      ("power_lut_template", ENERGY_TEMPLATE, "input_transition_time")):
-        group = top.add(kind, template)
-        group.set("variable_1", slew_axis)
-        group.set("variable_2", "total_output_net_capacitance")
-        group.set("index_1", Complex([Text(numbers(slews))]))
-        group.set("index_2", Complex([Text(numbers(loads))]))
-
-    group = top.add("power_lut_template", INPUT_ENERGY_TEMPLATE)
-    group.set("variable_1", "input_transition_time")
-    group.set("index_1", Complex([Text(numbers(slews))]))
+    add_templates(top, (DELAY_TEMPLATE, ENERGY_TEMPLATE, INPUT_ENERGY_TEMPLATE), slews, loads)
+    if any(isinstance(result.cell, block.Block) for result in results):
+        add_templates(top, BLOCK_TEMPLATES, [slew * 1e9 for slew in BLOCK_GRID.slews],
+                      [load * 1e12 for load in BLOCK_GRID.loads])
 
     for result in sorted(results, key=lambda result: result.cell.name):
         write_cell(top, result, vdd, loads)
     return top
 
 
+def add_templates(top, names, slews, loads):
+    delay, energy, inputs = names
+    # opensta's internal power model reads only input_transition_time as the slew axis
+    for kind, template, slew_axis in (("lu_table_template", delay, "input_net_transition"),
+                                      ("power_lut_template", energy, "input_transition_time")):
+        group = top.add(kind, template)
+        group.set("variable_1", slew_axis)
+        group.set("variable_2", "total_output_net_capacitance")
+        group.set("index_1", Complex([Text(numbers(slews))]))
+        group.set("index_2", Complex([Text(numbers(loads))]))
+    group = top.add("power_lut_template", inputs)
+    group.set("variable_1", "input_transition_time")
+    group.set("index_1", Complex([Text(numbers(slews))]))
+
+
 def write_cell(top, result, vdd, loads):
     cell = result.cell
+    sliced = isinstance(cell, block.Block)
+    delay_template, energy_template, input_template = (
+        BLOCK_TEMPLATES if sliced else (DELAY_TEMPLATE, ENERGY_TEMPLATE, INPUT_ENERGY_TEMPLATE))
+    if sliced:
+        loads = [load * 1e12 for load in BLOCK_GRID.loads]
     group = top.add("cell", cell.name)
     group.set("area", result.area)
     watts = [power for _, power in result.leakage]
@@ -236,6 +267,10 @@ def write_cell(top, result, vdd, loads):
     if cell.state is not None:
         state = group.add("statetable", f'"{" ".join(cell.state.inputs)}", "{cell.state.node}"')
         state.set("table", Text(", ".join(cell.state.rows)))
+    if sliced:
+        inputs, nodes = " ".join(cell.inputs), " ".join(cell.nodes)
+        state = group.add("statetable", f'"{inputs}", "{nodes}"')
+        state.set("table", Text(", ".join(cell.rows())))
     sequential = isinstance(cell, latch.Latch)
     if sequential:
         write_storage(group, cell)
@@ -251,12 +286,14 @@ def write_cell(top, result, vdd, loads):
         entry.set("fall_capacitance", edges[False] * 1e12)
         if sequential:
             write_constraints(entry, cell, pin, result.constraints)
+        if sliced:
+            write_block_constraints(entry, cell, pin, result.constraints)
         for when, edges in sorted(result.input_power.get(pin, {}).items(), key=lambda item: item[0] or ""):
             power = entry.add("internal_power")
             if when:
                 power.set("when", Text(when))
             for rising, energies in sorted(edges.items(), reverse=True):
-                table(power, f"{'rise' if rising else 'fall'}_power", INPUT_ENERGY_TEMPLATE,
+                table(power, f"{'rise' if rising else 'fall'}_power", input_template,
                       [[value * 1e12 for value in energies]])
 
     for output, function in cell.functions:
@@ -266,6 +303,8 @@ def write_cell(top, result, vdd, loads):
         entry.set("related_ground_pin", cell.supplies[1])
         if sequential:
             entry.set("state_function" if len(cell.pairs) > 1 else "function", Text(function))
+        elif sliced:
+            entry.set("state_function", Text(function))
         elif cell.state is not None and cell.state.node in function:
             entry.set("state_function", Text(function))
         else:
@@ -275,7 +314,7 @@ def write_cell(top, result, vdd, loads):
         for timing in timings:
             arc = entry.add("timing")
             arc.set("related_pin", Text(timing.pin))
-            if sequential and timing.pin in cell.enables:
+            if (sequential and timing.pin in cell.enables) or (sliced and timing.pin in cell.edges):
                 arc.set("timing_type", "rising_edge")
             else:
                 arc.set("timing_sense", sense(cell, output, timing.pin, timing.when))
@@ -284,15 +323,15 @@ def write_cell(top, result, vdd, loads):
                 arc.set("when", Text(timing.when))
             for rising, tables in timing.tables.items():
                 edge = "rise" if rising else "fall"
-                table(arc, f"cell_{edge}", DELAY_TEMPLATE, scaled(tables["delay"], 1e9))
-                table(arc, f"{edge}_transition", DELAY_TEMPLATE, scaled(tables["slew"], 1e9))
+                table(arc, f"cell_{edge}", delay_template, scaled(tables["delay"], 1e9))
+                table(arc, f"{edge}_transition", delay_template, scaled(tables["slew"], 1e9))
         for timing in timings:
             power = entry.add("internal_power")
             power.set("related_pin", Text(timing.pin))
             if timing.when:
                 power.set("when", Text(timing.when))
             for rising, tables in timing.tables.items():
-                table(power, f"{'rise' if rising else 'fall'}_power", ENERGY_TEMPLATE, scaled(tables["energy"], 1e12))
+                table(power, f"{'rise' if rising else 'fall'}_power", energy_template, scaled(tables["energy"], 1e12))
 
 
 def write_storage(group, cell):
@@ -329,6 +368,23 @@ def write_constraints(entry, cell, pin, constraints):
         for rising in (True, False):
             table(check, f"{'rise' if rising else 'fall'}_constraint", "scalar",
                   [[constraints[(kind, pair)][rising] * 1e9]])
+
+
+def write_block_constraints(entry, cell, pin, constraints):
+    if pin in cell.clocks:
+        entry.set("clock", "true")
+    for check in block.BiserPlan(cell).checks():
+        if check.data != pin:
+            continue
+        # a clock that switches with the checked one closes the same latches at the same edge
+        for clock in cell.moves(check.clock):
+            for kind in ("setup", "hold"):
+                found = entry.add("timing")
+                found.set("related_pin", Text(clock))
+                found.set("timing_type", f"{kind}_{'rising' if check.closing_rising else 'falling'}")
+                for rising in (True, False):
+                    table(found, f"{'rise' if rising else 'fall'}_constraint", "scalar",
+                          [[constraints[(kind, (check.data, check.clock))][rising] * 1e9]])
 
 
 def scaled(rows, factor):

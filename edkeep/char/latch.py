@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from . import measure, spice
 from .errors import CharError
-from .logic import QuietEdge, Sensitization, condition
+from .logic import Pins, QuietEdge, Sensitization, condition
 
 # six halvings of a bracket that must hold the flip point; each bracket is (failing end, passing end) in s
 STEPS = 6
@@ -38,7 +38,7 @@ def bisect(passes, failing, passing, steps=STEPS):
 
 
 @dataclass(frozen=True)
-class Latch:
+class Latch(Pins):
     """A level-sensitive latch with one or more (data, enable) ports, of which at most one is enabled."""
 
     name: str
@@ -53,18 +53,6 @@ class Latch:
     @property
     def inputs(self):
         return tuple(pin for pair in self.pairs for pin in pair)
-
-    @property
-    def outputs(self):
-        return (self.output,)
-
-    @property
-    def signals(self):
-        return self.inputs + self.outputs
-
-    @property
-    def ports(self):
-        return self.signals + self.supplies
 
     @property
     def functions(self):

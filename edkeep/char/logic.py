@@ -160,13 +160,8 @@ class QuietEdge:
     start: tuple
 
 
-@dataclass(frozen=True)
-class Cell:
-    name: str
-    inputs: tuple
-    functions: tuple
-    state: StateTable | None = None
-    supplies: tuple = ("VDD", "VSS")
+class Pins:
+    """Port lists of a cell from its inputs, its (output, function) pairs and its supplies."""
 
     @property
     def outputs(self):
@@ -179,6 +174,15 @@ class Cell:
     @property
     def ports(self):
         return self.signals + self.supplies
+
+
+@dataclass(frozen=True)
+class Cell(Pins):
+    name: str
+    inputs: tuple
+    functions: tuple
+    state: StateTable | None = None
+    supplies: tuple = ("VDD", "VSS")
 
     def function(self, output):
         return parse(dict(self.functions)[output])

@@ -100,13 +100,25 @@ def lead(arc):
     return ENTRY_RAMP + HOLD_SECONDS if arc.entry else 0.0
 
 
-def window(slew, load, before=0.0):
-    end = START + before + ramp(slew) + SETTLE_SECONDS + SETTLE_OHMS * load
+def window(slew, load, before=0.0, settle=SETTLE_SECONDS):
+    end = START + before + ramp(slew) + settle + SETTLE_OHMS * load
     return end, min(ramp(slew), end) / RAMP_STEPS
+
+
+def moves(cell, pin):
+    """The input and any pin that the cell's legal space makes switch with it."""
+    return cell.moves(pin) if hasattr(cell, "moves") else (pin,)
+
+
+def settling(cell):
+    """Time after the input edge that an output is given to settle; a slice passes several gates."""
+    return getattr(cell, "settle_seconds", SETTLE_SECONDS)
 
 
 def initial(cell, start, vdd):
     """.ic lines for the outputs at the start levels; a cell with a storage loop gives its own."""
+    if hasattr(cell, "nodes"):
+        return cell.initial(start, vdd)
     if hasattr(cell, "initial"):
         return [line for pin in cell.outputs for line in cell.initial(start, start[pin], vdd)]
     return [f".ic v({node(pin)})={vdd * start[pin]:.6g}" for pin in cell.outputs]
@@ -122,8 +134,9 @@ def arc_deck(job):
     before = lead(arc)
     lines = header(job, job.title)
     lines += ["vvdd vdd 0 {:.6g}".format(vdd), "vvss vss 0 0"]
+    moving = moves(cell, arc.pin)
     for pin in cell.inputs:
-        if pin == arc.pin:
+        if pin in moving:
             lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl([(0, vdd * start[pin]), (1e-9, vdd * start[pin])])})")
         elif arc.entry and pin == arc.entry[0]:
             # a held state is entered from its neighbour, which leaves its inner nodes as a real input sequence would
@@ -145,9 +158,10 @@ def arc_deck(job):
     edge = START + before
     for row, column in job.grid.points():
         slew, load = job.grid.slews[row], job.grid.loads[column]
-        end, step = window(slew, load, before)
+        end, step = window(slew, load, before, settling(cell))
         tag = f"{row}_{column}"
-        lines += [f"alter @v{source}[pwl] = [ {pwl([(0, low), (edge, low), (edge + ramp(slew), high)])} ]",
+        lines += [*(f"alter @v{node(pin)}[pwl] = [ {pwl([(0, low), (edge, low), (edge + ramp(slew), high)])} ]"
+                    for pin in moving),
                   *(f"alter cload_{node(pin)} = {load:.6g}" for pin in cell.outputs),
                   f"tran {step / 10:.6g} {end + step:.6g} 0 {step:.6g}",
                   f"meas tran delay_{tag} trig v({source}) val={middle:.6g} {into}=1 targ v({output}) val={middle:.6g}{delayed} {out}=1",
@@ -175,7 +189,7 @@ def run_arc(job):
             raise CharError(f"{where}: {arc.output} has not settled at the end of point {tag} ({final:.4g} V)")
         if slew <= 0:
             raise CharError(f"{where}: point {tag} gives a slew of {slew:.4g} s")
-        end, _ = window(grid.slews[row], grid.loads[column], lead(arc))
+        end, _ = window(grid.slews[row], grid.loads[column], lead(arc), settling(job.cell))
         drawn = -vdd * (supply - standing * (end - START - lead(arc)))
         energy = drawn - grid.loads[column] * vdd ** 2 * len(arc.rises)
         tables["delay"][row][column] = delay
@@ -194,9 +208,10 @@ def charge_deck(job):
     source = node(edge.pin)
     lines = header(job, job.title)
     lines += ["vvdd vdd 0 {:.6g}".format(vdd), "vvss vss 0 0"]
+    moving = moves(cell, edge.pin)
     for pin in cell.inputs:
-        if pin == edge.pin:
-            lines.append(f"v{source} {source} 0 pwl({pwl([(0, low), (1e-9, low)])})")
+        if pin in moving:
+            lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl([(0, low), (1e-9, low)])})")
         else:
             lines.append(f"v{node(pin)} {node(pin)} 0 {vdd * start[pin]:.6g}")
     lines.append(instance(job))
@@ -204,8 +219,9 @@ def charge_deck(job):
     lines += initial(cell, start, vdd)
     lines.append(".control")
     for row, slew in enumerate(job.grid.slews):
-        end, step = window(slew, load)
-        lines += [f"alter @v{source}[pwl] = [ {pwl([(0, low), (START, low), (START + ramp(slew), high)])} ]",
+        end, step = window(slew, load, settle=settling(cell))
+        lines += [*(f"alter @v{node(pin)}[pwl] = [ {pwl([(0, low), (START, low), (START + ramp(slew), high)])} ]"
+                    for pin in moving),
                   f"tran {step / 10:.6g} {end + step:.6g} 0 {step:.6g}",
                   f"meas tran gate_{row} integ i(v{source}) from=0 to={end:.6g}",
                   f"meas tran supply_{row} integ i(vvdd) from={START:.6g} to={end:.6g}",
@@ -229,7 +245,7 @@ def run_charge(job):
             (final,) = spice.need(found, [f"final_{row}_{node(pin)}"], where)
             if abs(final - vdd * start[pin]) > SETTLED_SHARE * vdd:
                 raise CharError(f"{where}: {pin} moved on a {job.edge.pin} edge that should leave it ({final:.4g} V)")
-        end, _ = window(slew, job.grid.loads[0])
+        end, _ = window(slew, job.grid.loads[0], settle=settling(job.cell))
         energies.append(-vdd * (supply - standing * (end - START)))
         if row == 0:
             capacitance = abs(gate) / vdd

@@ -1,0 +1,160 @@
+import importlib.util
+import tomllib
+
+import pytest
+
+from edkeep.char import block
+from edkeep.char.errors import CharError
+from edkeep.draw import ROOT
+
+BISER = block.Biser()
+SYSTEM = {"D": 0, "SI": 0, "TEST": 0, "CAPTURE": 1, "UPDATE": 0, "SCA": 0, "SCB": 0, "CLK_SYS": 0, "CLK_SCAN": 0}
+
+
+def settle(levels, state):
+    return BISER.settle(levels, state)
+
+
+def test_statetable_rows_give_the_model_for_every_legal_state():
+    BISER.check_rows()
+    assert 50 < len(BISER.rows()) < 150
+
+
+def test_statetable_check_finds_a_wrong_row():
+    class Broken(block.Biser):
+        def rows(self):
+            rows = list(super().rows())
+            inputs, before, after = rows[0].split(":")
+            flipped = after.replace("L", "x").replace("H", "L").replace("x", "H").replace("N", "L")
+            return tuple([f"{inputs}:{before}:{flipped}"] + rows[1:])
+
+    with pytest.raises(CharError, match="the statetable gives"):
+        Broken().check_rows()
+
+
+def test_system_edge_takes_d_to_q():
+    # D = 1 written with the clocks low, then both clocks rise
+    state = dict.fromkeys(BISER.nodes, 0)
+    state = settle(dict(SYSTEM, D=1), state)
+    assert state["IPH2"] == 0 and state["ILA"] == 1
+    state = settle(dict(SYSTEM, D=1, CLK_SYS=1, CLK_SCAN=1), state)
+    assert BISER.evaluate(SYSTEM, state) == {"Q": 1, "SO": 1}
+
+
+def test_one_upset_latch_leaves_q():
+    state = settle(dict(SYSTEM, D=1, CLK_SYS=1, CLK_SCAN=1), settle(dict(SYSTEM, D=1), dict.fromkeys(BISER.nodes, 0)))
+    state["IPH1"] = 1 - state["IPH1"]
+    assert settle(dict(SYSTEM, D=1, CLK_SYS=1, CLK_SCAN=1), state)["IQ"] == 1
+
+
+def test_shift_and_update_do_not_invert():
+    shift = dict(SYSTEM, TEST=1, CAPTURE=0)
+    state = settle(shift, dict.fromkeys(BISER.nodes, 0))
+    for pins in ({"SI": 1}, {"SI": 1, "SCA": 1}, {"SI": 1}, {"SI": 1, "SCB": 1}, {"SI": 1}):
+        state = settle(dict(shift, **pins), state)
+    assert BISER.evaluate(shift, state)["SO"] == 1
+    state = settle(dict(shift, UPDATE=1), state)
+    assert BISER.evaluate(shift, state)["Q"] == 1
+
+
+def test_arc_edges_are_the_sixteen_of_the_legal_space():
+    edges = {(arc.pin, arc.rising, arc.output, arc.output_rising) for arc in BISER.sensitizations()}
+    pins = {(pin, output) for pin, _, output, _ in edges}
+    assert pins == {("CLK_SYS", "Q"), ("CLK_SYS", "SO"), ("CLK_SCAN", "Q"), ("CLK_SCAN", "SO"), ("SCB", "Q"),
+                    ("SCB", "SO"), ("TEST", "Q"), ("UPDATE", "Q")}
+    assert len(edges) == 16 and all(rising for _, rising, _, _ in edges)
+
+
+def test_clocks_switch_together():
+    assert BISER.moves("CLK_SCAN") == ("CLK_SCAN", "CLK_SYS")
+    assert BISER.toggled(SYSTEM, "CLK_SYS") == dict(SYSTEM, CLK_SYS=1, CLK_SCAN=1)
+    assert not BISER.allowed(dict(SYSTEM, CLK_SYS=1))
+
+
+def test_legal_space_is_the_one_signed_off():
+    with open(ROOT / "signoff/edkeep.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    (entry,) = [cell for cell in config["cell"] if cell["name"] == "edk_biser"]
+    assert entry["legal"] == BISER.legal
+
+
+def test_start_state_is_node_zero_in_every_loop():
+    with open(ROOT / "signoff/edkeep.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    (entry,) = [cell for cell in config["cell"] if cell["name"] == "edk_biser"]
+    expected = {}
+    for item in BISER.storage:
+        for net, same in item.nets:
+            if net in entry["start"] or net in ("ph2_qn", "o1", "la_q", "o2"):
+                expected[net] = "0" if same else "vdd"
+    assert {net: level for net, level in expected.items() if net in entry["start"]} == entry["start"]
+
+
+def test_storage_nets_are_labelled_in_the_slice():
+    spec = importlib.util.spec_from_file_location("edk_biser_layout", ROOT / "cells/edk_biser/layout.py")
+    layout = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(layout)
+    labelled = {f"{name}_{net}" for name, nets in layout.INNER.items() for net in nets}
+    labelled |= {"o1", "o2", "ph2_qn", "la_q", "Q"}
+    assert {net for item in BISER.storage for net, _ in item.nets} <= labelled
+
+
+def test_initial_sets_only_closed_loops():
+    start = dict(SYSTEM, Q=1, SO=1, IPH2=1, IPH1=0, ILA=0, ILB=0, IQ=1)
+    lines = block.Biser().initial(start, 3.3)
+    # with the clocks low PH2 and LA are open, and O1 = O2 drives Q, so only PH1 and LB are set
+    nets = {line.split("(")[1].split(")")[0] for line in lines}
+    assert nets == {"xdut.o1", "xdut.xph1_m", "xdut.xph1_mb", "xdut.o2", "xdut.xlb_m", "xdut.xlb_mb"}
+    assert ".ic v(xdut.xph1_m)=3.3" in lines and ".ic v(xdut.o1)=0" in lines
+    held = dict(start, IPH1=1, IQ=1)
+    assert ".ic v(q)=3.3" in block.Biser().initial(held, 3.3)
+
+
+def test_search_keeps_one_candidate_per_ignored_data_level():
+    plan = block.BiserPlan(BISER)
+    candidates = plan.candidates()
+    keys = {(arc.pin, arc.output, arc.output_rising) for arc in candidates}
+    # the CLK_SCAN edges are the CLK_SYS ones, so only CLK_SYS is searched
+    assert len(keys) == 12 and not any(arc.pin == "CLK_SCAN" for arc in candidates)
+    assert len(candidates) < len(BISER.sensitizations()) / 2
+
+
+def test_slowest_takes_the_longest_delay_of_each_edge():
+    arcs = [arc for arc in BISER.sensitizations() if arc.pin == "UPDATE" and arc.output_rising][:2]
+
+    class Job:
+        def __init__(self, arc):
+            self.arc = arc
+            self.cell = BISER
+
+    for delays in ((1e-10, 2e-10), (2e-10, 1e-10)):
+        tasks = [("search", None, Job(arc)) for arc in arcs]
+        results = [{"delay": [[value]]} for value in delays]
+        (chosen,) = block.slowest(tasks, results)
+        assert chosen == arcs[delays.index(max(delays))]
+
+
+def test_slowest_gives_the_partner_clock_the_same_state():
+    (arc,) = [arc for arc in BISER.sensitizations() if arc.pin == "CLK_SYS" and arc.output == "Q"][:1]
+
+    class Job:
+        cell = BISER
+
+        def __init__(self, arc):
+            self.arc = arc
+
+    found = block.slowest([("search", None, Job(arc))], [{"delay": [[1e-10]]}])
+    assert [item.pin for item in found] == ["CLK_SYS", "CLK_SCAN"]
+    assert found[0].start == found[1].start and found[0].side == found[1].side
+
+
+def test_quiet_edges_cover_both_edges_of_every_input():
+    edges = block.BiserPlan(BISER).quiet_edges()
+    assert {(edge.pin, edge.rising) for edge in edges} == {(pin, rising) for pin in BISER.inputs
+                                                            for rising in (True, False)}
+
+
+def test_leakage_states_have_distinct_conditions():
+    states = block.BiserPlan(BISER).leakage_states()
+    whens = [when for when, *_ in states]
+    assert len(whens) == len(set(whens)) >= 6
