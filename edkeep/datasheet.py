@@ -1,5 +1,4 @@
 import argparse
-import contextlib
 import importlib.util
 import io
 import os
@@ -289,20 +288,13 @@ def spacing(cell, root):
     from edkeep import layoutcheck
 
     gds = root / "build" / "gds" / f"{cell}.gds"
-    out = io.StringIO()
-    with contextlib.redirect_stdout(out):
-        status = layoutcheck.main(["--cell", cell, "--gds", str(gds)])
-    if status:
-        raise DatasheetError(f"{gds}: the layout check of {cell} failed")
-    rows, cuts = [], None
-    for line in out.getvalue().splitlines():
-        found = re.match(r"spacing (.+?) to (.+?): ([\d.]+) um, from (.+?) Activ .*? to (.+?) Activ", line)
-        if found:
-            rows.append([f"{found[1]} to {found[2]}", found[3], found[4], found[5]])
-        elif line.startswith("single_cuts = "):
-            cuts = int(line.split("=")[1])
-    if not rows or cuts is None:
-        raise DatasheetError(f"{gds}: the layout check of {cell} printed no spacing or cut count")
+    try:
+        result = layoutcheck.run(cell, gds, out=io.StringIO())
+    except layoutcheck.CheckError as error:
+        raise DatasheetError(f"{gds}: the layout check of {cell} failed: {error}") from None
+    cuts = result["single_cuts"]
+    rows = [[f"{first} to {second}", f"{distance:.3f}", near, far]
+            for first, second, distance, near, far in result["pairs"]]
     return ["Redundant groups", "----------------", "",
             "The smallest distance between the Activ of two groups, over every net of each group, with the nets "
             f"whose Activ sets it. The limit is 4.0 um. {cuts} connection{'' if cuts == 1 else 's'} of a storage "

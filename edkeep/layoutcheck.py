@@ -556,7 +556,7 @@ def connections(extraction, critical):
 # report
 
 def check(extraction, schematic, groups, critical, outlines, out=None):
-    """Both checks on one extraction; returns the figures."""
+    """Both checks on one extraction; returns the figures and the closest pair of each two groups."""
     out = out or sys.stdout
     unknown = [name for name in critical if name not in schematic.nets]
     if unknown:
@@ -586,7 +586,9 @@ def check(extraction, schematic, groups, critical, outlines, out=None):
         print(f"single cut: {connection.net} {connection.layer} at {extraction.place(polygon)}, "
               f"{connection.below} to {CUTS[connection.layer][1]}, {where}", file=out)
     print(f"single_cuts = {len(singles)}", file=out)
-    return {"spacing_um": round(spacing_um, 3), "single_cuts": len(singles)}
+    return {"spacing_um": round(spacing_um, 3), "single_cuts": len(singles),
+            "pairs": [(pair.first, pair.second, pair.distance, pair.near.note or pair.near.net,
+                       pair.far.note or pair.far.net) for pair in closest]}
 
 
 def load_script(cell):
@@ -637,13 +639,26 @@ def netlist_nets(path, cell):
     return nets
 
 
-def match_netlist(path, cell, names):
+def match_netlist(path, cell, names, out=None):
     """Every net that the layout check names must be a net of the netlist that sign-off simulates."""
     nets = netlist_nets(path, cell)
     missing = sorted(name for name in names if name.lower() not in nets)
     if missing:
         raise CheckError(f"{path}: the netlist of {cell} has no net {', '.join(missing)}")
-    print(f"netlist {path}: the {len(names)} nets named by the check are nets of it")
+    print(f"netlist {path}: the {len(names)} nets named by the check are nets of it", file=out or sys.stdout)
+
+
+def run(cell, gds, netlist=None, out=None):
+    """Both checks on a slice's GDS, with its layout script and schematic; prints to out and returns the figures."""
+    out = out or sys.stdout
+    script = load_script(cell)
+    schematic = read_schematic(cell, ROOT / "cells" / cell / f"{cell}.cdl", ROOT / "cells")
+    extraction = Extraction(gds, cell)
+    outlines = extraction.outlines(script.PLACEMENT)
+    print(f"{cell} from {gds}", file=out)
+    if netlist is not None:
+        match_netlist(netlist, cell, list(script.CRITICAL), out)
+    return check(extraction, schematic, script.GROUPS, list(script.CRITICAL), outlines, out)
 
 
 def main(argv=None):
@@ -657,14 +672,7 @@ def main(argv=None):
     gds = arguments.gds or ROOT / "build" / "gds" / f"{cell}.gds"
     netlist = arguments.netlist or (Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else None)
     try:
-        script = load_script(cell)
-        schematic = read_schematic(cell, ROOT / "cells" / cell / f"{cell}.cdl", ROOT / "cells")
-        extraction = Extraction(gds, cell)
-        outlines = extraction.outlines(script.PLACEMENT)
-        print(f"{cell} from {gds}")
-        if netlist is not None:
-            match_netlist(netlist, cell, list(script.CRITICAL))
-        check(extraction, schematic, script.GROUPS, list(script.CRITICAL), outlines)
+        run(cell, gds, netlist)
     except CheckError as error:
         print(f"layoutcheck: {error}", file=sys.stderr)
         return 2

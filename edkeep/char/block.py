@@ -165,16 +165,6 @@ class Block(Pins):
                                                    rises))
         return found
 
-    def quiet_edges(self):
-        found = []
-        for levels, state, outputs in self.stable_states():
-            for pin in self.inputs:
-                after = self.toggled(levels, pin)
-                if self.allowed(after) and self.evaluate(after, self.settle(after, state)) == outputs:
-                    start = tuple(levels.items()) + tuple(outputs.items()) + tuple(state.items())
-                    found.append(QuietEdge(pin, bool(after[pin]), start))
-        return found
-
     def initial(self, start, vdd, suffix=""):
         """.ic lines that put every closed storage loop in the start state; open ones are left to the inputs."""
         levels = {pin: start[pin] for pin in self.inputs}
@@ -238,6 +228,8 @@ class Biser(Block):
 
 # measurement plan
 
+# system mode with the clock low: the start of the checks and of the sampled states
+SYSTEM = {"D": 0, "SI": 0, "TEST": 0, "CAPTURE": 1, "UPDATE": 0, "SCA": 0, "SCB": 0, "CLK_SYS": 0, "CLK_SCAN": 0}
 SETUP_BRACKET = (-0.4e-9, 0.6e-9)
 HOLD_BRACKET = (-0.6e-9, 0.4e-9)
 
@@ -281,19 +273,15 @@ class BiserPlan:
         return list(chosen.values())
 
     def checks(self):
-        system = {"D": 0, "SI": 0, "TEST": 0, "CAPTURE": 1, "UPDATE": 0, "SCA": 0, "SCB": 0, "CLK_SYS": 0,
-                  "CLK_SCAN": 0}
-        shift = dict(system, TEST=1, CAPTURE=0)
+        shift = dict(SYSTEM, TEST=1, CAPTURE=0)
         # one clock edge closes PH2 and LA together, so D must reach both in time
-        return [Check("D", "CLK_SYS", True, tuple(system.items()), (("xph2_m", True), ("xla_m", True))),
+        return [Check("D", "CLK_SYS", True, tuple(SYSTEM.items()), (("xph2_m", True), ("xla_m", True))),
                 Check("SI", "SCA", False, tuple(shift.items()), (("xla_m", True),))]
 
     def leakage_vectors(self):
-        system = {"D": 0, "SI": 0, "TEST": 0, "CAPTURE": 1, "UPDATE": 0, "SCA": 0, "SCB": 0, "CLK_SYS": 0,
-                  "CLK_SCAN": 0}
-        return [system, dict(system, D=1), dict(system, CLK_SYS=1, CLK_SCAN=1),
-                dict(system, D=1, CLK_SYS=1, CLK_SCAN=1), dict(system, TEST=1, CAPTURE=0),
-                dict(system, TEST=1, CAPTURE=0, SCB=1)]
+        return [SYSTEM, dict(SYSTEM, D=1), dict(SYSTEM, CLK_SYS=1, CLK_SCAN=1),
+                dict(SYSTEM, D=1, CLK_SYS=1, CLK_SCAN=1), dict(SYSTEM, TEST=1, CAPTURE=0),
+                dict(SYSTEM, TEST=1, CAPTURE=0, SCB=1)]
 
     def resting(self, levels):
         """Stable states of a vector in which O1 = O2 and Q = !O1, as after normal operation."""
