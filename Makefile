@@ -30,7 +30,7 @@ FLOW_SEED ?= 42
 timed = start=$$(date +%s); $(1); status=$$?; \
 	printf 'stage %-18s %5d s\n' "$(2)" $$(( $$(date +%s) - start )); exit $$status
 
-.PHONY: all layouts lefs extract liberty verilog datasheets views platform flow test signoff check clean
+.PHONY: all layouts lefs extract liberty verilog datasheets views platform flow upset-scan upset-random test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -80,8 +80,8 @@ build/verilog/%.v: build/lib/edkeep_tt_3p30V_25C.lib cells/$$*/$$*.v edkeep/veri
 build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.lib) cells/$$*/$$*.cdl edkeep/datasheet.py edkeep/char/liberty.py
 	$(PYTHON) -m edkeep.datasheet --cell $* --out $@
 
-# a slice's datasheet also gives the distances that the layout check measures on its layout
-$(BLOCKS:%=build/doc/cells/%.rst): build/doc/cells/%.rst: build/gds/%.gds cells/%/layout.py edkeep/layoutcheck.py signoff/edkeep.toml
+# a slice's datasheet also gives the distances that the layout check measures and the upset bench's window
+$(BLOCKS:%=build/doc/cells/%.rst): build/doc/cells/%.rst: build/gds/%.gds cells/%/layout.py edkeep/layoutcheck.py signoff/edkeep.toml edkeep/upset.py
 
 # platform for OpenROAD-flow-scripts, from the kit's technology files and the fresh views
 platform: $(PLATFORM_DIR)/config.mk
@@ -119,6 +119,21 @@ views: $(LEF) $(LIBS) $(VERILOG)
 	for cell in $(CELLS) $(BLOCKS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	$(MAKE) --no-print-directory datasheets
 	cp $(DATASHEETS) doc/cells/
+
+# every node of edk_biser at every strike time, bisected, at both corners; rewrites the worst strike
+# times that the sign-off bench upset_biser reads
+UPSET_JOBS ?= $(shell nproc)
+upset-scan: build/extracted/edk_biser.spice build/extracted/edk_dlat_1.spice
+	$(PYTHON) -m edkeep.upset --cell edk_biser --set full --corner tt --corner ss --jobs $(UPSET_JOBS)
+	$(PYTHON) -m edkeep.upset --cell edk_dlat_1 --corner tt --corner ss --jobs $(UPSET_JOBS)
+	$(PYTHON) -m edkeep.upset --cell edk_biser --summary > build/upset/summary.rst
+
+# strikes at random times at the ceiling, a score only
+UPSET_SEED ?= 1
+UPSET_DRAWS ?= 100
+upset-random: build/extracted/edk_biser.spice
+	$(PYTHON) -m edkeep.upset --cell edk_biser --set random --corner tt --corner ss \
+		--seed $(UPSET_SEED) --draws $(UPSET_DRAWS) --jobs $(UPSET_JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -22,4 +22,5 @@ edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, drawn in thick-o
    flow
    modes
    layout_checks
+   upset
    design_review

@@ -220,6 +220,8 @@ def render_block(cell, root=ROOT):
     libraries = {corner: (liberty.read(root / path), path) for corner, path in CORNERS}
     lines += block_timing(cell, libraries, module_legal(cell, root))
 
+    lines += upset_window(cell, libraries)
+
     placed, module = floorplan(cell, root)
     lines += ["", "Floorplan", "---------", ""]
     lines += [f"Positions are in um from the lower left corner of the slice. Row 0 runs from y = 0 to "
@@ -281,6 +283,28 @@ def block_timing(cell, libraries, legal):
         leakage, unit = cell_leakage(library, cell, path)
         lines += [f"The mean leakage over the sampled states listed in the Liberty file is {leakage:.4g} {unit}.", ""]
     return lines
+
+
+def upset_window(cell, libraries):
+    """The capture window of the upset bench, from the setup of D and the clock to Q delay."""
+    from edkeep import upset
+
+    fixture = upset.FIXTURES.get(cell)
+    if fixture is None or fixture.reference:
+        return []
+    rows = []
+    for corner, (library, path) in libraries.items():
+        try:
+            window = upset.window(library, fixture, path)
+        except upset.Failure as error:
+            raise DatasheetError(str(error)) from None
+        rows.append([corner, f"{window.setup * 1000:.0f}", f"{window.clk_to_q * 1000:.0f}"])
+    return ["Upset window", "------------", "",
+            "The upset bench expects a single strike to reach Q only while a new value is being captured, from the "
+            "rising clock edge less the setup time of D to the edge plus the CLK to Q delay, both the larger of "
+            "rise and fall at the middle point. The upset bench chapter gives the critical charges inside and "
+            "outside this window.", ""] + \
+        table(["Corner", "Before the edge (ps)", "After the edge (ps)"], rows) + [""]
 
 
 def spacing(cell, root):

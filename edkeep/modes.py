@@ -451,6 +451,25 @@ def _arguments(argv):
     return parser.parse_args(argv)
 
 
+def signoff_setting():
+    """Corner, supply, header, netlist and run folder that a signoff bench command is given."""
+    environment = os.environ
+    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+               if not environment.get(name)]
+    if missing:
+        raise Failure(f"SIGNOFF_HEADER is set but {', '.join(missing)} is not")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise Failure(f"SIGNOFF_VDD is '{environment['SIGNOFF_VDD']}', not a number") from None
+    header = Path(environment["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise Failure(f"{header}: no such header")
+    return dict(corner=environment["SIGNOFF_CORNER"], vdd=vdd, header=header, spiceinit=None,
+                netlist=Path(environment["SIGNOFF_NETLIST"]), kind="netlist from signoff",
+                folder=Path(environment["SIGNOFF_DIR"]))
+
+
 def _setting(arguments):
     environment = os.environ
 
@@ -459,20 +478,7 @@ def _setting(arguments):
         if arguments.corner or arguments.netlist or arguments.schematic or arguments.dir:
             raise Failure("under signoff the corner, netlist and folder come from its environment, "
                           "so --corner, --netlist, --schematic and --dir are refused")
-        missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-                   if not environment.get(name)]
-        if missing:
-            raise Failure(f"SIGNOFF_HEADER is set but {', '.join(missing)} is not")
-        try:
-            vdd = float(environment["SIGNOFF_VDD"])
-        except ValueError:
-            raise Failure(f"SIGNOFF_VDD is '{environment['SIGNOFF_VDD']}', not a number") from None
-        header = Path(environment["SIGNOFF_HEADER"])
-        if not header.is_file():
-            raise Failure(f"{header}: no such header")
-        return dict(corner=environment["SIGNOFF_CORNER"], vdd=vdd, header=header, spiceinit=None,
-                    netlist=Path(environment["SIGNOFF_NETLIST"]), kind="netlist from signoff",
-                    folder=Path(environment["SIGNOFF_DIR"]))
+        return signoff_setting()
 
     # by hand
     if not arguments.corner:

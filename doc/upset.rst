@@ -1,0 +1,474 @@
+Upset bench
+===========
+
+The upset bench (``edkeep.upset``) injects a single-event current into one
+node of the extracted ``edk_biser`` at a time, with the slice in system mode,
+and reports whether the strike reaches Q. The same bench strikes the storage
+nodes of ``edk_dlat_1`` in a one-latch fixture, which is the unprotected
+reference. Upset tolerance is shown by these simulations only.
+
+Strike
+------
+
+The strike is the current source ``I(t) = I0 (exp(-t/tf) - exp(-t/tr))``,
+started at the strike time, so the injected charge is ``I0 (tf - tr)``. A
+node above VDD/2 at the strike time in the 0 fC control run is discharged,
+and a node below it is charged. An ideal source drives a node well past the
+rails at high charge, so the bench prints the extreme voltage of the struck
+node in the first nanosecond.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - rise time constant tr
+     - 10 ps
+   * - fall time constant tf
+     - 100 ps
+   * - charge ceiling
+     - 500 fC
+   * - bisection
+     - ceiling first, then 10 halvings between 0 and 500 fC (0.49 fC)
+   * - critical charge
+     - least charge that gave an upset in the bisection
+
+Fixture and timeline
+--------------------
+
+The slice runs in system mode (TEST = 0, CAPTURE = 1, UPDATE = SCA = SCB =
+SI = 0) with CLK_SYS and CLK_SCAN driven together. Every case starts from
+initial conditions in which every latch, Q and the keeper hold the stored
+value with D equal to it and the clock low. The clock and D ramps give the
+slew of the middle point of the slice's Liberty tables (0.3 ns from 20 % to
+80 %), and Q drives the middle load (7 fF), so that the window below applies
+as printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Time (50 % points)
+     - Event
+   * - 0 ns
+     - start, clock low, D at the stored value
+   * - 4.0 ns
+     - struck rising edge, the capturing edge
+   * - 8.0 ns
+     - struck falling edge
+   * - struck edge less 0.5 ns
+     - D toggles, in the cases with D toggling
+   * - 11.7 ns
+     - check of Q, 0.3 ns before the next rising edge
+
+Strike times are the struck edge plus -2.0, -1.0, -0.4, -0.2, -0.1, 0, 0.2,
+0.5, 1.0, 1.5 and 2.0 ns. The offsets of 2.0 ns fall in the middle of the
+clock phases. Each node is struck with each stored value (0 and 1), with D
+held and with D toggling, at both edges.
+
+The expected Q at the check is D at the capturing edge: the stored value
+with D held or with D toggling at the falling edge, and its inverse with D
+toggling at the rising edge. The 0 fC control run of every case must give
+that Q at the check, or the bench fails.
+
+Struck nodes
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Class
+     - Nodes
+     - Kind
+   * - ph2
+     - ``xph2_m``, ``xph2_mb``, ``ph2_qn``
+     - storage
+   * - ph1
+     - ``xph1_m``, ``xph1_mb``
+     - storage
+   * - o1
+     - ``o1``
+     - storage
+   * - la
+     - ``xla_m``, ``xla_mb``, ``la_q``
+     - storage
+   * - lb
+     - ``xlb_m``, ``xlb_mb``
+     - storage
+   * - o2
+     - ``o2``
+     - storage
+   * - q
+     - ``Q``
+     - output
+   * - keeper
+     - ``xcel_yb``
+     - output
+   * - clock_sys
+     - ``clkn_sys``, ``xph2_gn``, ``xph1_g1n``, ``xph1_g2n``
+     - clock
+   * - clock_scan
+     - ``clkn_scan``, ``xand_xb``, ``la_en``, ``xor_xb``, ``lb_en``,
+       ``xla_g1n``, ``xla_g2n``, ``xlb_gn``
+     - clock
+
+Every node is a net labelled in the slice's top cell, so it keeps its name
+in any extraction. The clock class holds both CLK inverters, the gating
+(AND2 and OR2 with their inner nodes) and the enable inverters inside the
+latches. The series nodes inside the latches and the stack nodes of the
+C-element (``xcel_sn``, ``xcel_sp``, ``xcel_ten``) are not struck.
+
+What counts
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Outcome
+     - Rule
+   * - persistent
+     - Q at the check is not within 10 % of VDD of the expected rail. This
+       is an upset for every node.
+   * - glitch
+     - Q crosses VDD/2 more often between the strike and the check than in
+       the control run. This is an upset for storage and clock nodes.
+   * - output transient
+     - a glitch after a strike on Q or the keeper net. It is reported with
+       its critical charge and the time Q spends on the wrong side of VDD/2,
+       and is not an upset.
+   * - hold
+     - after a strike that leaves O1 and O2 apart at the check (or either
+       undecided), the run restarts from the node voltages at the check with
+       the clock held low, and Q at the end of the hold must be within 10 %
+       of VDD of the expected rail.
+
+A delayed transition of Q crosses VDD/2 once, as in the control run, so it
+is not a glitch. An upset is expected when the strike time lies in the
+capture window, from the rising edge less the setup time of D to the edge
+plus the CLK to Q delay. Both come from the slice's committed Liberty at
+the corner, as the larger of rise and fall, the delay at the middle point.
+Every other upset at or below the ceiling is a leak and is printed on the
+miss list.
+
+The hold case stands for the stopped slow-control clock, during which only
+the keeper holds Q. It runs for 5 ms (``--hold-ms``) from ``.ic`` values of
+every net of the slice at the check, with the inputs as at the check and a
+large time step.
+
+Strike sets
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Set
+     - Command
+     - Runs
+   * - sign-off set
+     - ``python3 -m edkeep.upset --cell edk_biser`` (bench ``upset_biser``)
+     - every node at the ceiling once per stored value, at the worst strike
+       time of its class; Q bisected; hold case at ss for ph1, o1, lb, o2
+   * - reference
+     - ``python3 -m edkeep.upset --cell edk_dlat_1`` (bench ``upset_latch``)
+     - m and mb with both values, bisected, 2 ns after the falling edge of
+       G while the latch holds
+   * - full scan
+     - ``make upset-scan``
+     - every node, value, D case, edge and offset, bisected where the
+       ceiling gives an upset or a transient, hold case at both corners
+   * - random draw
+     - ``make upset-random UPSET_SEED=1 UPSET_DRAWS=100``
+     - strikes at random nodes and times at the ceiling, a score only
+
+The full scan writes the worst strike time of each class outside the
+window, at each corner, into ``tests/cases/upset/edk_biser_worst.csv``,
+which the sign-off set reads. A leak ranks first, by its charge. Next comes
+a strike that leaves O1 and O2 apart, because only the keeper holds Q after
+it. Last comes the time that Q spends on the wrong side of VDD/2.
+
+The sign-off set prints ``leaks``, ``ceiling_fc``, ``q_transient_fc``,
+``q_transient_ns`` and, at ss, ``hold_upsets``. It fails if no strike at ss
+split O1 and O2, because the hold case would then judge nothing. The
+reference prints ``qcrit_min_fc``.
+
+Results
+-------
+
+The figures in this section come from one run of the commands of ``make
+upset-scan`` on 2026-12-20, with the code and extracted netlists of the
+commit that added this chapter: the full scan of ``edk_biser`` (3854
+ngspice runs at tt and 3905 at ss, seven workers, about 20 minutes a corner)
+and the reference set of ``edk_dlat_1`` (46 runs a corner). Four runs of the
+full scan went on to Gear integration. The table was printed by ``python3 -m
+edkeep.upset --cell edk_biser --summary``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window before the edge (ps)
+     - Window after the edge (ps)
+     - Strikes that split O1 and O2
+     - Hold cases with Q wrong
+   * - tt
+     - 84
+     - 799
+     - 385
+     - 0
+   * - ss
+     - 147
+     - 1204
+     - 363
+     - 0
+
+Every strike that split O1 and O2 was followed by the 5 ms hold, and the
+keeper held Q in every one. No strike with D held reached Q at any node or
+time.
+
+The table below gives, for each node, the least charge that reached Q over
+all values, D cases and strike times outside the window and inside it. For
+``Q`` and ``xcel_yb`` it is the critical charge of an output transient,
+which is not an upset. A figure of > 500 means that no strike up to the
+ceiling reached Q. The last rows are the storage nodes of the unprotected
+``edk_dlat_1``, struck while it holds, whose least figure is
+``qcrit_min_fc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt outside (fC)
+     - tt inside (fC)
+     - ss outside (fC)
+     - ss inside (fC)
+   * - ``xph2_m``
+     - 73.7
+     - 49.8
+     - 51.3
+     - 39.1
+   * - ``xph2_mb``
+     - 145.0
+     - 101.6
+     - > 500
+     - 73.2
+   * - ``ph2_qn``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xph1_m``
+     - > 500
+     - > 500
+     - > 500
+     - 136.2
+   * - ``xph1_mb``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``o1``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xla_m``
+     - 94.7
+     - 64.5
+     - 95.2
+     - 55.2
+   * - ``xla_mb``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``la_q``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xlb_m``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xlb_mb``
+     - > 500
+     - > 500
+     - > 500
+     - 116.7
+   * - ``o2``
+     - > 500
+     - > 500
+     - > 500
+     - 416.0
+   * - ``Q``
+     - 64.5
+     - 69.3
+     - 47.4
+     - 51.8
+   * - ``xcel_yb``
+     - > 500
+     - > 500
+     - 388.7
+     - > 500
+   * - ``clkn_sys``
+     - 124.0
+     - > 500
+     - 74.7
+     - > 500
+   * - ``xph2_gn``
+     - 264.2
+     - > 500
+     - 110.3
+     - > 500
+   * - ``xph1_g1n``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xph1_g2n``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``clkn_scan``
+     - 136.2
+     - > 500
+     - 77.2
+     - > 500
+   * - ``xand_xb``
+     - 141.1
+     - > 500
+     - 79.1
+     - > 500
+   * - ``la_en``
+     - 412.6
+     - > 500
+     - 115.2
+     - > 500
+   * - ``xor_xb``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``lb_en``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xla_g1n``
+     - 248.1
+     - 105.0
+     - > 500
+     - 70.3
+   * - ``xla_g2n``
+     - 388.7
+     - > 500
+     - 72.3
+     - 90.8
+   * - ``xlb_gn``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``m`` of edk_dlat_1
+     - 68.8
+     -
+     - 51.8
+     -
+   * - ``mb`` of edk_dlat_1
+     - 107.4
+     -
+     - 80.6
+     -
+
+Output transients
+~~~~~~~~~~~~~~~~~
+
+A strike on Q pulls it past VDD/2 from 64.5 fC at tt and 47.4 fC at ss, and
+the C-element restores it. At the ceiling Q stays on the wrong side for up
+to 1.00 ns at tt and 1.40 ns at ss. A strike on the keeper net reached Q
+once, at ss from 388.7 fC. The ideal source drives a struck node to between
+-4 and 7 V on most nodes and to between -10 and 15.7 V on the keeper net,
+whose capacitance is the smallest.
+
+Miss list
+~~~~~~~~~
+
+Every leak of the full scan is a missed update: D toggles, a strike 0.1 to
+0.4 ns before the capturing edge keeps one half of the slice on the old
+value, the two halves capture different values, and the C-element keeps the
+old Q for one cycle. A strike on a storage node of PH2 or LA does it by
+holding the node against the open latch until the latch closes. A strike on
+a clock node does it by closing PH2 or LA early, before the new D has
+reached the storage node. The least charges are 73.7 fC at tt and 51.3 fC
+at ss, on ``xph2_m``, which is about the critical charge of the unprotected
+latch (68.8 and 51.8 fC). The window of the setup time alone is therefore
+too short for strikes of this size, and ``biser_leaks`` stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Leaks
+     - Nodes
+     - Strike times
+   * - tt
+     - 21
+     - ``xph2_m``, ``xph2_mb``, ``xla_m``, ``xla_g1n``, ``clkn_sys``,
+       ``xph2_gn``, ``clkn_scan``, ``xand_xb``, ``la_en``, ``xla_g2n``
+     - 0.4, 0.2 and 0.1 ns before the rising edge, D toggling
+   * - ss
+     - 16
+     - ``xph2_m``, ``xla_m``, ``clkn_sys``, ``xph2_gn``, ``clkn_scan``,
+       ``xand_xb``, ``la_en``, ``xla_g2n``
+     - 0.4 and 0.2 ns before the rising edge, D toggling
+
+The sign-off set strikes each class at the time of its least leak, so it
+prints leaks at both corners as well. Run by ``signoff run --only
+spec,faults`` on the same tree, it made 66 runs at tt and 70 at ss and
+printed 15 leaks at tt and 8 at ss, no hold case with Q wrong at ss, and
+``q_transient_fc`` of 91.8 fC at tt and 64.9 fC at ss. The sign-off set
+bisects Q at the strike time of its longest transient, not of its least
+charge, so its ``q_transient_fc`` lies above the least of the full scan.
+With the keeper removed (fault ``keeper_removed``), the hold cases after
+strikes on PH1 and LB with Q = 0 end with Q near VDD, which fails the
+project's row ``biser_keeper_hold``. That fault cannot fail
+``biser_leaks``, because the row already fails on the clean slice.
+
+Numerical settings
+------------------
+
+Every strike run first uses the trapezoidal rule with ``reltol=1e-4``, a
+10 ps time step and a 20 ps maximum step. A run that stops with a time step
+too small is run again with Gear integration, ``reltol=1e-4`` and a 10 ps
+maximum step, and its line in the printout ends with ``gear``. With the
+default ``reltol`` some 500 fC strikes on the enable inverters of PH1 and LA
+stopped in this way, and Gear integration alone stopped on some strikes on
+the keeper net. A run whose operating point needed gmin or source stepping
+is refused, because a 10 ms run of the slice whose operating point fell back
+to source stepping showed a decay of Q that the same run did not show once
+its operating point converged directly.
+
+Limitations
+-----------
+
+- The setup time that opens the window is the Liberty scalar, which the
+  characteriser measures with 50 ps edges, while the bench drives D and the
+  clock with 0.3 ns edges.
+- One node is struck at a time. Charge collected by two diffusions at once
+  is kept out by the spacing check of the layout checks chapter, not by this
+  bench.
+- The sense of a strike follows the node's level in the control run at the
+  strike time, so a node in mid-transition is struck only in one direction.
+- The series nodes inside the latches and the stack nodes of the C-element
+  are not struck.
+- The sign-off set runs the hold case at ss only, and only after strikes on
+  the ph1, o1, lb and o2 classes. The full scan runs it after every strike
+  that splits O1 and O2, at both corners.
+- The control column edk_ctrl is not built yet, so none of its nodes is
+  struck.

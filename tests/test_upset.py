@@ -1,0 +1,448 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from edkeep import modes, upset
+from edkeep.char import liberty
+from edkeep.modes import Failure
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/upset"
+LATCH_CDL = ROOT / "cells/edk_dlat_1/edk_dlat_1.cdl"
+STRIKE = re.compile(r"^strike\s+(\w+)\s+(\w+)\s+\w+\s+(\d) (\w+) (\w+)([-+][0-9.]+)\s+qcrit\s+(.+?) fC\s+extreme\s+(\S+) V")
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$")
+
+
+def run(*arguments):
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, "-m", "edkeep.upset", *map(str, arguments)], cwd=ROOT, env=clean,
+                          capture_output=True, text=True, timeout=600)
+
+
+def figures(done):
+    return {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
+
+
+def strikes(done):
+    found = {}
+    for line in done.stdout.splitlines():
+        match = STRIKE.match(line)
+        if match:
+            found[match[2], int(match[3])] = (match[7], float(match[8]))
+    return found
+
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory):
+    """The reference latch from its schematic at tt, struck on both storage nodes with both values."""
+    folder = tmp_path_factory.mktemp("latch")
+    netlist = modes.schematic_netlist(LATCH_CDL, folder / "netlist")
+    done = run("--cell", "edk_dlat_1", "--corner", "tt", "--netlist", netlist, "--dir", folder / "bench", "--jobs", "2")
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder, netlist, done
+
+
+# bench against a second simulation
+
+def hand_strike(folder, netlist, charge):
+    folder.mkdir(parents=True, exist_ok=True)
+    header, spiceinit = modes.standalone_header(modes.CORNERS["tt"], folder)
+    shutil.copyfile(netlist, folder / "schematic.spice")
+    text = (CASES / "latch_strike.sp").read_text().replace(".param charge_fc=100", f".param charge_fc={charge:g}")
+    (folder / "deck.sp").write_text(text)
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as file:
+        file.write("\nset num_threads=1\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=120)
+    match = re.search(r"qn_end\s*=\s*(\S+)", done.stdout)
+    assert match, done.stdout[-2000:]
+    return float(match[1])
+
+
+def test_latch_critical_charge_matches_a_hand_written_deck(latch):
+    folder, netlist, done = latch
+    charge, _ = strikes(done)["m", 0]
+    qcrit = float(charge)
+    assert 5 < qcrit < upset.CEILING_FC
+    assert hand_strike(folder / "below", netlist, 0.9 * qcrit) > 0.9 * 3.3
+    assert hand_strike(folder / "above", netlist, 1.1 * qcrit) < 0.1 * 3.3
+
+
+def test_latch_prints_the_least_of_its_nodes(latch):
+    _, _, done = latch
+    charges = [float(charge) for charge, _ in strikes(done).values()]
+    assert len(charges) == 4
+    assert figures(done)["qcrit_min_fc"] == pytest.approx(min(charges), abs=0.06)
+
+
+def test_strike_sense_follows_the_stored_value(latch):
+    _, _, done = latch
+    seen = strikes(done)
+    # m holds 1 with value 0 and is discharged past ground; with value 1 it holds 0 and is charged past VDD
+    assert seen["m", 0][1] < 0
+    assert seen["m", 1][1] > 3.3
+    assert seen["mb", 0][1] > 3.3
+    assert seen["mb", 1][1] < 0
+
+
+def test_strike_source_polarity_in_the_deck():
+    case = upset.Case(0, "held", "fall", 2.0)
+    setting = dict(vdd=3.3, header=Path("h.spice"), netlist=Path("n.spice"))
+    drive = upset.Drive(0.3, 0.007, 0.5)
+    ports = ["D", "G", "QN", "VDD", "VSS"]
+    down, _ = upset.deck(upset.LATCH, case, setting, ports, set(), drive, ("m", "discharge"), 90.0)
+    up, _ = upset.deck(upset.LATCH, case, setting, ports, set(), drive, ("m", "charge"), 90.0)
+    assert "istrike xdut.m 0 exp(0 0.001 10.0000n 10p 10.0000n 100p)" in down
+    assert "istrike 0 xdut.m exp(0 0.001 10.0000n 10p 10.0000n 100p)" in up
+    control, _ = upset.deck(upset.LATCH, case, setting, ports, set(), drive)
+    assert "istrike" not in control
+
+
+# bisection
+
+def threshold(limit):
+    return lambda charge: charge, lambda charge: charge >= limit
+
+
+@pytest.mark.parametrize("limit", [upset.CEILING_FC + 0.01, upset.CEILING_FC + 50])
+def test_bracket_just_past_the_ceiling_finds_nothing(limit):
+    attempt, hit = threshold(limit)
+    tried = []
+    qcrit, _, _ = upset.bisection(lambda charge: tried.append(charge) or attempt(charge), hit)
+    assert qcrit is None
+    assert tried == [upset.CEILING_FC]
+
+
+def test_bracket_just_inside_the_ceiling_is_found():
+    attempt, hit = threshold(upset.CEILING_FC - 0.01)
+    qcrit, _, _ = upset.bisection(attempt, hit)
+    step = upset.CEILING_FC / 2 ** upset.STEPS
+    assert upset.CEILING_FC - 0.01 <= qcrit <= upset.CEILING_FC
+    assert qcrit - step <= upset.CEILING_FC - 0.01
+
+
+@pytest.mark.parametrize("limit", [0.3, 77.7, 250.0, 499.0])
+def test_bisection_brackets_the_threshold(limit):
+    attempt, hit = threshold(limit)
+    tried = []
+    qcrit, _, _ = upset.bisection(lambda charge: tried.append(charge) or attempt(charge), hit)
+    assert tried[0] == upset.CEILING_FC
+    assert len(tried) == upset.STEPS + 1
+    assert limit <= qcrit < limit + upset.CEILING_FC / 2 ** upset.STEPS
+
+
+def test_ceiling_only_without_search():
+    attempt, hit = threshold(10)
+    qcrit, _, _ = upset.bisection(attempt, hit, search=False)
+    assert qcrit == upset.CEILING_FC
+
+
+# judging
+
+def outcome(**given):
+    fields = dict(charge=500, final=0.0, right=True, glitch=False, transient_ns=0.0, extreme=-1.0, split=False)
+    fields.update(given)
+    return upset.Outcome(**fields)
+
+
+def test_what_counts_as_an_upset():
+    assert not outcome().upset("storage")
+    assert outcome(right=False).upset("storage")
+    assert outcome(right=False).upset("output")
+    assert outcome(glitch=True).upset("storage")
+    assert outcome(glitch=True).upset("clock")
+    assert not outcome(glitch=True).upset("output")
+    assert outcome(split=True, held=False).upset("output")
+    assert not outcome(split=True, held=True).upset("storage")
+
+
+@pytest.mark.parametrize("vdd", [3.3, 3.0])
+def test_right_just_past_each_limit(vdd):
+    assert upset.right(0.9 * vdd + 1e-6, 1, vdd)
+    assert not upset.right(0.9 * vdd - 1e-6, 1, vdd)
+    assert upset.right(0.1 * vdd - 1e-6, 0, vdd)
+    assert not upset.right(0.1 * vdd + 1e-6, 0, vdd)
+
+
+def test_window_just_past_each_limit():
+    window = upset.Window(0.15, 1.2)
+    assert window.holds(upset.RISE_EDGE - 0.15 + 1e-6)
+    assert not window.holds(upset.RISE_EDGE - 0.15 - 1e-6)
+    assert window.holds(upset.RISE_EDGE + 1.2 - 1e-6)
+    assert not window.holds(upset.RISE_EDGE + 1.2 + 1e-6)
+
+
+def test_crossings_and_wrong_time():
+    points = [(0.0, 0.0), (1.0, 3.0), (2.0, 0.0), (3.0, 0.0)]
+    assert upset.crossings(points, 1.65) == 2
+    assert upset.crossings(points[2:], 1.65) == 0
+    control = upset.Wave([0.0, 3.0], {"out": [0.0, 0.0]})
+    run_wave = upset.Wave([0.0, 1.0, 1.5, 2.0, 3.0], {"out": [0.0, 3.0, 3.0, 0.0, 0.0]})
+    assert upset.wrong_time(run_wave, control, 0.0, 3.0, 1.65) == pytest.approx(1.25)
+    assert upset.wrong_time(control, control, 0.0, 3.0, 1.65) == 0
+
+
+def test_expected_output():
+    assert upset.expected(upset.BISER, upset.Case(0, "held", "rise", 0.0)) == 0
+    assert upset.expected(upset.BISER, upset.Case(0, "toggled", "rise", 0.0)) == 1
+    assert upset.expected(upset.BISER, upset.Case(1, "toggled", "fall", 0.0)) == 1
+    assert upset.expected(upset.LATCH, upset.Case(1, "held", "fall", 2.0)) == 0
+
+
+# liberty
+
+LIBRARY = """library (test) {
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_derate_from_library : 1;
+  lu_table_template (t3) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.3, 2"); index_2 ("0.001, 0.007, 0.05"); }
+  cell (edk_biser) {
+    pin (D) { direction : input;
+      timing () { related_pin : "CLK_SYS"; timing_type : setup_rising;
+        rise_constraint (scalar) { values ("SETUP_RISE"); }
+        fall_constraint (scalar) { values ("SETUP_FALL"); } }
+    }
+    pin (Q) { direction : output;
+      timing () { related_pin : "CLK_SYS"; timing_type : rising_edge;
+        cell_rise (t3) { values ("1, 1, 1", "1, DELAY_RISE, 1", "1, 1, 1"); }
+        cell_fall (t3) { values ("1, 1, 1", "1, DELAY_FALL, 1", "1, 1, 1"); } }
+    }
+  }
+}
+"""
+
+
+def library(**values):
+    text = LIBRARY
+    for key, value in values.items():
+        text = text.replace(key.upper(), str(value))
+    return liberty.parse(text)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.2), (0.2, 0.1)])
+def test_window_takes_the_larger_setup_and_delay(rise, fall):
+    window = upset.window(library(setup_rise=rise, setup_fall=fall, delay_rise=rise * 5, delay_fall=fall * 5),
+                          upset.BISER, "test")
+    assert window.setup == pytest.approx(0.2)
+    assert window.clk_to_q == pytest.approx(1.0)
+
+
+def test_drive_is_the_middle_point_with_its_ramp():
+    drive = upset.drive(library(setup_rise=0.1, setup_fall=0.1, delay_rise=1, delay_fall=1), upset.BISER, "test")
+    assert (drive.slew, drive.load) == (0.3, 0.007)
+    assert drive.ramp == pytest.approx(0.5)
+
+
+def test_library_without_setup_fails():
+    text = LIBRARY.replace("setup_rising", "hold_rising").replace("SETUP_RISE", "0").replace("SETUP_FALL", "0")
+    with pytest.raises(Failure, match="no setup"):
+        upset.window(liberty.parse(text.replace("DELAY_RISE", "1").replace("DELAY_FALL", "1")), upset.BISER, "test")
+
+
+def test_library_with_reversed_thresholds_fails():
+    text = LIBRARY.replace(": 20;", ": 90;")
+    with pytest.raises(Failure, match="not in order"):
+        upset.drive(liberty.parse(text.replace("DELAY_RISE", "1").replace("DELAY_FALL", "1")), upset.BISER, "test")
+
+
+# worst strike times
+
+def row(group, node, offset, qcrit=None, leak_value=False, split=False, transient=0.0, window=False):
+    top = outcome(right=not leak_value, split=split, transient_ns=transient)
+    return upset.Row("tt", upset.Node(node, group, "storage"), upset.Case(0, "held", "rise", offset),
+                     qcrit, top, top, True, window)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_time_ranks_leak_then_split_then_transient(order):
+    rows = [row("ph1", "xph1_m", -1.0, transient=0.3), row("ph1", "xph1_m", 1.0, split=True),
+            row("ph1", "xph1_mb", 1.5, qcrit=200.0, leak_value=True), row("ph1", "xph1_mb", 2.0, qcrit=100.0, leak_value=True),
+            row("o1", "o1", -1.0, transient=0.3), row("o1", "o1", -2.0, transient=0.6),
+            row("o2", "o2", 0.0, qcrit=50.0, leak_value=True, window=True), row("o2", "o2", 1.0, split=True)][::order]
+    chosen = upset.worst_times(rows, upset.BISER)
+    assert chosen["tt", "ph1"].case.offset == 2.0
+    assert chosen["tt", "o1"].case.offset == -2.0
+    assert chosen["tt", "o2"].case.offset == 1.0
+
+
+def test_worst_file_round_trip(tmp_path):
+    rows = [row(node.group, node.name, 1.0, split=True) for node in upset.BISER.nodes]
+    path = tmp_path / "worst.csv"
+    upset.write_worst(path, rows, upset.BISER, "test")
+    worst = upset.read_worst(path, "tt", upset.BISER)
+    assert worst["ph1"] == ("rise", 1.0, "held")
+    with pytest.raises(Failure, match="at ss"):
+        upset.read_worst(path, "ss", upset.BISER)
+
+
+def test_committed_worst_file_names_every_class_at_both_corners():
+    for corner in ("tt", "ss"):
+        worst = upset.read_worst(ROOT / upset.WORST / "edk_biser_worst.csv", corner, upset.BISER)
+        assert set(worst) == {node.group for node in upset.BISER.nodes}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("tt,ph1,rise,1.0,held", "5 fields"),
+    ("tt,ph1,middle,1.0,held,x", "unknown edge"),
+    ("tt,ph1,rise,soon,held,x", "no number"),
+])
+def test_garbled_worst_file_fails(tmp_path, line, message):
+    path = tmp_path / "worst.csv"
+    path.write_text("corner,class,edge,offset_ns,data,reason\n" + line + "\n")
+    with pytest.raises(Failure, match=message):
+        upset.read_worst(path, "tt", upset.BISER)
+
+
+def test_missing_worst_file_fails(tmp_path):
+    with pytest.raises(Failure, match="no worst strike times"):
+        upset.read_worst(tmp_path / "absent.csv", "tt", upset.BISER)
+
+
+# inputs that must fail
+
+def test_missing_node_fails(tmp_path):
+    netlist = modes.schematic_netlist(LATCH_CDL, tmp_path / "netlist")
+    netlist.write_text(re.sub(r"\bmb\b", "mbar", netlist.read_text()))
+    done = run("--cell", "edk_dlat_1", "--corner", "tt", "--netlist", netlist, "--dir", tmp_path / "bench")
+    assert done.returncode == 2
+    assert "no node mb" in done.stderr
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    netlist = modes.schematic_netlist(LATCH_CDL, tmp_path / "netlist")
+    netlist.write_text(netlist.read_text().replace("sg13_hv_nmos", "nokit_nmos", 1))
+    done = run("--cell", "edk_dlat_1", "--corner", "tt", "--netlist", netlist, "--dir", tmp_path / "bench")
+    assert done.returncode == 2
+    assert "ngspice failed" in done.stderr
+
+
+def test_unparsed_measure_fails():
+    with pytest.raises(Failure, match="unparsed measure"):
+        upset.measures("state_m = failed\n", "state_", "log")
+    with pytest.raises(Failure, match="unparsed measure"):
+        upset.measures("state_m = nan\n", "state_", "log")
+    assert upset.measures("state_m = 1.5\nother = 2\n", "state_", "log") == {"m": 1.5}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no points"),
+    (" time v(a)\n 0 1\n 1e-9 garbled\n 2e-9 1\n", "unparsed line"),
+    (" time v(a) v(b)\n 0 1 2\n 1e-9 1 2\n", "columns"),
+])
+def test_garbled_waveform_fails(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(Failure, match=message):
+        upset.read_wave(path, ["a"])
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(Failure, match="no waveform"):
+        upset.read_wave(tmp_path / "wave.txt", ["a"])
+
+
+def test_wrong_control_run_fails(tmp_path, monkeypatch):
+    netlist = modes.schematic_netlist(LATCH_CDL, tmp_path / "netlist")
+    header, spiceinit = modes.standalone_header(modes.CORNERS["tt"], tmp_path)
+    setting = dict(corner="tt", vdd=3.3, header=header, spiceinit=spiceinit, netlist=netlist, folder=tmp_path)
+    bench = upset.Bench(upset.LATCH, setting, None, upset.Drive(0.3, 0.007, 0.5), 1, 5, 1.0)
+    monkeypatch.setattr(upset, "expected", lambda fixture, case: case.value)
+    with pytest.raises(Failure, match="0 fC control run"):
+        bench.control(upset.Case(0, "held", "fall", 2.0))
+
+
+def test_no_corner_fails():
+    done = run("--cell", "edk_dlat_1")
+    assert done.returncode == 2
+    assert "no corner" in done.stderr
+
+
+def test_signoff_environment_refuses_a_corner(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "h.spice"))
+    done = subprocess.run([sys.executable, "-m", "edkeep.upset", "--cell", "edk_dlat_1", "--corner", "tt"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
+    assert "refused" in done.stderr
+
+
+@pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed",
+                                  "Warning: True gmin stepping failed"])
+def test_operating_point_found_by_stepping_is_refused(line):
+    assert upset.STEPPING.search(line)
+
+
+def test_hold_deck_restarts_every_net_with_the_clock_low():
+    case = upset.Case(0, "toggled", "rise", 1.0)
+    setting = dict(vdd=3.0, header=Path("h.spice"), netlist=Path("n.spice"))
+    ports = ["D", "Q", "CLK_SYS", "CLK_SCAN", "TEST", "VDD", "VSS"]
+    fixture = upset.Fixture("edk_biser", "Q", ("CLK_SYS", "CLK_SCAN"), "D", {"TEST": 0}, (), {}, "flop")
+    text = upset.hold_deck(fixture, case, setting, ports, {"o1": 3.0, "Q": 2.9}, upset.Drive(0.3, 0.007, 0.5), 5.0)
+    assert "v_clk_sys n_clk_sys 0 0" in text and "v_clk_scan n_clk_scan 0 0" in text
+    assert "v_d n_d 0 3" in text
+    assert ".ic v(xdut.o1)=3" in text and ".ic v(n_q)=2.9" in text
+    assert ".tran 50000n 5m" in text
+
+
+def result_rows(tmp_path, lines):
+    path = tmp_path / "full.csv"
+    header = "corner,node,class,value,data,edge,offset_ns,qcrit_fc,window,cause,extreme_v,out_v,split,held_v,transient_ns"
+    path.write_text(header + "\n" + "\n".join(lines) + "\n")
+    return upset.read_rows(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_least_charge_on_each_side_of_the_window(tmp_path, order):
+    lines = ["tt,o1,o1,0,held,rise,-1,120.5,0,glitch,-3,0,0,,0.2",
+             "tt,o1,o1,1,held,rise,-1,80.25,0,glitch,-3,0,0,,0.2",
+             "tt,o1,o1,0,toggled,rise,0,30.0,1,persistent,-3,0,0,,0.2",
+             "tt,o1,o1,1,toggled,rise,0,45.0,1,persistent,-3,0,0,,0.2",
+             "tt,o2,o2,0,held,rise,-1,,0,,-3,0,0,,0"][::order]
+    latch = result_rows(tmp_path, ["tt,m,latch,0,held,fall,2,70.0,0,persistent,-4,0,0,,1.6",
+                                   "tt,m,latch,1,held,fall,2,60.0,0,persistent,-4,0,0,,1.6"][::order])
+    text = upset.summary(result_rows(tmp_path, lines), latch)
+    assert "``o1``\n     - 80.2\n     - 30.0" in text.replace("80.25", "80.2")
+    assert "``o2``\n     - > 500\n     - > 500" in text
+    assert "``m`` of edk_dlat_1\n     - 60.0" in text
+
+
+def test_garbled_results_fail(tmp_path):
+    with pytest.raises(Failure, match="unparsed row"):
+        result_rows(tmp_path, ["tt,o1,o1,0,held,rise,-1,many,0,glitch,-3,0,0,,0.2"])
+    (tmp_path / "other.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(Failure, match="not a table"):
+        upset.read_rows(tmp_path / "other.csv")
+    with pytest.raises(Failure, match="no strike results"):
+        upset.read_rows(tmp_path / "absent.csv")
+
+
+def test_time_step_too_small_goes_on_to_the_next_numerics(monkeypatch):
+    seen = []
+
+    def fake(text, folder, setting, minutes):
+        seen.append(text)
+        if text == "deck 0":
+            raise Failure("ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 3.8e-09")
+        return "output"
+
+    monkeypatch.setattr(upset, "ngspice", fake)
+    assert upset.simulate(lambda k: f"deck {k}", Path("."), {}, 1) == ("output", 1)
+    assert seen == ["deck 0", "deck 1"]
+
+
+def test_other_failures_and_the_last_numerics_fail(monkeypatch):
+    def fake(text, folder, setting, minutes):
+        raise Failure("ngspice failed: Timestep too small" if text != "deck 0" else "ngspice failed: unknown subckt")
+
+    monkeypatch.setattr(upset, "ngspice", fake)
+    with pytest.raises(Failure, match="unknown subckt"):
+        upset.simulate(lambda k: f"deck {k}", Path("."), {}, 1)
+    with pytest.raises(Failure, match="too small"):
+        upset.simulate(lambda k: f"deck {k + 1}", Path("."), {}, 1)

@@ -13,6 +13,8 @@ Every layout is drawn by a klayout.db script from the rule table `tech/rules.tom
 | `make views` | copies the fresh LEF, Liberty and Verilog over the committed ones, for a developer to commit |
 | `make platform` | assembles the OpenROAD-flow-scripts platform folder `build/platform/edkeep` from the kit's technology files and the fresh views |
 | `make flow` | places and routes `flow/leafbank` with that platform, up to `6_final.odb` and `6_final.gds` under `build/flow` |
+| `make upset-scan` | strikes every node of `edk_biser` at every strike time at both corners and rewrites `tests/cases/upset/edk_biser_worst.csv`, the strike times that the sign-off set uses |
+| `make upset-random` | strikes random nodes at random times at the 500 fC ceiling (`UPSET_SEED`, `UPSET_DRAWS`) and prints a score, which gates nothing |
 
 Neither `make` nor `make check` writes a committed file, so the sign-off's `rebuilt` check compares the committed views with fresh ones. `.ci/run` installs the packages it uses, runs `make check` and prints `signoff/pending`.
 
@@ -28,7 +30,7 @@ Sign-off is the command `signoff`, installed on the machine. The project configu
 | --- | --- |
 | `tech/` | rule table, row template and slice template |
 | `cells/NAME/` | schematic, layout script and Verilog model of each cell |
-| `edkeep/` | drawing code for cells and slices, LEF writer, characteriser, mode-table runner and layout checks |
+| `edkeep/` | drawing code for cells and slices, LEF writer, characteriser, mode-table runner, layout checks and upset bench |
 | `lef/`, `lib/` | committed LEF and Liberty views |
 | `flow/platform/` | OpenROAD-flow-scripts platform settings for the edkeep cells |
 | `flow/leafbank/` | the routed block: netlist, constraints and design configuration |
