@@ -383,6 +383,24 @@ def deck(table, cell, ports, header, netlist, vdd, timing, title):
     return "\n".join(lines)
 
 
+def run_deck(folder, minutes, spiceinit=None, refuse=None, what=""):
+    """Run deck.sp of the folder in ngspice batch mode, one thread, and fail on any error line."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if spiceinit:
+        # own start-up file here, so an outer SPICE_USERINIT_DIR cannot load another one
+        shutil.copyfile(spiceinit, folder / ".spiceinit")
+        with open(folder / ".spiceinit", "a") as file:
+            file.write("\nset num_threads=1\n")
+        environment |= {"SPICE_USERINIT_DIR": str(folder.resolve()), "PDK": "ihp-sg13g2"}
+    done = _run(["ngspice", "-b", "deck.sp"], folder, "ngspice.log", minutes, environment)
+    errors = [line.strip() for line in done.stdout.splitlines()
+              if NGSPICE_ERROR.search(line) or (refuse and refuse.search(line))]
+    if done.returncode or errors:
+        reason = errors[0] if errors else f"exit status {done.returncode}"
+        raise Failure(f"ngspice failed{what}: {reason}, see {folder / 'ngspice.log'}")
+    return done.stdout
+
+
 def run_ngspice(table, cell, directions, header, netlist, vdd, folder, timing, minutes, spiceinit=None, title=""):
     folder.mkdir(parents=True, exist_ok=True)
     if not netlist.is_file():
@@ -399,23 +417,12 @@ def run_ngspice(table, cell, directions, header, netlist, vdd, folder, timing, m
         raise Failure(f"{netlist}: the bench does not know how to bias {', '.join(unknown)}")
 
     (folder / "deck.sp").write_text(deck(table, cell, ports, header.resolve(), netlist.resolve(), vdd, timing, title))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if spiceinit:
-        # own start-up file here, so an outer SPICE_USERINIT_DIR cannot load another one
-        shutil.copyfile(spiceinit, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as file:
-            file.write("\nset num_threads=1\n")
-        environment |= {"SPICE_USERINIT_DIR": str(folder.resolve()), "PDK": "ihp-sg13g2"}
-    done = _run(["ngspice", "-b", "deck.sp"], folder, "ngspice.log", minutes, environment)
+    output = run_deck(folder, minutes, spiceinit, what=f" on {table.name}")
 
     log = folder / "ngspice.log"
-    errors = [line.strip() for line in done.stdout.splitlines() if NGSPICE_ERROR.search(line)]
-    if done.returncode or errors:
-        reason = errors[0] if errors else f"exit status {done.returncode}"
-        raise Failure(f"ngspice failed on {table.name}: {reason}, see {log}")
 
     seen = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         match = re.match(r"\s*s(\d+)_(\w+)\s*=\s*(\S+)", line)
         if not match:
             continue

@@ -172,9 +172,7 @@ class Outcome:
     numerics: int = 0
 
     def upset(self, kind):
-        if not self.right or self.held is False:
-            return True
-        return self.glitch and kind in ("storage", "clock")
+        return bool(self.cause(kind))
 
     def cause(self, kind):
         if not self.right:
@@ -352,6 +350,30 @@ def node_name(node, ports):
     return f"xdut.{node}"
 
 
+def _inputs(fixture, ports, clock, data, vdd):
+    """Sources of every input pin: the clock and D as given, the other pins at their levels."""
+    lines = []
+    for port in ports:
+        if port.upper() in modes.SUPPLIES or port == fixture.output:
+            continue
+        if port in fixture.clocks:
+            source = clock
+        elif port == fixture.data:
+            source = data
+        elif port in fixture.levels:
+            source = f"{fixture.levels[port] * vdd:g}"
+        else:
+            continue
+        lines.append(f"v_{port.lower()} n_{port.lower()} 0 {source}")
+    return lines
+
+
+def probe_names(fixture, nets):
+    """Columns of a run's waveform: the output, every struck node, then O1 and O2 where the cell has them."""
+    names = ["out"] + [node.name for node in fixture.nodes]
+    return names + [extra for extra in ("o1", "o2") if extra in nets and extra not in names]
+
+
 def _top(fixture, setting, ports, drive, title):
     nodes = [modes.SUPPLIES.get(port.upper()) or f"n_{port.lower()}" for port in ports]
     return [f"* {title}", f'.include "{Path(setting["header"]).resolve()}"',
@@ -369,18 +391,7 @@ def deck(fixture, case, setting, ports, nets, drive, strike=None, charge=0.0, st
     data = [(0.0, case.value)]
     if case.data == "toggled":
         data.append((EDGES[case.edge] - DATA_LEAD, 1 - case.value))
-    for port in ports:
-        if port.upper() in modes.SUPPLIES or port == fixture.output:
-            continue
-        if port in fixture.clocks:
-            source = _pwl(clock, vdd, drive.ramp)
-        elif port == fixture.data:
-            source = _pwl(data, vdd, drive.ramp)
-        elif port in fixture.levels:
-            source = f"{fixture.levels[port] * vdd:g}"
-        else:
-            continue
-        lines.append(f"v_{port.lower()} n_{port.lower()} 0 {source}")
+    lines += _inputs(fixture, ports, _pwl(clock, vdd, drive.ramp), _pwl(data, vdd, drive.ramp), vdd)
 
     if strike and charge > 0:
         node, sense = strike
@@ -398,12 +409,11 @@ def deck(fixture, case, setting, ports, nets, drive, strike=None, charge=0.0, st
     if state:
         for net in sorted(nets - set(ports)):
             lines.append(f".meas tran state_{net} find v(xdut.{net}) at={CHECK:g}n")
-    names = ["out"] + [node.name for node in fixture.nodes]
-    names += [extra for extra in ("o1", "o2") if extra in nets and extra not in names]
-    probes = [f"v({node_name(fixture.output if name == 'out' else name, ports)})" for name in names]
+    probes = [f"v({node_name(fixture.output if name == 'out' else name, ports)})"
+              for name in probe_names(fixture, nets)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
               f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines), names
+    return "\n".join(lines)
 
 
 def hold_deck(fixture, case, setting, ports, state, drive, hold_ms, title=""):
@@ -411,18 +421,7 @@ def hold_deck(fixture, case, setting, ports, state, drive, hold_ms, title=""):
     vdd = setting["vdd"]
     lines = _top(fixture, setting, ports, drive, title)
     data = case.value if case.data == "held" else 1 - case.value
-    for port in ports:
-        if port.upper() in modes.SUPPLIES or port == fixture.output:
-            continue
-        if port in fixture.clocks:
-            volts = 0.0
-        elif port == fixture.data:
-            volts = data * vdd
-        elif port in fixture.levels:
-            volts = fixture.levels[port] * vdd
-        else:
-            continue
-        lines.append(f"v_{port.lower()} n_{port.lower()} 0 {volts:g}")
+    lines += _inputs(fixture, ports, "0", f"{data * vdd:g}", vdd)
     initial = [f"v({node_name(net, ports)})={volts:.6g}" for net, volts in sorted(state.items())]
     lines += [""] + [f".ic {item}" for item in initial]
     lines += [f".tran {hold_ms * 1e6 / 100:g}n {hold_ms:g}m",
@@ -451,19 +450,7 @@ def ngspice(text, folder, setting, minutes):
     (folder / "deck.sp").write_text(text)
     for stale in ("wave.txt", "ngspice.log"):
         (folder / stale).unlink(missing_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if setting.get("spiceinit"):
-        shutil.copyfile(setting["spiceinit"], folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as file:
-            file.write("\nset num_threads=1\n")
-        environment |= {"SPICE_USERINIT_DIR": str(folder.resolve()), "PDK": "ihp-sg13g2"}
-    done = modes._run(["ngspice", "-b", "deck.sp"], folder, "ngspice.log", minutes, environment)
-    errors = [line.strip() for line in done.stdout.splitlines()
-              if modes.NGSPICE_ERROR.search(line) or STEPPING.search(line)]
-    if done.returncode or errors:
-        reason = errors[0] if errors else f"exit status {done.returncode}"
-        raise Failure(f"ngspice failed: {reason}, see {folder / 'ngspice.log'}")
-    return done.stdout
+    return modes.run_deck(folder, minutes, setting.get("spiceinit"), STEPPING)
 
 
 def read_wave(path, names):
@@ -569,11 +556,10 @@ class Bench:
         if key not in self.controls:
             where = self.folder("control", f"{case.value}_{case.data}_{case.edge}")
             title = self.title(f"0 fC control, value {case.value}, D {case.data} at the {case.edge} edge")
-            names = deck(self.fixture, case, self.setting, self.ports, self.nets, self.drive, title=title)[1]
             simulate(lambda numerics: deck(self.fixture, case, self.setting, self.ports, self.nets, self.drive,
-                                           title=title, numerics=numerics)[0], where, self.setting, self.minutes)
+                                           title=title, numerics=numerics), where, self.setting, self.minutes)
             self.runs += 1
-            wave = read_wave(where / "wave.txt", names)
+            wave = read_wave(where / "wave.txt", probe_names(self.fixture, self.nets))
             final = wave.at("out", CHECK)
             want = expected(self.fixture, case)
             if not right(final, want, self.setting["vdd"]):
@@ -597,10 +583,9 @@ class Bench:
             return deck(self.fixture, case, self.setting, self.ports, self.nets, self.drive,
                         (node.name, sense), charge, state=hold, title=title, numerics=numerics)
 
-        names = build(0)[1]
-        output, numerics = simulate(lambda k: build(k)[0], where, self.setting, self.minutes)
+        output, numerics = simulate(build, where, self.setting, self.minutes)
         self.runs += 1
-        wave = read_wave(where / "wave.txt", names)
+        wave = read_wave(where / "wave.txt", probe_names(self.fixture, self.nets))
         start = case.time
         want = expected(self.fixture, case)
         final = wave.at("out", CHECK)

@@ -97,11 +97,11 @@ def test_strike_source_polarity_in_the_deck():
     setting = dict(vdd=3.3, header=Path("h.spice"), netlist=Path("n.spice"))
     drive = upset.Drive(0.3, 0.007, 0.5)
     ports = ["D", "G", "QN", "VDD", "VSS"]
-    down, _ = upset.deck(upset.LATCH, case, setting, ports, set(), drive, ("m", "discharge"), 90.0)
-    up, _ = upset.deck(upset.LATCH, case, setting, ports, set(), drive, ("m", "charge"), 90.0)
+    down = upset.deck(upset.LATCH, case, setting, ports, set(), drive, ("m", "discharge"), 90.0)
+    up = upset.deck(upset.LATCH, case, setting, ports, set(), drive, ("m", "charge"), 90.0)
     assert "istrike xdut.m 0 exp(0 0.001 10.0000n 10p 10.0000n 100p)" in down
     assert "istrike 0 xdut.m exp(0 0.001 10.0000n 10p 10.0000n 100p)" in up
-    control, _ = upset.deck(upset.LATCH, case, setting, ports, set(), drive)
+    control = upset.deck(upset.LATCH, case, setting, ports, set(), drive)
     assert "istrike" not in control
 
 
