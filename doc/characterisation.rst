@@ -520,8 +520,35 @@ Limitations
 
 - The sign-off arcs check does not simulate the setup and hold of SI against
   SCA, because no legal input sequence shows the stored bit at an output
-  before SCB moves it on. Only the characteriser's own bisection on the LA
-  storage net stands behind those figures.
+  before SCB moves it on. ``tests/test_hand_si.py`` compares the setup of SI
+  falling and the hold of SI rising at tt with a hand-written deck of the
+  extracted slice (``tests/cases/hand/biser_si_sca.sp``), which loads the
+  other value into LB first, moves SI 62.5 ps (four bisection steps) either
+  side of the Liberty figure and reads SO after an SCB pulse. The ss figures
+  and the other two edges have no second simulation. The flip points that
+  the deck gave at tt, in 0.5 ps steps, are in the table below. The holds lie
+  33 to 41 ps from the point where SO changes, because the characteriser
+  also rejects a dip of ``xla_m`` past half swing, which SO never shows.
+
+  .. list-table:: SI against the SCA fall at tt, hand deck on the extracted slice
+     :header-rows: 1
+
+     * - Figure
+       - Liberty (ps)
+       - SI time less SCA fall at which SO changes (ps)
+     * - setup, SI rising
+       - 178.13
+       - -172.0 to -172.5
+     * - setup, SI falling
+       - 162.50
+       - -148.5 to -149.0
+     * - hold, SI rising
+       - -131.25
+       - -172.0 to -172.5
+     * - hold, SI falling
+       - -115.62
+       - -148.5 to -149.0
+
 - Constraints are scalars at 50 ps edges. The sign-off arcs check simulates
   setup and hold again at those edges, but not the pulse width, which
   ``tests/test_latch.py`` compares once with a hand-written deck.

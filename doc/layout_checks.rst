@@ -23,6 +23,10 @@ reads.
    * -
      - ``cells/edk_biser/edk_biser.cdl`` and ``cells/LEAF/LEAF.cdl`` of every
        leaf subcircuit it calls
+   * -
+     - the extracted netlist that sign-off simulates, from ``SIGNOFF_NETLIST``
+       or ``--netlist PATH`` (by hand,
+       ``--netlist build/extracted/edk_biser.spice``)
 
 Nets
 ----
@@ -105,6 +109,9 @@ Output
 
    * - Line
      - Contents
+   * - ``netlist PATH: the N nets named by the check are nets of it``
+     - every labelled critical net is a net of the netlist that sign-off
+       simulates
    * - ``INSTANCE: N diffusion pieces ...``
      - uncontacted, unlabelled pieces given to the instance, with the
        schematic nets they stand for
@@ -125,7 +132,9 @@ Only the two figure lines have the form ``name = number``. The exit status is
 0 when both checks ran, whatever the figures are.
 
 A check that cannot run prints the reason on stderr, prints no figure and
-exits with status 2. This happens for a missing GDS or cell, a missing or
+exits with status 2. This happens for a missing GDS or cell, a missing
+netlist (neither ``--netlist`` nor ``SIGNOFF_NETLIST`` given), a checked net
+that the netlist does not have, a missing or
 unreadable schematic or layout script, a label that names no net of the
 schematic (unknown net name), a contacted diffusion without a label or a
 schematic net with diffusion that has no label and no uncontacted piece left

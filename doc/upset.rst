@@ -17,6 +17,16 @@ and a node below it is charged. An ideal source drives a node well past the
 rails at high charge, so the bench prints the extreme voltage of the struck
 node in the first nanosecond.
 
+Every strike run prints the charge of its source as ngspice read it
+(``(v2 - v1) (td2 - td1 + tau2 - tau1)`` of the ``exp`` parameters) and the
+integral of the current through a 0 V source in series with it. A run whose
+integral is more than 5 % off the source's charge fails, because the pulse
+did not run whole inside the transient. The integral over the run's own time
+points is not exact: it came out up to 1.6 % below the source's charge on
+strikes of 60 to 130 fC in the reference latch at tt, so the critical charges
+of this chapter are the sources' charges. ``ceiling_fc`` is the largest
+source charge of all runs of a set.
+
 .. list-table::
    :header-rows: 1
    :widths: 50 50
@@ -154,9 +164,12 @@ Every other upset at or below the ceiling is a leak and is printed on the
 miss list.
 
 The hold case stands for the stopped slow-control clock, during which only
-the keeper holds Q. It runs for 5 ms (``--hold-ms``) from ``.ic`` values of
-every net of the slice at the check, with the inputs as at the check and a
-large time step.
+the keeper holds Q. It runs for 5 ms (``--hold-ms``, a positive number) from
+``.ic`` values of every net of the slice at the check, with the inputs as at
+the check and a large time step, and reads Q at its end.
+``tests/test_upset.py`` runs the same hold on ``edk_celemt_1`` at ss with A
+and B apart and Y = 0. The cell keeps Y, and the schematic of the
+``keeper_removed`` fault loses it within 5 ms but not within 10 us.
 
 Strike sets
 -----------
@@ -188,12 +201,15 @@ The full scan writes the worst strike time of each class outside the
 window, at each corner, into ``tests/cases/upset/edk_biser_worst.csv``,
 which the sign-off set reads. A leak ranks first, by its charge. Next comes
 a strike that leaves O1 and O2 apart, because only the keeper holds Q after
-it. Last comes the time that Q spends on the wrong side of VDD/2.
+it. Last comes the time that Q spends on the wrong side of VDD/2. The
+sign-off set refuses a file with a second line for one class and corner, an
+unknown corner or class, or a reason that is not a leak, split or transient
+on a node of its class.
 
 The sign-off set prints ``leaks``, ``ceiling_fc``, ``q_transient_fc``,
 ``q_transient_ns`` and, at ss, ``hold_upsets``. It fails if no strike at ss
 split O1 and O2, because the hold case would then judge nothing. The
-reference prints ``qcrit_min_fc``.
+reference prints ``ceiling_fc`` and ``qcrit_min_fc``.
 
 Results
 -------

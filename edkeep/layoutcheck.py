@@ -671,6 +671,10 @@ def main(argv=None):
     cell = arguments.cell
     gds = arguments.gds or ROOT / "build" / "gds" / f"{cell}.gds"
     netlist = arguments.netlist or (Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else None)
+    if netlist is None:
+        print("layoutcheck: no netlist (give --netlist, or run under signoff), so the checked nets cannot be "
+              "matched against the simulated netlist; nothing was checked", file=sys.stderr)
+        return 2
     try:
         run(cell, gds, netlist)
     except CheckError as error:

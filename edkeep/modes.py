@@ -79,6 +79,11 @@ class Timing:
     def sample(self, index):
         return (index + 1) * self.step_ns - self.edge_ns
 
+    def check(self):
+        if not 0 < self.edge_ns < self.step_ns / 4:
+            raise Failure(f"the edge ({self.edge_ns:g} ns) must be positive and shorter than a quarter of the step "
+                          f"({self.step_ns:g} ns)")
+
 
 # cell pins
 
@@ -512,8 +517,7 @@ def main(argv=None):
     arguments = _arguments(argv)
     try:
         timing = Timing(arguments.step_ns, arguments.edge_ns)
-        if not 0 < timing.edge_ns < timing.step_ns / 4:
-            raise Failure("the edge must be positive and shorter than a quarter of the step")
+        timing.check()
         for tool in ("iverilog", "vvp", "ngspice"):
             if not shutil.which(tool):
                 raise Failure(f"{tool} is not on PATH")

@@ -32,6 +32,7 @@ DATA = ("held", "toggled")
 # integration method, reltol, time step and maximum step in ps, tried in turn on a time step too small
 NUMERICS = (("trap", 1e-4, 10, 20), ("gear", 1e-4, 5, 10))
 SETTLE_NS = 1.0
+INJECTED_SHARE = 0.05
 
 HOLD_MS = 5.0
 HOLD_CLASSES = ("ph1", "o1", "lb", "o2")
@@ -170,6 +171,7 @@ class Outcome:
     held: bool | None = None
     held_volts: float | None = None
     numerics: int = 0
+    injected: float | None = None
 
     def upset(self, kind):
         return bool(self.cause(kind))
@@ -395,25 +397,42 @@ def deck(fixture, case, setting, ports, nets, drive, strike=None, charge=0.0, st
 
     if strike and charge > 0:
         node, sense = strike
-        amps = charge * 1e-15 / ((FALL_PS - RISE_PS) * 1e-12)
         name = node_name(node, ports)
         plus, minus = (name, "0") if sense == "discharge" else ("0", name)
-        lines.append(f"istrike {plus} {minus} exp(0 {amps:.6g} {case.time:.4f}n {RISE_PS:g}p "
-                     f"{case.time:.4f}n {FALL_PS:g}p)")
+        # the charge that the run injects is measured through a 0 V source in series
+        lines += [f"istrike {plus} nstrike exp(0 {amplitude(charge):.6g} {case.time:.4f}n {RISE_PS:g}p "
+                  f"{case.time:.4f}n {FALL_PS:g}p)", f"vstrike nstrike {minus} 0"]
 
     initial = " ".join(f"v({node_name(node, ports)})={level(word, case.value) * vdd:g}"
                        for node, word in fixture.state.items())
     method, reltol, step, longest = NUMERICS[numerics]
     lines += ["", f".ic {initial}", f".option method={method} reltol={reltol:g}",
               f".tran {step}p {CHECK + 0.1:g}n 0 {longest}p"]
+    if strike and charge > 0:
+        lines.append(f".meas tran injected integ i(vstrike) from=0 to={CHECK + 0.1:g}n")
     if state:
         for net in sorted(nets - set(ports)):
             lines.append(f".meas tran state_{net} find v(xdut.{net}) at={CHECK:g}n")
     probes = [f"v({node_name(fixture.output if name == 'out' else name, ports)})"
               for name in probe_names(fixture, nets)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-              f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run"]
+    if strike and charge > 0:
+        # charge of the exp source as ngspice read it: (v2 - v1) (td2 - td1 + tau2 - tau1)
+        lines += ["let source = @istrike[exp]",
+                  "let strike_charge = (source[1] - source[0]) * (source[4] - source[2] + source[5] - source[3])",
+                  "print strike_charge"]
+    lines += [f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def amplitude(charge):
+    """Peak current in A of the double exponential that carries charge fC."""
+    return charge * 1e-15 / ((FALL_PS - RISE_PS) * 1e-12)
+
+
+def check_hold(hold_ms):
+    if not (math.isfinite(hold_ms) and hold_ms > 0):
+        raise Failure(f"the hold time must be a positive number of ms, not {hold_ms:g}")
 
 
 def hold_deck(fixture, case, setting, ports, state, drive, hold_ms, title=""):
@@ -496,6 +515,21 @@ def measures(text, prefix, log):
             raise Failure(f"unparsed measure '{line.strip()}', see {log}")
         found[match[1].lower()[len(prefix):]] = value
     return found
+
+
+def injected_charge(output, log):
+    """Charge in fC of the run's strike source, once its integral over the run agrees with it."""
+    source = measures(output, "strike_charge", log).get("")
+    integral = measures(output, "injected", log).get("")
+    if source is None or integral is None:
+        raise Failure(f"ngspice printed no {'strike_charge' if source is None else 'injected'} figure, see {log}")
+    source, integral = source * 1e15, integral * 1e15
+    # this only shows that the whole pulse ran inside the transient: the trapezoidal sum over the run's own time
+    # points has come out up to 1.6 % below the source's charge on strikes of 60 to 130 fC
+    if not source > 0 or abs(integral - source) > INJECTED_SHARE * source:
+        raise Failure(f"the strike source carries {source:.2f} fC but the run injected {integral:.2f} fC, "
+                      f"see {log}")
+    return source
 
 
 def crossings(points, middle):
@@ -597,8 +631,10 @@ class Bench:
         if "o1" in wave.columns and "o2" in wave.columns:
             o1, o2 = (modes.classify(wave.at(name, CHECK), vdd) for name in ("o1", "o2"))
             split = o1 is None or o2 is None or o1 != o2
+        injected = injected_charge(output, where / "ngspice.log")
         outcome = Outcome(charge, final, right(final, want, vdd), after > before,
-                          wrong_time(wave, control, start, CHECK, vdd / 2), extreme, split, numerics=numerics)
+                          wrong_time(wave, control, start, CHECK, vdd / 2), extreme, split, numerics=numerics,
+                          injected=injected)
         if hold and split and outcome.right:
             state = measures(output, "state_", where / "ngspice.log")
             internal = {net.lower() for net in self.nets if net not in self.ports}
@@ -606,17 +642,21 @@ class Bench:
             if absent:
                 raise Failure(f"ngspice printed no state of {', '.join(absent[:3])}, see {where / 'ngspice.log'}")
             state[self.fixture.output] = final
-            text = hold_deck(self.fixture, case, self.setting, self.ports, state, self.drive, self.hold_ms,
-                             title=self.title(f"hold of {self.hold_ms:g} ms after {charge:g} fC on {node.name}"))
-            held = measures(ngspice(text, where / "hold", self.setting, self.minutes), "held", where)
-            self.runs += 1
-            if "" not in held:
-                raise Failure(f"ngspice printed no held value, see {where / 'hold' / 'ngspice.log'}")
-            outcome.held_volts = held[""]
-            outcome.held = right(held[""], want, vdd)
+            outcome.held_volts, outcome.held = self.hold(case, state, want, where / "hold",
+                                                         f"{charge:g} fC on {node.name}")
         if not self.keep:
             (where / "wave.txt").unlink(missing_ok=True)
         return outcome
+
+    def hold(self, case, state, want, where, after):
+        """Output volts at the end of the hold from the given node voltages, and whether it is still right."""
+        text = hold_deck(self.fixture, case, self.setting, self.ports, state, self.drive, self.hold_ms,
+                         title=self.title(f"hold of {self.hold_ms:g} ms after {after}"))
+        held = measures(ngspice(text, where, self.setting, self.minutes), "held", where / "ngspice.log")
+        self.runs += 1
+        if "" not in held:
+            raise Failure(f"ngspice printed no held value, see {where / 'ngspice.log'}")
+        return held[""], right(held[""], want, self.setting["vdd"])
 
     def criterion(self, node):
         if node.kind == "output":
@@ -680,10 +720,13 @@ class Row:
         return self.qcrit is not None and not self.in_window and self.top.upset(self.node.kind)
 
 
+REASON = re.compile(r"(leak|split|transient) on (\w+)")
+
+
 def read_worst(path, corner, fixture):
     if not path.is_file():
         raise Failure(f"{path}: no worst strike times (make upset-scan writes them)")
-    rows = {}
+    rows, seen = {}, set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
@@ -692,13 +735,25 @@ def read_worst(path, corner, fixture):
             continue
         if len(fields) != 6:
             raise Failure(f"{path}:{number}: {len(fields)} fields, 6 expected")
-        where, group, edge, offset, data, _ = fields
+        where, group, edge, offset, data, reason = fields
         if edge not in EDGES or data not in DATA:
             raise Failure(f"{path}:{number}: unknown edge '{edge}' or data '{data}'")
         try:
             offset = float(offset)
         except ValueError:
             raise Failure(f"{path}:{number}: offset '{offset}' is no number") from None
+        if where not in modes.CORNERS:
+            raise Failure(f"{path}:{number}: unknown corner '{where}'")
+        members = [node.name for node in fixture.nodes if node.group == group]
+        if not members:
+            raise Failure(f"{path}:{number}: {fixture.cell} has no node class '{group}'")
+        match = REASON.fullmatch(reason)
+        if not match or match[2] not in members:
+            raise Failure(f"{path}:{number}: unknown reason '{reason}', not a leak, split or transient on a "
+                          f"{group} node")
+        if (where, group) in seen:
+            raise Failure(f"{path}:{number}: a second worst strike time of {group} at {where}")
+        seen.add((where, group))
         if where == corner:
             rows[group] = (edge, offset, data)
     groups = sorted({node.group for node in fixture.nodes})
@@ -865,9 +920,18 @@ def summary(biser, latch):
     return "\n".join(lines) + "\n"
 
 
+def largest_charge(rows):
+    """The largest charge in fC of any strike that the set ran, as ngspice read its source."""
+    charges = [outcome.injected for row in rows for outcome in (row.top, row.found)]
+    if not charges or None in charges:
+        raise Failure("no strike run gave its injected charge, so the ceiling is not known")
+    return max(charges)
+
+
 def report(rows, fixture, setting, window, hold_ms, holding):
     for row in rows:
         print(row.line())
+    print(f"ceiling_fc = {largest_charge(rows):.1f}")
     if fixture.reference:
         found = [row.qcrit for row in rows if row.qcrit is not None]
         for row in rows:
@@ -899,7 +963,6 @@ def report(rows, fixture, setting, window, hold_ms, holding):
         print(f"q_transient_ns = {max(row.top.transient_ns for row in outputs):.3f}")
     else:
         print(f"no output transient on Q below the {CEILING_FC:g} fC ceiling")
-    print(f"ceiling_fc = {CEILING_FC:g}")
     print(f"leaks = {len(leaks)}")
     return 0
 
@@ -939,8 +1002,7 @@ def main(argv=None):
             return 0
         if not shutil.which("ngspice"):
             raise Failure("ngspice is not on PATH")
-        if arguments.hold_ms <= 0:
-            raise Failure("the hold time must be positive")
+        check_hold(arguments.hold_ms)
         settings = _setting(arguments)
         workers = arguments.jobs or len(os.sched_getaffinity(0))
         worst_path = arguments.worst or WORST / f"{fixture.cell}_worst.csv"

@@ -158,3 +158,66 @@ def test_leakage_states_have_distinct_conditions():
     states = block.BiserPlan(BISER).leakage_states()
     whens = [when for when, *_ in states]
     assert len(whens) == len(set(whens)) >= 6
+
+
+# judging a setup or hold trial
+
+VDD = 3.3
+BAND = 0.1 * VDD
+SMALL = 1e-6
+
+
+def check_job(tmp_path, kind, level=1):
+    from edkeep.char import netlist
+    from edkeep.char.corners import Corner
+
+    schematic = netlist.Netlist("edk_biser.cdl", "edk_biser", tuple(BISER.ports), ".subckt edk_biser\n.ends")
+    check = block.BiserPlan(BISER).checks()[0]
+    return block.CheckJob(BISER, schematic, Corner("tt", "tt", VDD, 25), kind, check, level, str(tmp_path))
+
+
+def judged(monkeypatch, job, finals, lowest=None, highest=None):
+    from edkeep.char import spice
+
+    printed = {}
+    for index, final in enumerate(finals):
+        printed |= {f"final{index}": final, f"lowest{index}": final if lowest is None else lowest,
+                    f"highest{index}": final if highest is None else highest}
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: printed)
+    return block.check_trial(job, 0.1e-9, 0)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_check_trial_final_level_either_side_of_each_band_edge(tmp_path, monkeypatch, kind):
+    job = check_job(tmp_path, kind)
+    _, wanted = block.check_deck(job, 0.1e-9)
+    assert len(wanted) == 2
+    for net in range(2):
+        kept, other = VDD * wanted[net], VDD * (1 - wanted[net])
+        toward = 1 if wanted[net] == 0 else -1
+        good = [VDD * level for level in wanted]
+        for final in (kept + toward * (BAND - SMALL), kept - toward * (BAND - SMALL)):
+            assert judged(monkeypatch, job, good[:net] + [final] + good[net + 1:])
+        for final in (other - toward * (BAND - SMALL), other + toward * (BAND - SMALL)):
+            assert not judged(monkeypatch, job, good[:net] + [final] + good[net + 1:])
+        for final in (kept + toward * (BAND + SMALL), other - toward * (BAND + SMALL)):
+            with pytest.raises(CharError, match="neither level"):
+                judged(monkeypatch, job, good[:net] + [final] + good[net + 1:])
+
+
+@pytest.mark.parametrize("data", [0, 1])
+def test_check_trial_hold_glitch_either_side_of_half_swing(tmp_path, monkeypatch, data):
+    job = check_job(tmp_path, "hold", data)
+    _, wanted = block.check_deck(job, 0.1e-9)
+    finals = [VDD * level for level in wanted]
+    assert wanted == [data] * 2
+    if wanted[0]:
+        assert judged(monkeypatch, job, finals, lowest=VDD / 2 + SMALL, highest=VDD)
+        assert not judged(monkeypatch, job, finals, lowest=VDD / 2 - SMALL, highest=VDD)
+    else:
+        assert judged(monkeypatch, job, finals, lowest=0.0, highest=VDD / 2 - SMALL)
+        assert not judged(monkeypatch, job, finals, lowest=0.0, highest=VDD / 2 + SMALL)
+    setup = check_job(tmp_path, "setup", data)
+    _, wanted = block.check_deck(setup, 0.1e-9)
+    finals = [VDD * level for level in wanted]
+    assert judged(monkeypatch, setup, finals, lowest=0.0, highest=VDD)

@@ -329,6 +329,25 @@ def test_quiet_edge_gives_the_missing_capacitance():
         characterise.collect(cell, 51.408, [task for task, _ in kept], [found for _, found in kept])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_is_the_largest_of_the_runs_of_one_edge(order):
+    cell = CELLS["edk_celemt_1"]
+    tasks = characterise.jobs(cell, None, TT, GRID, "unused")
+    rising_a = [index for index, (kind, _, job) in enumerate(tasks)
+                if kind == "arc" and job.arc.pin == "A" and job.arc.rising]
+    assert len(rising_a) >= 2
+    picks = iter([6e-15, 7e-15][::order] + [6.5e-15] * len(rising_a))
+    results = []
+    for index, (kind, _, job) in enumerate(tasks):
+        farads = next(picks) if index in rising_a else 5e-15
+        tables = {"delay": [[1e-10] * 2] * 2, "slew": [[1e-10] * 2] * 2, "energy": [[1e-14] * 2] * 2,
+                  "capacitance": [[farads] * 2] * 2}
+        results.append(tables if kind == "arc" else {"capacitance": 4e-15, "energy": [1e-15, 2e-15]}
+                       if kind == "charge" else [])
+    result = characterise.collect(cell, 51.408, tasks, results)
+    assert result.capacitance["A"] == {True: 7e-15, False: 5e-15}
+
+
 def test_quiet_edge_simulated_on_the_schematic(tmp_path):
     # TE reaches three gates: 0.5 and 1.0 um in the inverter, 1.0 um in the stack, all 0.45 um long
     farads = measure.run_charge(charge_job(tmp_path))["capacitance"]

@@ -195,3 +195,77 @@ def test_pulse_width_against_a_hand_deck(tmp_path):
         (written[share],) = spice.need(spice.run(deck, tmp_path / f"hand{share}"), ["written"], "hand deck")
     assert written[1.0] < 0.33
     assert written[0.5] > 3.3 - 0.33
+
+
+# judging a constraint trial
+
+VDD = 3.3
+BAND = latch.STORED_SHARE * VDD
+SMALL = 1e-6
+
+
+def trial_job(tmp_path, kind):
+    cell = CELLS["edk_dlat_1"]
+    schematic = netlist.read_netlist(ROOT / "cells" / "edk_dlat_1" / "edk_dlat_1.cdl", "edk_dlat_1")
+    return latch.ConstraintJob(cell, schematic, TT, kind, ("D", "G"), 1, str(tmp_path))
+
+
+def judged(monkeypatch, job, final, lowest=0.0, highest=VDD):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {"final": final, "lowest": lowest,
+                                                                  "highest": highest})
+    return latch.trial(job, 0.1e-9, 0)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_trial_final_level_either_side_of_each_band_edge(tmp_path, monkeypatch, kind):
+    job = trial_job(tmp_path, kind)
+    _, wanted = latch.constraint_deck(job, 0.1e-9)
+    kept, other = VDD * wanted, VDD * (1 - wanted)
+    quiet = {"lowest": VDD, "highest": 0.0} if wanted else {"lowest": 0.0, "highest": 0.0}
+    toward = 1 if wanted == 0 else -1
+    for final in (kept + toward * (BAND - SMALL), kept - toward * (BAND - SMALL)):
+        assert judged(monkeypatch, job, final, **quiet)
+    for final in (other - toward * (BAND - SMALL), other + toward * (BAND - SMALL)):
+        assert not judged(monkeypatch, job, final, **quiet)
+    for final in (kept + toward * (BAND + SMALL), kept - toward * (BAND + SMALL),
+                  other - toward * (BAND + SMALL), other + toward * (BAND + SMALL)):
+        with pytest.raises(CharError, match="neither level"):
+            judged(monkeypatch, job, final, **quiet)
+
+
+@pytest.mark.parametrize("wanted", [0, 1])
+def test_hold_glitch_either_side_of_half_swing(tmp_path, monkeypatch, wanted):
+    job = trial_job(tmp_path, "hold")
+    monkeypatch.setattr(latch.Latch, "stored", lambda self, data: wanted)
+    final = VDD * wanted
+    if wanted:
+        assert judged(monkeypatch, job, final, lowest=VDD / 2 + SMALL, highest=VDD)
+        assert not judged(monkeypatch, job, final, lowest=VDD / 2 - SMALL, highest=VDD)
+    else:
+        assert judged(monkeypatch, job, final, lowest=0.0, highest=VDD / 2 - SMALL)
+        assert not judged(monkeypatch, job, final, lowest=0.0, highest=VDD / 2 + SMALL)
+    # a setup trial ignores the glitch
+    setup = trial_job(tmp_path, "setup")
+    monkeypatch.setattr(latch.Latch, "stored", lambda self, data: wanted)
+    assert judged(monkeypatch, setup, final, lowest=VDD / 2 - SMALL if wanted else 0.0,
+                  highest=VDD / 2 + SMALL if not wanted else VDD)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1e-9, 0.175e-9), (0.175e-9, 0.1e-9)])
+def test_pulse_width_takes_the_larger_of_both_levels(rise, fall):
+    result = latch_result("edk_dlat_1")
+    result.constraints[("pulse", ("D", "G"))] = {True: rise, False: fall}
+    text = liberty.dump(characterise.library("edkeep_tt_3p30V_25C", TT, [result], characterise.GRID))
+    gate = liberty.parse(text).first("cell", "edk_dlat_1").first("pin", "G")
+    assert float(gate.get("min_pulse_width_high")) == pytest.approx(0.175)
+
+
+@pytest.mark.parametrize("rise, fall", [(5e-15, 6e-15), (6e-15, 5e-15)])
+def test_input_capacitance_takes_the_larger_edge(rise, fall):
+    result = latch_result("edk_dlat_1")
+    result.capacitance["D"] = {True: rise, False: fall}
+    text = liberty.dump(characterise.library("edkeep_tt_3p30V_25C", TT, [result], characterise.GRID))
+    pin = liberty.parse(text).first("cell", "edk_dlat_1").first("pin", "D")
+    assert float(pin.get("capacitance")) == pytest.approx(0.006)
+    assert float(pin.get("rise_capacitance")) == pytest.approx(rise * 1e12)
+    assert float(pin.get("fall_capacitance")) == pytest.approx(fall * 1e12)

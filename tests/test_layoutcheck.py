@@ -120,7 +120,8 @@ def test_single_cut_is_counted_with_its_place(tmp_path):
 def test_missing_gds_fails(tmp_path, capsys):
     with pytest.raises(CheckError, match="no such GDS"):
         Extraction(tmp_path / "none.gds", "block")
-    assert layoutcheck.main(["--cell", "edk_biser", "--gds", str(tmp_path / "none.gds")]) == 2
+    assert layoutcheck.main(["--cell", "edk_biser", "--gds", str(tmp_path / "none.gds"),
+                             "--netlist", str(tmp_path / "none.spice")]) == 2
     captured = capsys.readouterr()
     assert "no such GDS" in captured.err and "spacing_um" not in captured.out
 
@@ -189,11 +190,25 @@ def test_system_to_c_element_matches_the_drawn_columns(biser):
     assert "xph2: 4 diffusion pieces without contact or label, put in the system group" in out.getvalue()
 
 
-def test_command_prints_two_figures(biser, capsys):
-    _, gds = biser
-    assert layoutcheck.main(["--cell", "edk_biser", "--gds", str(gds)]) == 0
-    figures = [FIGURE.match(line) for line in capsys.readouterr().out.splitlines()]
+def test_command_prints_two_figures(biser, capsys, tmp_path):
+    script, gds = biser
+    # a flat stand-in for the extracted netlist, with every critical net on a capacitor
+    netlist = tmp_path / "edk_biser.spice"
+    netlist.write_text(".subckt edk_biser D Q VDD VSS\n" + "".join(
+        f"c{index} {net} VSS 1f\n" for index, net in enumerate(script.CRITICAL)) + ".ends\n")
+    assert layoutcheck.main(["--cell", "edk_biser", "--gds", str(gds), "--netlist", str(netlist)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = [FIGURE.match(line) for line in lines]
     assert sorted(match[1] for match in figures if match) == ["single_cuts", "spacing_um"]
+    assert any(line.startswith(f"netlist {netlist}: the ") for line in lines)
+
+
+def test_command_without_a_netlist_fails(biser, capsys, monkeypatch):
+    _, gds = biser
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert layoutcheck.main(["--cell", "edk_biser", "--gds", str(gds)]) == 2
+    captured = capsys.readouterr()
+    assert "no netlist" in captured.err and "spacing_um" not in captured.out
 
 
 def test_checked_nets_must_be_nets_of_the_simulated_netlist(tmp_path, capsys):

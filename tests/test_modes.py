@@ -259,6 +259,23 @@ def test_missing_tool_fails(tmp_path):
     assert done.returncode != 0 and "iverilog is not on PATH" in done.stderr
 
 
+@pytest.mark.parametrize("edge_ns", [0.0, -1e-9, 2.5, 2.5 + 1e-9, float("nan")])
+def test_edge_past_its_limits_fails(edge_ns):
+    with pytest.raises(modes.Failure, match="must be positive and shorter than a quarter"):
+        modes.Timing(10.0, edge_ns).check()
+
+
+@pytest.mark.parametrize("edge_ns", [1e-9, 2.5 - 1e-9])
+def test_edge_just_inside_its_limits_passes(edge_ns):
+    modes.Timing(10.0, edge_ns).check()
+
+
+@pytest.mark.parametrize("edge_ns", ["0", "2.5"])
+def test_command_refuses_an_edge_past_its_limits(tmp_path, edge_ns):
+    done = standalone(tmp_path, "--schematic", "--edge-ns", edge_ns)
+    assert done.returncode == 2 and "shorter than a quarter of the step" in done.stderr
+
+
 def test_no_corner_fails(tmp_path):
     done = run("--table", CASES / "table1.csv", "--schematic", "--dir", tmp_path)
     assert done.returncode != 0 and "no corner" in done.stderr

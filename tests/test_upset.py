@@ -1,3 +1,6 @@
+import contextlib
+import io
+import math
 import os
 import re
 import shutil
@@ -55,14 +58,9 @@ def hand_strike(folder, netlist, charge):
     shutil.copyfile(netlist, folder / "schematic.spice")
     text = (CASES / "latch_strike.sp").read_text().replace(".param charge_fc=100", f".param charge_fc={charge:g}")
     (folder / "deck.sp").write_text(text)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as file:
-        file.write("\nset num_threads=1\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=120)
-    match = re.search(r"qn_end\s*=\s*(\S+)", done.stdout)
-    assert match, done.stdout[-2000:]
+    output = modes.run_deck(folder, 2, spiceinit)
+    match = re.search(r"qn_end\s*=\s*(\S+)", output)
+    assert match, output[-2000:]
     return float(match[1])
 
 
@@ -99,10 +97,71 @@ def test_strike_source_polarity_in_the_deck():
     ports = ["D", "G", "QN", "VDD", "VSS"]
     down = upset.deck(upset.LATCH, case, setting, ports, set(), drive, ("m", "discharge"), 90.0)
     up = upset.deck(upset.LATCH, case, setting, ports, set(), drive, ("m", "charge"), 90.0)
-    assert "istrike xdut.m 0 exp(0 0.001 10.0000n 10p 10.0000n 100p)" in down
-    assert "istrike 0 xdut.m exp(0 0.001 10.0000n 10p 10.0000n 100p)" in up
+    assert "istrike xdut.m nstrike exp(0 0.001 10.0000n 10p 10.0000n 100p)\nvstrike nstrike 0 0" in down
+    assert "istrike 0 nstrike exp(0 0.001 10.0000n 10p 10.0000n 100p)\nvstrike nstrike xdut.m 0" in up
+    assert ".meas tran injected integ i(vstrike) from=0 to=11.8n" in down
+    assert "let source = @istrike[exp]" in down and "print strike_charge" in down
     control = upset.deck(upset.LATCH, case, setting, ports, set(), drive)
-    assert "istrike" not in control
+    assert "istrike" not in control and "injected" not in control and "strike_charge" not in control
+
+
+@pytest.mark.parametrize("integral, ok", [(4.751e-13, True), (4.749e-13, False), (5.249e-13, True),
+                                          (5.251e-13, False), (0.0, False)])
+def test_injected_charge_must_agree_with_the_source(integral, ok):
+    output = f"strike_charge = 5.0e-13\ninjected = {integral:.4e} from= 0 to= 1.18e-08\n"
+    if ok:
+        assert upset.injected_charge(output, "log") == pytest.approx(500.0)
+    else:
+        with pytest.raises(Failure, match="but the run injected"):
+            upset.injected_charge(output, "log")
+
+
+@pytest.mark.parametrize("output, message", [("injected = 5e-13\n", "no strike_charge"),
+                                             ("strike_charge = 5e-13\n", "no injected"),
+                                             ("strike_charge = 5e-13\ninjected = failed\n", "unparsed measure")])
+def test_missing_or_garbled_injected_charge_fails(output, message):
+    with pytest.raises(Failure, match=message):
+        upset.injected_charge(output, "log")
+
+
+def test_latch_set_prints_the_charge_its_runs_injected(latch):
+    _, _, done = latch
+    assert figures(done)["ceiling_fc"] == upset.CEILING_FC
+
+
+def latch_bench(tmp_path, hold_ms=1.0, cell=upset.LATCH, schematic=LATCH_CDL, corner="tt"):
+    netlist = modes.schematic_netlist(schematic, tmp_path / "netlist")
+    header, spiceinit = modes.standalone_header(modes.CORNERS[corner], tmp_path)
+    setting = dict(corner=corner, vdd=modes.CORNERS[corner].vdd, header=header, spiceinit=spiceinit,
+                   netlist=netlist, folder=tmp_path)
+    return upset.Bench(cell, setting, None, upset.Drive(0.3, 0.007, 0.5), 1, 5, hold_ms)
+
+
+def test_halved_strike_amplitude_prints_the_lower_ceiling(tmp_path, monkeypatch):
+    bench = latch_bench(tmp_path)
+    case = upset.Case(0, "held", "fall", 2.0)
+    node = upset.LATCH.node("m")
+    full = bench.strike(node, case, upset.CEILING_FC, tmp_path / "full")
+    assert full.injected == pytest.approx(upset.CEILING_FC, abs=0.05)
+    monkeypatch.setattr(upset, "amplitude", lambda charge: charge * 1e-15 / ((upset.FALL_PS - upset.RISE_PS) * 1e-12) / 2)
+    half = bench.strike(node, case, upset.CEILING_FC, tmp_path / "half")
+    assert half.injected == pytest.approx(upset.CEILING_FC / 2, abs=0.05)
+
+    rows = [upset.Row("tt", node, case, None, outcome, outcome, True, False) for outcome in (half, half)]
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        upset.report(rows, upset.BISER, {"corner": "tt"}, None, 5.0, False)
+    assert "ceiling_fc = 250.0" in out.getvalue().splitlines()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ceiling_is_the_largest_charge_run(order):
+    rows = [leak_row(outcome(injected=charge), window=False) for charge in (499.94, 500.0, 250.0)][::order]
+    assert upset.largest_charge(rows) == 500.0
+    with pytest.raises(Failure, match="ceiling is not known"):
+        upset.largest_charge(rows + [leak_row(outcome(injected=None), window=False)])
+    with pytest.raises(Failure, match="ceiling is not known"):
+        upset.largest_charge([])
 
 
 # bisection
@@ -147,7 +206,8 @@ def test_ceiling_only_without_search():
 # judging
 
 def outcome(**given):
-    fields = dict(charge=500, final=0.0, right=True, glitch=False, transient_ns=0.0, extreme=-1.0, split=False)
+    fields = dict(charge=500, final=0.0, right=True, glitch=False, transient_ns=0.0, extreme=-1.0, split=False,
+                  injected=500.0)
     fields.update(given)
     return upset.Outcome(**fields)
 
@@ -293,12 +353,27 @@ def test_committed_worst_file_names_every_class_at_both_corners():
     ("tt,ph1,rise,1.0,held", "5 fields"),
     ("tt,ph1,middle,1.0,held,x", "unknown edge"),
     ("tt,ph1,rise,soon,held,x", "no number"),
+    ("nokit,ph1,rise,1.0,held,split on xph1_m", "unknown corner"),
+    ("tt,ph3,rise,1.0,held,split on xph1_m", "no node class 'ph3'"),
+    ("tt,ph1,rise,1.0,held,upset on xph1_m", "unknown reason"),
+    ("tt,ph1,rise,1.0,held,split on xla_m", "unknown reason"),
+    ("tt,ph1,rise,1.0,held,split", "unknown reason"),
+    ("tt,ph1,rise,1.0,held,split on xph1_m\ntt,ph1,fall,-2,held,transient on xph1_mb", "second worst strike time"),
 ])
 def test_garbled_worst_file_fails(tmp_path, line, message):
     path = tmp_path / "worst.csv"
     path.write_text("corner,class,edge,offset_ns,data,reason\n" + line + "\n")
     with pytest.raises(Failure, match=message):
         upset.read_worst(path, "tt", upset.BISER)
+
+
+def test_same_class_at_two_corners_is_no_duplicate(tmp_path):
+    path = tmp_path / "worst.csv"
+    lines = [f"{corner},{node.group},rise,1.0,held,split on {node.name}"
+             for corner in ("tt", "ss") for node in upset.BISER.nodes]
+    path.write_text("corner,class,edge,offset_ns,data,reason\n" + "\n".join(
+        {",".join(line.split(",")[:2]): line for line in lines}.values()) + "\n")
+    assert upset.read_worst(path, "ss", upset.BISER)["ph1"] == ("rise", 1.0, "held")
 
 
 def test_missing_worst_file_fails(tmp_path):
@@ -389,6 +464,9 @@ def test_hold_deck_restarts_every_net_with_the_clock_low():
     assert "v_d n_d 0 3" in text
     assert ".ic v(xdut.o1)=3" in text and ".ic v(n_q)=2.9" in text
     assert ".tran 50000n 5m" in text
+    assert ".meas tran held find v(n_q) at=5m" in text
+    shorter = upset.hold_deck(fixture, case, setting, ports, {"Q": 2.9}, upset.Drive(0.3, 0.007, 0.5), 0.25)
+    assert ".tran 2500n 0.25m" in shorter and ".meas tran held find v(n_q) at=0.25m" in shorter
 
 
 def result_rows(tmp_path, lines):
@@ -446,3 +524,157 @@ def test_other_failures_and_the_last_numerics_fail(monkeypatch):
         upset.simulate(lambda k: f"deck {k}", Path("."), {}, 1)
     with pytest.raises(Failure, match="too small"):
         upset.simulate(lambda k: f"deck {k + 1}", Path("."), {}, 1)
+
+
+# leaks and holds
+
+def leak_row(top, window=False, kind="storage", qcrit=upset.CEILING_FC, corner="tt"):
+    node = upset.Node("Q" if kind == "output" else "xph2_m", "q" if kind == "output" else "ph2", kind)
+    return upset.Row(corner, node, upset.Case(0, "toggled", "rise", -0.2), qcrit, top, top, False, window)
+
+
+def reported(rows, corner="tt", holding=False):
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        upset.report(rows, upset.BISER, {"corner": corner}, upset.Window(0.1, 0.8), 5.0, holding)
+    return {match[1]: float(match[2]) for match in map(FIGURE.match, out.getvalue().splitlines()) if match}
+
+
+def test_glitch_outside_the_window_is_a_leak():
+    row = leak_row(outcome(glitch=True))
+    assert row.leak
+    assert reported([row])["leaks"] == 1
+
+
+def test_glitch_inside_the_window_is_no_leak():
+    row = leak_row(outcome(glitch=True), window=True)
+    assert not row.leak
+    assert reported([row])["leaks"] == 0
+
+
+def test_output_transient_is_no_leak():
+    row = leak_row(outcome(glitch=True), kind="output")
+    assert not row.leak
+    assert reported([row])["leaks"] == 0
+
+
+def test_strike_below_nothing_is_no_leak():
+    assert not leak_row(outcome(glitch=True), qcrit=None).leak
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_with_q_wrong_counts_once(order):
+    lost = leak_row(outcome(split=True, held=False, held_volts=2.94), corner="ss")
+    kept = leak_row(outcome(split=True, held=True, held_volts=0.01), corner="ss")
+    figures_now = reported([lost, kept][::order], "ss", holding=True)
+    assert figures_now["hold_upsets"] == 1
+    assert figures_now["leaks"] == 1
+    assert reported([kept, kept], "ss", holding=True)["hold_upsets"] == 0
+
+
+def test_set_with_no_split_fails():
+    with pytest.raises(Failure, match="no strike split O1 and O2 at ss"):
+        reported([leak_row(outcome())], "ss", holding=True)
+    assert "hold_upsets" not in reported([leak_row(outcome())], "tt", holding=False)
+
+
+# hold case against the keeper
+
+CELEMT = upset.Fixture("edk_celemt_1", "Y", (), "A", {"B": 0, "TE": 0}, (), {}, "flop")
+CELEMT_CDL = ROOT / "cells/edk_celemt_1/edk_celemt_1.cdl"
+
+
+def keeper_removed(tmp_path):
+    """The keeper_removed fault's schematic, patched into a copy of the cells."""
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "cells", copy / "cells")
+    patch = ROOT / "tests/faults/keeper_removed.patch"
+    done = subprocess.run(["git", "apply", "--include=cells/edk_celemt_1/edk_celemt_1.cdl", str(patch)],
+                          cwd=copy, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    schematic = copy / "cells/edk_celemt_1/edk_celemt_1.cdl"
+    assert "MN5" not in schematic.read_text()
+    return schematic
+
+
+def held_apart(tmp_path, schematic, hold_ms):
+    """Y = 0 stored with A = 1 and B = 0, so neither stack drives it, held for hold_ms at ss."""
+    bench = latch_bench(tmp_path, hold_ms, CELEMT, schematic, "ss")
+    vdd = bench.setting["vdd"]
+    state = {"Y": 0.0, "sn": 0.0, "sp": 0.0, "ten": vdd, "yb": vdd}
+    state = {net: volts for net, volts in state.items() if net == "Y" or net in bench.nets}
+    case = upset.Case(1, "held", "rise", 0.0)
+    volts, right_now = bench.hold(case, state, 0, tmp_path / "hold", "O1 and O2 apart")
+    top = outcome(split=True, held=right_now, held_volts=volts)
+    return volts, (tmp_path / "hold/deck.sp").read_text(), leak_row(top, corner="ss", qcrit=None)
+
+
+def test_keeper_holds_y_and_its_removal_loses_it(tmp_path):
+    volts, text, row = held_apart(tmp_path / "kept", CELEMT_CDL, upset.HOLD_MS)
+    assert volts < 0.1 * 3.0
+    assert ".tran 50000n 5m" in text and ".meas tran held find v(n_y) at=5m" in text
+    assert reported([row], "ss", holding=True)["hold_upsets"] == 0
+
+    schematic = keeper_removed(tmp_path)
+    volts, text, row = held_apart(tmp_path / "removed", schematic, upset.HOLD_MS)
+    assert volts > 0.9 * 3.0
+    assert reported([row], "ss", holding=True)["hold_upsets"] == 1
+
+    # an unkept 0 drifts up over tens of microseconds, so a 10 us hold still reads it right
+    volts, text, _ = held_apart(tmp_path / "short", schematic, 0.01)
+    assert ".tran 100n 0.01m" in text and ".meas tran held find v(n_y) at=0.01m" in text
+    assert volts < 0.1 * 3.0
+
+
+# operating points found by stepping
+
+FAKE_NGSPICE = """#!/bin/sh
+{warning}
+echo "Note: Transient op finished successfully"
+printf ' time v(n_qn)\\n 0 0\\n 1e-9 0\\n 2e-9 0\\n' > wave.txt
+echo "held = 0.0"
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, warning):
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(warning=f'echo "{warning}"' if warning else ""))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("warning", ["Warning: source stepping failed", "Warning: Dynamic gmin stepping failed"])
+def test_strike_and_hold_runs_refuse_a_stepped_operating_point(tmp_path, monkeypatch, warning):
+    bench = latch_bench(tmp_path)
+    fake_ngspice(tmp_path, monkeypatch, warning)
+    with pytest.raises(Failure, match=warning):
+        upset.simulate(lambda numerics: "* deck\n.end\n", tmp_path / "strike", bench.setting, 1)
+    with pytest.raises(Failure, match=warning):
+        bench.hold(upset.Case(0, "held", "fall", 2.0), {"m": 0.0}, 1, tmp_path / "hold", "a strike")
+
+
+def test_same_runs_without_the_warning_pass(tmp_path, monkeypatch):
+    bench = latch_bench(tmp_path)
+    fake_ngspice(tmp_path, monkeypatch, "")
+    assert upset.simulate(lambda numerics: "* deck\n.end\n", tmp_path / "strike", bench.setting, 1)[1] == 0
+    assert bench.hold(upset.Case(0, "held", "fall", 2.0), {"m": 0.0}, 0, tmp_path / "hold", "a strike") == (0.0, True)
+
+
+# limits of the hold time
+
+@pytest.mark.parametrize("hold_ms", [0.0, -1e-9, math.nan, math.inf])
+def test_hold_time_past_its_limit_fails(hold_ms):
+    with pytest.raises(Failure, match="positive number of ms"):
+        upset.check_hold(hold_ms)
+
+
+def test_hold_time_just_inside_its_limit_passes():
+    upset.check_hold(1e-9)
+
+
+def test_command_refuses_a_zero_hold_time():
+    done = run("--cell", "edk_dlat_1", "--corner", "tt", "--hold-ms", "0")
+    assert done.returncode == 2
+    assert "positive number of ms" in done.stderr
