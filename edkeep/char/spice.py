@@ -1,7 +1,9 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from .corners import KIT, kit_root
@@ -29,17 +31,36 @@ def run(deck, folder, name="run"):
         raise CharError("ngspice is not on the PATH")
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     log = folder / f"{name}.log"
+    clock = Clock()
     try:
         result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
                                 timeout=GUARD_SECONDS)
     except subprocess.TimeoutExpired:
         raise CharError(f"{log}: ngspice ran past the {GUARD_SECONDS} s guard") from None
+    clock.write(folder / f"{name}.time", 1)
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise CharError(f"{log}: ngspice exited with {result.returncode}")
     check(result.stdout, log)
     return values(result.stdout, log)
+
+
+class Clock:
+    """Wall and CPU seconds of the ngspice processes that this worker runs from here on."""
+
+    def __init__(self):
+        self.wall = time.monotonic()
+        self.cpu = self._children()
+
+    @staticmethod
+    def _children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def write(self, path, trials):
+        """wall s, CPU s and the count of trials in the process, for the profile"""
+        path.write_text(f"{time.monotonic() - self.wall:.3f} {self._children() - self.cpu:.3f} {trials}\n")
 
 
 def check(text, where):
