@@ -30,7 +30,7 @@ FLOW_SEED ?= 42
 timed = start=$$(date +%s); $(1); status=$$?; \
 	printf 'stage %-18s %5d s\n' "$(2)" $$(( $$(date +%s) - start )); exit $$status
 
-.PHONY: all layouts lefs extract liberty verilog datasheets views platform flow upset-scan upset-random test signoff check clean
+.PHONY: all layouts lefs extract liberty verilog datasheets views platform flow upset-scan upset-random test test-modes test-others signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -69,9 +69,11 @@ build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
 	test -s $@
 
-# the corner is the first word of the library's suffix (tt_3p30V_25C gives tt)
-build/lib/edkeep_%.lib: $(NETLISTS) $(LEF) $(wildcard edkeep/char/*.py)
-	$(PYTHON) -m edkeep.char --corner $(firstword $(subst _, ,$*)) --out $@
+# every corner in one pool of ngspice runs; the corner is the first word of the library's suffix (tt_3p30V_25C
+# gives tt)
+$(LIBS) &: $(NETLISTS) $(LEF) $(wildcard edkeep/char/*.py) edkeep/char/estimates.csv
+	$(PYTHON) -m edkeep.char $(foreach corner,$(CORNERS),--corner $(firstword $(subst _, ,$(corner))) \
+		--out build/lib/edkeep_$(corner).lib)
 
 build/verilog/%.v: build/lib/edkeep_tt_3p30V_25C.lib cells/$$*/$$*.v edkeep/verilog.py
 	$(PYTHON) -m edkeep.verilog --lib $< --cell $* --source cells/$*/$*.v --out $@
@@ -135,8 +137,16 @@ upset-random: build/extracted/edk_biser.spice
 	$(PYTHON) -m edkeep.upset --cell edk_biser --set random --corner tt --corner ss \
 		--seed $(UPSET_SEED) --draws $(UPSET_DRAWS) --jobs $(UPSET_JOBS)
 
-test:
-	$(PYTHON) -m pytest -q tests
+# the tests that simulate the extracted slice read its netlist, and the mode tables, which simulate the whole
+# slice, run beside the other tests
+test: build/extracted/edk_biser.spice
+	@$(MAKE) --no-print-directory -j2 --output-sync=target test-modes test-others
+
+test-modes:
+	$(PYTHON) -m pytest -q tests/test_modes.py
+
+test-others:
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_modes.py
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -16,10 +16,10 @@ Commands
 
    * - Command
      - Result
-   * - ``python3 -m edkeep.char --corner tt --out build/lib/edkeep_tt_3p30V_25C.lib``
-     - typical Liberty file
-   * - ``python3 -m edkeep.char --corner ss --out build/lib/edkeep_ss_3p00V_125C.lib``
-     - slow Liberty file
+   * - ``python3 -m edkeep.char --corner tt --out build/lib/edkeep_tt_3p30V_25C.lib --corner ss --out build/lib/edkeep_ss_3p00V_125C.lib``
+     - typical and slow Liberty files, from one pool of ngspice runs
+   * - ``python3 -m edkeep.char.profile --work build/char``
+     - runs, trials and times of the last characterisation, by cell and kind
    * - ``python3 -m edkeep.verilog --lib build/lib/edkeep_tt_3p30V_25C.lib --cell NAME --source cells/NAME/NAME.v --out build/verilog/NAME.v``
      - Verilog model with generated path delays
 
@@ -31,7 +31,8 @@ CDL schematic instead, with every ``M`` device line turned into a call of the
 kit's ``sg13_hv_nmos`` or ``sg13_hv_pmos`` subcircuit. A library built that way
 says so in its ``comment`` attribute and must not be committed. The ngspice
 decks and logs are kept under ``build/char/CORNER/CELL/``, one folder for each
-arc and one for leakage.
+arc, quiet edge, constraint search and leakage run, and each run leaves its
+wall and CPU time beside its log (``NAME.time``).
 
 Corners
 -------
@@ -298,10 +299,17 @@ is written in ``edkeep/char/latch.py``: setup from -0.1 ns to 0.7 ns, hold
 from -0.7 ns to 0.1 ns and pulse width from 0 to 0.8 ns, so the last step is
 12.5 ps. Both ends of the bracket are simulated first, and a bracket that does
 not hold the flip point is an error, never a result at its edge. The result is
-the passing end of the last step. Each trial is its own ngspice run with 50 ps
-edges (the first slew of the grid) on data and enable and the first load on
-the output. A run whose output ends at neither rail, or a failed simulation,
-stops the search with an error.
+the passing end of the last step. Every trial of one search runs in one
+ngspice process in pipe mode (``bisection.log``), which loads the models once
+and then takes, for each trial, new data or enable sources (``alter`` of their
+PWL), a transient and its measures. Each trial starts from its own operating
+point, so it gives what a run of its own would give, and
+``tests/test_latch.py`` and ``tests/test_block.py`` compare one search of
+``edk_dlat_1`` and one of ``edk_biser`` with separate runs. The trials have
+50 ps edges (the first slew of the grid) on data and enable and the first load
+on the output. A trial whose output ends at neither rail, a failed
+simulation or a missing measure stops the search with an error that names the
+trial.
 
 A closed latch holds its value in a loop that the output does not set, so a
 run that starts closed gets ``.ic`` on the storage node ``m`` of the schematic
@@ -436,8 +444,10 @@ largest value of each point. One state alone was not enough: at 50 fF a
 state that is not the slowest at 7 fF gave an SCB to Q delay 7.5 % longer
 than the table.
 Candidates that differ only in the level of D or SI while no open latch port
-takes that input are run once, and the CLK_SCAN arcs take the state found
-for CLK_SYS. Each run starts from ``.ic`` lines that set
+takes that input are run once. CLK_SCAN has no runs of its own: every arc,
+quiet edge and constraint of CLK_SYS moves both clock pins, and the same run
+gives the tables of both and the gate charge of each, as the Liberty's
+``comment`` states. Each run starts from ``.ic`` lines that set
 the storage nets of every closed loop, and leaves open latches to their
 inputs.
 

@@ -15,9 +15,10 @@ the rule table, the row and slice templates, the leaf cells (``edk_inv_1``,
 ``edk_tap_1``), the BISER slice ``edk_biser`` with its mode sequences
 (bench ``modes_biser``), its Liberty and its layout checks (bench
 ``layout_biser`` with the ``pair_inside_spacing`` and ``o1_single_cut``
-faults), the characteriser, the Table 1 benches (``modes_celem``, and
-``modes_celemt`` with the test bypass) and the routed block
-``flow/leafbank``.
+faults), the upset bench on ``edk_biser`` and ``edk_dlat_1`` (benches
+``upset_biser`` and ``upset_latch`` with the ``keeper_removed`` fault), the
+characteriser, the Table 1 benches (``modes_celem``, and ``modes_celemt`` with
+the test bypass) and the routed block ``flow/leafbank``.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +202,7 @@ One more reviewer read the requirements and the plan with S1 to S5 folded in, an
      - Striking every node at every strike time takes about 107 minutes on two cores (about 50 nodes, at least 16 cases each, 7 to 10 s a run), against 10 minutes in the budget.
      - high
      - E3 and H1. The full scan is a make target that writes the worst strike time of each node class into a committed test input. CI strikes every node at the ceiling once per stored value at that time, bisects only Q and the reference latch, and runs the hold case at ss for O1, O2, PH1 and LB as a restart from the state after the strike.
-     - Not built yet. Arrives with the upset bench, whose stage time every CI run prints and whose full scan is cited beside its figures.
+     - Built for ``edk_biser``. The sign-off set (bench ``upset_biser``) strikes every node at the ceiling at its class's worst time from the full scan (``make upset-scan``, cited in ``doc/upset.rst`` beside its figures). Its time is part of the signoff stage that every CI run prints.
    * - R17
      - The three spacing groups left out each half's clock and enable nodes and the places where O1 and O2 enter the other half. One track through LB's enable and Q (stand-in: 150 fC each at tt), through the system clock and Q, or through PH1's storage node and the O2 diffusion of a pass-gate UPDATE port leaves the keeper holding a wrong Q.
      - medium
@@ -218,3 +219,42 @@ One more reviewer read the requirements and the plan with S1 to S5 folded in, an
      - C2. The MUX takes O1 through an inverter on O1 in the system group, so Load O1 shifts out the polarity of Q.
      - Not built yet. Arrives with ``edk_mbiser``: the Table 3 sequence checks SO against Q, and Q after UPDATE, in ``modes_mbiser``.
 
+Fourth review of the plan
+-------------------------
+
+One more reviewer read the requirements and the plan after the first measured CI runs with ``edk_biser``, the full upset scan and its miss list, and looked hardest at the CI budget, the missed-update case of the upset bench and the order of work. The plan carries each fix below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R20
+     - The budget scaled eight cores as if all of them stayed busy. An eight-core run kept 6.6 busy on average, and the CPU time charged to ``edk_biser`` came from a run that shared its machine.
+     - high
+     - H1. Costs come from runs before and after each part. Every slice issue measures its share by CPU time and wall time on two and eight cores, with nothing else running.
+     - The stage tables of the characteriser rebuild (``doc/characterisation.rst``, Run time) and of every later slice issue, given in its closing note.
+   * - R21
+     - The whole library needs about 135 minutes on two cores, past the 60 minutes of the mission and past the 120-minute landing limit once ``edk_reg8`` lands.
+     - high
+     - H1. The budget is held at 55 minutes on eight cores. A measured two-core run over 60 minutes becomes a pending row with its figures, and the plan goes back to review if the eight-core projection passes 55 minutes or a two-core run passes 100 minutes.
+     - The two-core stage table of every slice issue, and the project row ``edkeep:ci:two_cores`` in ``signoff/pending`` while a two-core run passes 60 minutes.
+   * - R22
+     - A composed ``edk_reg8`` Liberty in the sign-off library would have its arcs simulated again on the 900-device macro, at least 240 CPU-minutes a run.
+     - high
+     - F. The composed Liberty ships beside the LEF and is not in the sign-off library. One ngspice run per arc kind at both corners compares it within 5 %, and the macro's logic is judged by its own vector sequence.
+     - Not built yet. Arrives with ``edk_reg8``, whose issue measures both runs first.
+   * - R23
+     - The keeper fault was to be caught by ``leaks``, a row that the clean slice already fails, so the fault could not be told from a clean slice.
+     - high
+     - H. The keeper fault is caught by its own row, the count of hold cases that end with Q wrong.
+     - The ``keeper_removed`` fault on ``spec:biser_keeper_hold`` (0 on the clean slice). ``tests/test_upset.py`` runs the hold case on ``edk_celemt_1`` with and without the keeper.
+   * - R24
+     - At power-up every control input is low, so TE is 1. Raising CAPTURE with TEST = 0 drops TE at once, and if CAPTURE rises within LA's setup time of an edge at which D changes, every bit whose LA powered up different from D keeps its old Q with no strike at all.
+     - medium
+     - C3. On every entry into system mode, power-up included, TEST rises no later than CAPTURE and falls only after two CLK rising edges have followed the rise of CAPTURE. The macro datasheet states the protocol, and ``edk_ctrl`` measures a two-stage CAPTURE delay that would hold TE by itself.
+     - Not built yet. Arrives with a register sequence from an all-low start (``modes_reg8``), and with the system-mode entries of ``modes_mbiser``.

@@ -132,7 +132,10 @@ class Study:
         if not report.is_file():
             raise DrcError(f"run_drc.py left no merged report for {top} in {folder}")
         database = rdb.ReportDatabase("")
-        database.load(str(report))
+        try:
+            database.load(str(report))
+        except RuntimeError as error:
+            raise DrcError(f"{report} cannot be read: {error}") from None
         if database.top_cell_name != top:
             raise DrcError(f"{report} is a report on {database.top_cell_name}, not {top}")
         names, declared = {}, set()

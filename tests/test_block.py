@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from edkeep.char import block
+from edkeep.char import block, latch
 from edkeep.char.errors import CharError
 from edkeep.draw import ROOT
 
@@ -130,11 +130,13 @@ def test_slowest_takes_the_longest_delay_of_each_edge():
     for delays in ((1e-10, 2e-10), (2e-10, 1e-10)):
         tasks = [("search", None, Job(arc)) for arc in arcs]
         results = [{"delay": [[value]]} for value in delays]
-        (chosen,) = block.slowest(tasks, results)
-        assert chosen == arcs[delays.index(max(delays))]
+        ((chosen, point),) = block.slowest(tasks, results)
+        assert chosen == arcs[delays.index(max(delays))] and point == ()
 
 
-def test_slowest_gives_the_partner_clock_the_same_state():
+def test_partner_clock_takes_its_tables_from_the_same_runs():
+    from edkeep.char import characterise
+
     (arc,) = [arc for arc in BISER.sensitizations() if arc.pin == "CLK_SYS" and arc.output == "Q"][:1]
 
     class Job:
@@ -143,15 +145,38 @@ def test_slowest_gives_the_partner_clock_the_same_state():
         def __init__(self, arc):
             self.arc = arc
 
-    found = block.slowest([("search", None, Job(arc))], [{"delay": [[1e-10]]}])
-    assert [item.pin for item in found] == ["CLK_SYS", "CLK_SCAN"]
-    assert found[0].start == found[1].start and found[0].side == found[1].side
+    point = (("xdut.o1", 3.3), ("q", 0.0))
+    found = block.slowest([("search", None, Job(arc))], [{"delay": [[1e-10]], "operating_point": point}])
+    assert [(item.pin, nodes) for item, nodes in found] == [("CLK_SYS", point)]
+
+    tasks = block.tables(BISER, None, None, None, "unused", found) + block.side_jobs(BISER, None, None, None, "unused")
+    assert tasks[0][2].nodesets == point
+    assert not any(job.edge.pin == "CLK_SCAN" for kind, _, job in tasks if kind == "charge")
+    results = []
+    for kind, _, job in tasks:
+        if kind == "arc":
+            results.append({"delay": [[2e-10]], "slew": [[1e-10]], "energy": [[1e-14]],
+                            "capacitance": {"CLK_SYS": [[20e-15]], "CLK_SCAN": [[30e-15]]}})
+        elif kind == "charge":
+            farads = {pin: 10e-15 for pin in BISER.moves(job.edge.pin)}
+            results.append({"capacitance": farads, "energy": [1e-15, 2e-15, 3e-15]})
+        elif kind == "leakage":
+            results.append([("", 1e-12)])
+        else:
+            results.append(1e-10)
+    result = characterise.collect(BISER, 500.0, tasks, results)
+    pins = {timing.pin: timing for timing in result.timing}
+    assert pins["CLK_SCAN"].tables == pins["CLK_SYS"].tables and pins["CLK_SCAN"].when == pins["CLK_SYS"].when
+    assert result.capacitance["CLK_SYS"][arc.rising] == 20e-15
+    assert result.capacitance["CLK_SCAN"][arc.rising] == 30e-15
+    assert set(result.input_power["CLK_SCAN"]) != set(result.input_power["CLK_SYS"])
 
 
 def test_quiet_edges_cover_both_edges_of_every_input():
     edges = block.BiserPlan(BISER).quiet_edges()
-    assert {(edge.pin, edge.rising) for edge in edges} == {(pin, rising) for pin in BISER.inputs
-                                                            for rising in (True, False)}
+    covered = {(pin, edge.rising) for edge in edges for pin in BISER.moves(edge.pin)}
+    assert covered == {(pin, rising) for pin in BISER.inputs for rising in (True, False)}
+    assert not any(edge.pin == "CLK_SCAN" for edge in edges)
 
 
 def test_leakage_states_have_distinct_conditions():
@@ -177,20 +202,17 @@ def check_job(tmp_path, kind, level=1):
 
 
 def judged(monkeypatch, job, finals, lowest=None, highest=None):
-    from edkeep.char import spice
-
     printed = {}
     for index, final in enumerate(finals):
         printed |= {f"final{index}": final, f"lowest{index}": final if lowest is None else lowest,
                     f"highest{index}": final if highest is None else highest}
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name: printed)
-    return block.check_trial(job, 0.1e-9, 0)
+    return latch.judge(job, block.check_trial(job, 0.1e-9), printed, "trial 0")
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_check_trial_final_level_either_side_of_each_band_edge(tmp_path, monkeypatch, kind):
     job = check_job(tmp_path, kind)
-    _, wanted = block.check_deck(job, 0.1e-9)
+    wanted = block.check_trial(job, 0.1e-9).wanted
     assert len(wanted) == 2
     for net in range(2):
         kept, other = VDD * wanted[net], VDD * (1 - wanted[net])
@@ -208,7 +230,7 @@ def test_check_trial_final_level_either_side_of_each_band_edge(tmp_path, monkeyp
 @pytest.mark.parametrize("data", [0, 1])
 def test_check_trial_hold_glitch_either_side_of_half_swing(tmp_path, monkeypatch, data):
     job = check_job(tmp_path, "hold", data)
-    _, wanted = block.check_deck(job, 0.1e-9)
+    wanted = block.check_trial(job, 0.1e-9).wanted
     finals = [VDD * level for level in wanted]
     assert wanted == [data] * 2
     if wanted[0]:
@@ -218,6 +240,38 @@ def test_check_trial_hold_glitch_either_side_of_half_swing(tmp_path, monkeypatch
         assert judged(monkeypatch, job, finals, lowest=0.0, highest=VDD / 2 - SMALL)
         assert not judged(monkeypatch, job, finals, lowest=0.0, highest=VDD / 2 + SMALL)
     setup = check_job(tmp_path, "setup", data)
-    _, wanted = block.check_deck(setup, 0.1e-9)
+    wanted = block.check_trial(setup, 0.1e-9).wanted
     finals = [VDD * level for level in wanted]
     assert judged(monkeypatch, setup, finals, lowest=0.0, highest=VDD)
+
+
+# one process per search
+
+def test_one_process_check_gives_the_bracket_of_separate_runs(tmp_path, biser_netlist, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from edkeep.char import netlist, spice
+    from edkeep.char.corners import Corner
+
+    extracted = netlist.read_netlist(biser_netlist, "edk_biser")
+    check = block.BiserPlan(BISER).checks()[1]
+    job = block.CheckJob(BISER, extracted, Corner("tt", "tt", VDD, 25), "hold", check, 1, str(tmp_path / "session"))
+    verdicts, judge = [], latch.judge
+    monkeypatch.setattr(latch, "judge", lambda *given: verdicts.append(judge(*given)) or verdicts[-1])
+    tried = []
+    found = latch.bisection(job, lambda job, value: tried.append(value) or block.check_trial(job, value))
+    monkeypatch.undo()
+    tried = tried[1:]
+
+    # the same trials as runs of their own, side by side
+    def separate(item):
+        index, value = item
+        trial = block.check_trial(job, value)
+        ran = spice.run(latch.deck(job, trial, trial.analysis), tmp_path / f"{index:02d}", "trial")
+        return latch.judge(job, trial, ran, "separate run")
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        alone = list(pool.map(separate, enumerate(tried)))
+    assert len(tried) == 2 + latch.STEPS
+    assert alone == verdicts
+    assert found == latch.bisect(dict(zip(tried, alone)).__getitem__, *job.bracket())

@@ -270,7 +270,7 @@ def arc_values(final):
     for row, column in GRID.points():
         tag = f"{row}_{column}"
         found |= {f"delay_{tag}": 1e-10, f"slew_{tag}": 1e-10, f"supply_{tag}": -1e-14, f"standing_{tag}": 0.0,
-                  f"gate_{tag}": 1e-14, f"final_{tag}": final}
+                  f"gate_{tag}_a": 1e-14, f"final_{tag}": final}
     return found
 
 
@@ -282,7 +282,11 @@ def arc_job(tmp_path):
 
 @pytest.mark.parametrize("final, ok", [(0.02 * 3.3 - 0.001, True), (0.02 * 3.3 + 0.001, False)])
 def test_unsettled_output_fails(tmp_path, monkeypatch, final, ok):
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name: arc_values(final))
+    def fake(deck, folder, name):
+        (Path(folder) / f"{name}.log").write_text("")
+        return arc_values(final)
+
+    monkeypatch.setattr(spice, "run", fake)
     if ok:
         assert measure.run_arc(arc_job(tmp_path))["delay"][0][0] == 1e-10
     else:
@@ -300,12 +304,12 @@ def charge_job(tmp_path, grid=GRID):
 
 @pytest.mark.parametrize("final, ok", [(3.3 * 0.98 + 0.001, True), (3.3 * 0.98 - 0.001, False)])
 def test_quiet_edge_that_moves_the_output_fails(tmp_path, monkeypatch, final, ok):
-    printed = {"gate_0": -1.65e-14, "supply_0": -1e-15, "standing_0": 0.0, "final_0_y": 3.3,
-               "gate_1": -1.65e-14, "supply_1": -1e-15, "standing_1": 0.0, "final_1_y": final}
+    printed = {"gate_0_te": -1.65e-14, "supply_0": -1e-15, "standing_0": 0.0, "final_0_y": 3.3,
+               "gate_1_te": -1.65e-14, "supply_1": -1e-15, "standing_1": 0.0, "final_1_y": final}
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: printed)
     if ok:
         measured = measure.run_charge(charge_job(tmp_path))
-        assert measured["capacitance"] == pytest.approx(5e-15)
+        assert measured["capacitance"] == {"TE": pytest.approx(5e-15)}
         assert measured["energy"] == pytest.approx([3.3e-15, 3.3e-15])
     else:
         with pytest.raises(CharError, match="Y moved on a TE edge"):
@@ -315,13 +319,13 @@ def test_quiet_edge_that_moves_the_output_fails(tmp_path, monkeypatch, final, ok
 def test_quiet_edge_gives_the_missing_capacitance():
     cell = CELLS["edk_celemt_1"]
     tasks = characterise.jobs(cell, None, TT, GRID, "unused")
-    tables = {"delay": [[1e-10] * 2] * 2, "slew": [[1e-10] * 2] * 2, "energy": [[1e-14] * 2] * 2,
-              "capacitance": [[6e-15] * 2] * 2}
     charges = iter([4e-15, 5e-15, 4.5e-15, 4.2e-15] * 10)
-    results = [tables if kind == "arc" else {"capacitance": next(charges), "energy": [1e-15, 2e-15]}
+    results = [{"delay": [[1e-10] * 2] * 2, "slew": [[1e-10] * 2] * 2, "energy": [[1e-14] * 2] * 2,
+                "capacitance": {job.arc.pin: [[6e-15] * 2] * 2}} if kind == "arc"
+               else {"capacitance": {job.edge.pin: next(charges)}, "energy": [1e-15, 2e-15]}
                if kind == "charge" else [] for kind, _, job in tasks]
     result = characterise.collect(cell, 51.408, tasks, results)
-    falls = [found["capacitance"] for (kind, _, job), found in zip(tasks, results)
+    falls = [found["capacitance"]["TE"] for (kind, _, job), found in zip(tasks, results)
              if kind == "charge" and job.edge.pin == "TE" and not job.edge.rising]
     assert result.capacitance["TE"] == {True: 6e-15, False: max(falls)}
     kept = [(task, found) for task, found in zip(tasks, results) if task[0] != "charge"]
@@ -340,17 +344,19 @@ def test_capacitance_is_the_largest_of_the_runs_of_one_edge(order):
     results = []
     for index, (kind, _, job) in enumerate(tasks):
         farads = next(picks) if index in rising_a else 5e-15
-        tables = {"delay": [[1e-10] * 2] * 2, "slew": [[1e-10] * 2] * 2, "energy": [[1e-14] * 2] * 2,
-                  "capacitance": [[farads] * 2] * 2}
-        results.append(tables if kind == "arc" else {"capacitance": 4e-15, "energy": [1e-15, 2e-15]}
-                       if kind == "charge" else [])
+        if kind == "arc":
+            results.append({"delay": [[1e-10] * 2] * 2, "slew": [[1e-10] * 2] * 2, "energy": [[1e-14] * 2] * 2,
+                            "capacitance": {job.arc.pin: [[farads] * 2] * 2}})
+        else:
+            results.append({"capacitance": {job.edge.pin: 4e-15}, "energy": [1e-15, 2e-15]} if kind == "charge"
+                           else [])
     result = characterise.collect(cell, 51.408, tasks, results)
     assert result.capacitance["A"] == {True: 7e-15, False: 5e-15}
 
 
 def test_quiet_edge_simulated_on_the_schematic(tmp_path):
     # TE reaches three gates: 0.5 and 1.0 um in the inverter, 1.0 um in the stack, all 0.45 um long
-    farads = measure.run_charge(charge_job(tmp_path))["capacitance"]
+    farads = measure.run_charge(charge_job(tmp_path))["capacitance"]["TE"]
     estimate = COX_F_PER_UM2 * (0.5 + 1.0 + 1.0) * 0.45
     assert estimate / 1.5 < farads < estimate * 1.5
 
@@ -468,8 +474,8 @@ quit
 
 def test_inverter_against_hand_deck(tmp_path):
     cell = CELLS["edk_inv_1"]
-    (result,) = characterise.characterise([cell], TT, {cell.name: inverter()}, {cell.name: 10.0}, tmp_path / "char",
-                                          grid=GRID, workers=2)
+    (result,) = characterise.characterise([cell], [TT], {cell.name: inverter()}, {cell.name: 10.0},
+                                          tmp_path / "char", grid=GRID, workers=2, estimates={})[TT.name]
     (timing,) = result.timing
     row, column = 1, 0
     slew, load = GRID.slews[row], GRID.loads[column]
@@ -617,3 +623,80 @@ def test_input_energy_is_written_on_the_input_pin():
     assert liberty.values(power.first("rise_power")) == [[-0.04, -0.03]]
     assert liberty.values(power.first("fall_power")) == [[0.043, 0.041]]
     assert top.first("cell", "edk_celem_1").first("pin", "B").all("internal_power") == []
+
+
+# one plan of jobs
+
+def scheduled(estimates, after=None):
+    """Folders of the tasks in the order they ran; after maps a task's folder to the (folder, seconds) it adds."""
+    ran = []
+    cell = CELLS["edk_inv_1"]
+
+    def task(name, seconds):
+        return characterise.Task(TT, cell, "leakage", ran.append, measure.LeakageJob(cell, None, TT, name), seconds)
+
+    def follow(done, results):
+        return [task(*added) for added in (after or {}).get(done.job.folder, [])]
+
+    characterise.schedule([task(name, seconds) for name, seconds in estimates], follow, workers=1)
+    return [job.folder for job in ran]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_estimate_runs_first(order):
+    assert scheduled([("short", 1.0), ("long", 9.0), ("middle", 4.0)][::order]) == ["long", "middle", "short"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_follow_up_task_goes_ahead_of_shorter_waiting_ones(order):
+    ran = scheduled([("search", 9.0), ("quiet", 1.0), ("leakage", 2.0)][::order], {"search": [("table", 5.0)]})
+    assert ran == ["search", "table", "leakage", "quiet"]
+
+
+def test_estimates_by_cell_and_kind(tmp_path):
+    path = tmp_path / "estimates.csv"
+    path.write_text("# written by hand for the test\ncell,kind,seconds\nedk_inv_1,table,2.5\nedk_biser,table,40\n")
+    estimates = characterise.read_estimates(path)
+    cell = CELLS["edk_inv_1"]
+    arc = characterise.Task(TT, cell, "arc", None, None)
+    assert characterise.estimate(arc, estimates) == 2.5
+    # a cell that the profile has not seen ranks with the longest job of its kind
+    other = characterise.Task(TT, CELLS["edk_buf_4"], "arc", None, None)
+    assert characterise.estimate(other, estimates) == 40.0
+    assert characterise.estimate(characterise.Task(TT, cell, "leakage", None, None), estimates) == 0.0
+
+
+@pytest.mark.parametrize("text, message", [("", "no header"), ("cell,kind,seconds\nedk_inv_1,table,fast\n", "not a row"),
+                                           ("cell,kind,seconds\nedk_inv_1,table\n", "not a row")])
+def test_garbled_or_missing_estimates_fail(tmp_path, text, message):
+    path = tmp_path / "estimates.csv"
+    path.write_text(text)
+    with pytest.raises(CharError, match=message):
+        characterise.read_estimates(path)
+    with pytest.raises(CharError, match="no estimates"):
+        characterise.read_estimates(tmp_path / "absent.csv")
+
+
+def test_committed_estimates_read():
+    estimates = characterise.read_estimates()
+    assert estimates[("edk_biser", "table")] > estimates[("edk_inv_1", "table")]
+
+
+def test_operating_point_of_the_first_transient():
+    log = ("Initial Transient Solution\n--------------------------\n\nNode                Voltage\n"
+           "----                -------\nvdd                    3.3\nxdut.o1               3.29\n"
+           "vvdd#branch    -1.3e-13\n\nNo. of Data Rows : 10\nInitial Transient Solution\n\nNode Voltage\n"
+           "xdut.o1 0.1\n\n")
+    assert spice.initial_solution(log) == (("vdd", 3.3), ("xdut.o1", 3.29))
+    assert spice.initial_solution("no transient\n") == ()
+    with pytest.raises(CharError, match="unparsed line of the operating point"):
+        spice.initial_solution("Initial Transient Solution\nxdut.o1 high\n")
+
+
+def test_table_starts_from_the_search_operating_point(tmp_path):
+    cell = CELLS["edk_inv_1"]
+    arc = next(arc for arc in cell.sensitizations() if arc.rising)
+    job = measure.ArcJob(cell, inverter(), TT, arc, GRID, str(tmp_path), (("y", 3.3),))
+    assert ".nodeset v(y)=3.3" in measure.arc_deck(job)
+    tables = measure.run_arc(job)
+    assert dict(tables["operating_point"]) == {"y": pytest.approx(3.3, abs=1e-3)}

@@ -1,6 +1,5 @@
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,7 +10,6 @@ from edkeep.char.netlist import read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests/cases/hand/biser_si_sca.sp"
-NETLIST = ROOT / "build/extracted/edk_biser.spice"
 LIBERTY = ROOT / "lib/edkeep_tt_3p30V_25C.lib"
 CORNER = modes.CORNERS["tt"]
 PORTS = ("D", "Q", "SI", "SO", "TEST", "CAPTURE", "UPDATE", "SCA", "SCB", "CLK_SYS", "CLK_SCAN", "VDD", "VSS")
@@ -55,11 +53,11 @@ def trials(setup, hold):
     }
 
 
-def shift(folder, offset, rising):
+def shift(folder, netlist, offset, rising):
     """SO level after SCB has copied LA into LB, from one run of the hand-written deck."""
     folder.mkdir(parents=True, exist_ok=True)
     _, spiceinit = modes.standalone_header(CORNER, folder)
-    shutil.copyfile(NETLIST, folder / "slice.spice")
+    shutil.copyfile(netlist, folder / "slice.spice")
 
     text = DECK.read_text()
     for name, value in (("si_offset", f"{offset * 1e12:.3f}p"), ("si_rising", str(rising))):
@@ -79,17 +77,13 @@ def shift(folder, offset, rising):
 
 
 @pytest.fixture(scope="module")
-def netlist():
-    if not NETLIST.is_file():
-        done = subprocess.run(["make", "build/extracted/edk_biser.spice"], cwd=ROOT, capture_output=True,
-                              text=True, timeout=600)
-        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+def netlist(biser_netlist):
     # the deck connects the slice by position
-    assert read_netlist(NETLIST, "edk_biser").ports == PORTS
-    return NETLIST
+    assert read_netlist(biser_netlist, "edk_biser").ports == PORTS
+    return biser_netlist
 
 
 @pytest.mark.parametrize("name", ["setup_earlier", "setup_later", "hold_later", "hold_earlier"])
 def test_si_against_sca_fall_matches_the_liberty(netlist, tmp_path, name):
     offset, rising, expected = trials(*figures(LIBERTY))[name]
-    assert shift(tmp_path, offset, rising) == expected
+    assert shift(tmp_path, netlist, offset, rising) == expected

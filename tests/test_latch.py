@@ -1,3 +1,5 @@
+import dataclasses
+import itertools
 import os
 from pathlib import Path
 
@@ -51,12 +53,13 @@ def test_failed_run_inside_the_search_fails_it():
 
 
 def test_failed_run_names_the_search(monkeypatch, tmp_path):
-    def broken(job, value, count):
-        raise CharError("trial.log: ngspice says 'Error: measure final'")
+    def broken(self, lines, names, what):
+        raise CharError(f"bisection.log, {what}: ngspice says 'Error: measure final'")
 
-    monkeypatch.setattr(latch, "trial", broken)
-    job = latch.ConstraintJob(CELLS["edk_dlat_1"], None, TT, "setup", ("D", "G"), 1, str(tmp_path))
-    with pytest.raises(CharError, match="edk_dlat_1 setup of D rise against G, corner tt: trial.log"):
+    monkeypatch.setattr(spice.Session, "step", broken)
+    schematic = netlist.read_netlist(ROOT / "cells" / "edk_dlat_1" / "edk_dlat_1.cdl", "edk_dlat_1")
+    job = latch.ConstraintJob(CELLS["edk_dlat_1"], schematic, TT, "setup", ("D", "G"), 1, str(tmp_path))
+    with pytest.raises(CharError, match="edk_dlat_1 setup of D rise against G, corner tt: bisection.log, trial 0 at"):
         latch.run_constraint(job)
 
 
@@ -211,15 +214,14 @@ def trial_job(tmp_path, kind):
 
 
 def judged(monkeypatch, job, final, lowest=0.0, highest=VDD):
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {"final": final, "lowest": lowest,
-                                                                  "highest": highest})
-    return latch.trial(job, 0.1e-9, 0)
+    trial = latch.constraint_trial(job, 0.1e-9)
+    return latch.judge(job, trial, {"final0": final, "lowest0": lowest, "highest0": highest}, "trial 0")
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_trial_final_level_either_side_of_each_band_edge(tmp_path, monkeypatch, kind):
     job = trial_job(tmp_path, kind)
-    _, wanted = latch.constraint_deck(job, 0.1e-9)
+    (wanted,) = latch.constraint_trial(job, 0.1e-9).wanted
     kept, other = VDD * wanted, VDD * (1 - wanted)
     quiet = {"lowest": VDD, "highest": 0.0} if wanted else {"lowest": 0.0, "highest": 0.0}
     toward = 1 if wanted == 0 else -1
@@ -269,3 +271,54 @@ def test_input_capacitance_takes_the_larger_edge(rise, fall):
     assert float(pin.get("capacitance")) == pytest.approx(0.006)
     assert float(pin.get("rise_capacitance")) == pytest.approx(rise * 1e12)
     assert float(pin.get("fall_capacitance")) == pytest.approx(fall * 1e12)
+
+
+# one process per search
+
+def separate_runs(job, parts, folder):
+    """The same bisection with every trial a batch run of its own."""
+    count = itertools.count()
+    tried = []
+
+    def passes(value):
+        trial = parts(job, value)
+        found = spice.run(latch.deck(job, trial, trial.analysis), folder / f"{next(count):02d}", "trial")
+        tried.append(value)
+        return latch.judge(job, trial, found, "separate run")
+
+    return latch.bisect(passes, *job.bracket()), tried
+
+
+def dlat_job(tmp_path, kind="setup", schematic=None):
+    schematic = schematic or netlist.read_netlist(ROOT / "cells" / "edk_dlat_1" / "edk_dlat_1.cdl", "edk_dlat_1")
+    return latch.ConstraintJob(CELLS["edk_dlat_1"], schematic, TT, kind, ("D", "G"), 1, str(tmp_path / "session"))
+
+
+def test_one_process_search_gives_the_bracket_of_separate_runs(tmp_path):
+    job = dlat_job(tmp_path)
+    found = latch.run_constraint(job)
+    separate, tried = separate_runs(job, latch.constraint_trial, tmp_path / "separate")
+    assert found == separate
+    assert len(tried) == 2 + latch.STEPS
+    log = (tmp_path / "session" / "bisection.log").read_text()
+    assert log.count("meas tran final0") == 2 + latch.STEPS
+    wall, cpu, trials = (tmp_path / "session" / "bisection.time").read_text().split()
+    assert int(trials) == 2 + latch.STEPS
+
+
+def test_missing_measure_fails_the_search_and_names_the_trial(tmp_path):
+    def broken(job, value):
+        trial = latch.constraint_trial(job, value)
+        if value == job.bracket()[1]:
+            trial.analysis[1] = trial.analysis[1].replace("final0", "other0")
+        return trial
+
+    with pytest.raises(CharError, match=r"corner tt: .*bisection.log, trial 1 at .* printed no final0"):
+        latch.bisection(dlat_job(tmp_path), broken)
+
+
+def test_unknown_model_fails_the_search(tmp_path):
+    schematic = netlist.read_netlist(ROOT / "cells" / "edk_dlat_1" / "edk_dlat_1.cdl", "edk_dlat_1")
+    broken = dataclasses.replace(schematic, text=schematic.text.replace("sg13_hv_nmos", "nokit_nmos"))
+    with pytest.raises(CharError, match="loading the deck"):
+        latch.run_constraint(dlat_job(tmp_path, schematic=broken))

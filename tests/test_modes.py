@@ -126,22 +126,26 @@ def test_test_mode_table_needs_the_te_column(tmp_path):
     assert f"{CASES / 'table1.csv'}:4: the cell's input TE has no column" in done.stderr
 
 
-# the modes_biser bench of signoff runs the extracted slice at tt and ss
-def test_biser_sequence_passes_on_schematic(tmp_path):
-    done = run("--table", CASES / "biser.csv", "--corner", "tt", "--schematic", "--dir", tmp_path, cell="edk_biser")
+# the modes_biser bench of signoff runs the extracted slice at tt and ss; both tables of one call run side by side
+@pytest.fixture(scope="module")
+def biser_tables(tmp_path_factory):
+    done = run("--table", CASES / "biser.csv", "--table", CASES / "biser_one_wrong.csv", "--corner", "tt",
+               "--schematic", "--dir", tmp_path_factory.mktemp("biser"), cell="edk_biser")
     assert done.returncode == 0, done.stderr
-    assert total(done) == 0
-    assert "78 steps, 154 checks" in done.stdout
+    return done
 
 
-def test_biser_one_wrong_value_is_one_mismatch_in_each_simulator(tmp_path):
-    done = run("--table", CASES / "biser_one_wrong.csv", "--corner", "tt", "--schematic", "--dir", tmp_path,
-               cell="edk_biser")
-    assert done.returncode == 0, done.stderr
-    lines = mismatch_lines(done)
+def test_biser_sequence_passes_on_schematic(biser_tables):
+    assert "biser on edk_biser at tt (schematic, not extracted): 78 steps, 154 checks, icarus 0 and ngspice 0 " \
+           "mismatching" in biser_tables.stdout
+    assert not [line for line in mismatch_lines(biser_tables) if line[1] == "biser"]
+
+
+def test_biser_one_wrong_value_is_one_mismatch_in_each_simulator(biser_tables):
+    lines = [line for line in mismatch_lines(biser_tables) if line[1] == "biser_one_wrong"]
     assert sorted(line[5] for line in lines) == ["icarus", "ngspice"]
     assert all(line[3:5] == ["56", "economy_edge1"] and line[6] == "Q" for line in lines)
-    assert total(done) == 2
+    assert total(biser_tables) == 2
 
 
 def test_biser_garbled_row_fails(tmp_path):

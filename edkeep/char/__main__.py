@@ -13,8 +13,9 @@ from .netlist import lef_area, read_netlist
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m edkeep.char", description="Characterise the edkeep cells into Liberty.")
-    parser.add_argument("--corner", required=True, help="corner name from the configuration (tt, ss)")
-    parser.add_argument("--out", required=True, help="Liberty file to write")
+    parser.add_argument("--corner", action="append", required=True,
+                        help="corner name from the configuration (tt, ss); every corner runs in one pool")
+    parser.add_argument("--out", action="append", required=True, help="Liberty file to write, one for each corner")
     parser.add_argument("--config", default="signoff/edkeep.toml", help="sign-off configuration with the corners and cells")
     parser.add_argument("--cells", help="comma-separated cells (default: the configuration's [library] cells and its blocks)")
     parser.add_argument("--schematic", action="store_true",
@@ -30,9 +31,12 @@ def main(argv=None):
     try:
         config = read_config(options.config)
         known = corners(config, options.config)
-        if options.corner not in known:
-            raise CharError(f"{options.config}: no corner {options.corner} (known: {', '.join(known) or 'none'})")
-        corner = known[options.corner]
+        for name in options.corner:
+            if name not in known:
+                raise CharError(f"{options.config}: no corner {name} (known: {', '.join(known) or 'none'})")
+        if len(options.out) != len(options.corner) or len(set(options.corner)) != len(options.corner):
+            raise CharError("give one --out for each --corner, and each corner once")
+        chosen_corners = [known[name] for name in options.corner]
         settings = config.get("library", {})
         blocks = [entry["name"] for entry in config.get("cell", []) if entry.get("row") is False]
         names = options.cells.split(",") if options.cells else settings.get("cells", []) + blocks
@@ -47,16 +51,17 @@ def main(argv=None):
                 path = f"build/extracted/{name}.spice"
             netlists[name] = read_netlist(path, name, empty=not cell.signals)
             areas[name] = lef_area(f"build/lef/{name}.lef", name)
-        results = characterise(chosen, corner, netlists, areas, Path(options.work) / corner.name, workers=options.workers)
+        results = characterise(chosen, chosen_corners, netlists, areas, options.work, workers=options.workers)
         source = "schematics" if options.schematic else "extracted netlists"
-        text = dump(library(f"edkeep_{corner.label}", corner, results, netlists=source))
-        out = Path(options.out)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
+        for corner, out in zip(chosen_corners, map(Path, options.out)):
+            text = dump(library(f"edkeep_{corner.label}", corner, results[corner.name], netlists=source))
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(text)
+            print(f"edkeep.char: wrote {out} ({len(chosen)} cells, corner {corner.name})")
     except CharError as error:
         print(f"edkeep.char: error: {error}", file=sys.stderr)
         return 1
-    print(f"edkeep.char: wrote {out} ({len(chosen)} cells, corner {corner.name}) in {time.monotonic() - began:.1f} s wall time")
+    print(f"edkeep.char: {len(chosen_corners)} corners in {time.monotonic() - began:.1f} s wall time")
     return 0
 
 

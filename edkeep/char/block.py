@@ -1,4 +1,3 @@
-import dataclasses
 import itertools
 import math
 from dataclasses import dataclass
@@ -302,9 +301,11 @@ class BiserPlan:
 
     def quiet_edges(self):
         """For each input, a rise and the fall back that move no output, from the first sampled vector that has
-        both, so both edges share one when."""
+        both, so both edges share one when. A pin that switches with an earlier one shares its runs."""
         found = []
         for pin in self.cell.inputs:
+            if pin != min(self.cell.moves(pin), key=self.cell.inputs.index):
+                continue
             for vector in self.leakage_vectors():
                 low = dict(vector, **{moving: 0 for moving in self.cell.moves(pin)})
                 high = dict(vector, **{moving: 1 for moving in self.cell.moves(pin)})
@@ -355,66 +356,36 @@ class CheckJob:
         return SETUP_BRACKET if self.kind == "setup" else HOLD_BRACKET
 
 
-def check_deck(job, value):
+def check_trial(job, value):
     """One trial: the clock closes the latch, data moves value before (setup) or after (hold) it, and the storage
-    net at the end tells which level was kept."""
+    nets at the end tell which level was kept."""
     cell, check, vdd = job.cell, job.check, job.corner.vdd
     ramp = measure.ramp(latch.CONSTRAINT_SLEW)
     side = dict(check.side)
     closed = measure.START + latch.OPEN_SECONDS + ramp / 2
-    lines = measure.header(job, f"{job.title}, trial {value:.6g} s")
-    lines += [f"vvdd vdd 0 {vdd:.6g}", "vvss vss 0 0"]
+    fixed, moving = [], []
     for pin in cell.inputs:
         if pin in cell.moves(check.clock):
             was = 0 if check.closing_rising else 1
-            lines.append(latch.source(pin, [(0, vdd * was), (closed - ramp / 2, vdd * was),
-                                             (closed + ramp / 2, vdd * (1 - was))]))
+            fixed.append(latch.source(pin, [(0, vdd * was), (closed - ramp / 2, vdd * was),
+                                            (closed + ramp / 2, vdd * (1 - was))]))
         elif pin == check.data:
             first, second = 1 - job.level, job.level
             at = closed - value if job.kind == "setup" else closed + value
-            lines.append(latch.source(pin, latch.edge(0, at, vdd * first, vdd * second, latch.CONSTRAINT_SLEW)))
+            moving.append((pin, latch.edge(0, at, vdd * first, vdd * second, latch.CONSTRAINT_SLEW)))
         else:
-            lines.append(f"v{measure.node(pin)} {measure.node(pin)} 0 {vdd * side[pin]:.6g}")
+            fixed.append(f"v{measure.node(pin)} {measure.node(pin)} 0 {vdd * side[pin]:.6g}")
     kept = job.level if job.kind == "setup" else 1 - job.level
     wanted = [1 - kept if inverts else kept for _, inverts in check.nets]
     last = max(closed, closed - value if job.kind == "setup" else closed + value)
     end = last + ramp + latch.SETTLE_SECONDS
-    lines.append(measure.instance(job))
-    lines += [f"cload_{measure.node(pin)} {measure.node(pin)} 0 {1e-15:.6g}" for pin in cell.outputs]
-    lines += [".control", f"tran {ramp / 4:.6g} {end + ramp:.6g}"]
-    for index, (net, _) in enumerate(check.nets):
-        lines += [f"meas tran final{index} find v(xdut.{net}) at={end:.6g}",
-                  f"meas tran lowest{index} min v(xdut.{net}) from={closed:.6g} to={end:.6g}",
-                  f"meas tran highest{index} max v(xdut.{net}) from={closed:.6g} to={end:.6g}"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", wanted
-
-
-def check_trial(job, value, count):
-    """True when every storage net keeps the wanted level, and for a hold never glitches past half swing."""
-    deck, wanted = check_deck(job, value)
-    folder = f"{job.folder}/{count:02d}"
-    found = spice.run(deck, folder, "trial")
-    vdd, passed = job.corner.vdd, True
-    for index, ((net, _), level) in enumerate(zip(job.check.nets, wanted)):
-        final, lowest, highest = spice.need(found, [f"final{index}", f"lowest{index}", f"highest{index}"],
-                                            f"{folder}/trial.log")
-        if abs(final - vdd * level) <= latch.STORED_SHARE * vdd:
-            if job.kind == "hold" and not (lowest > vdd / 2 if level else highest < vdd / 2):
-                passed = False
-        elif abs(final - vdd * (1 - level)) <= latch.STORED_SHARE * vdd:
-            passed = False
-        else:
-            raise CharError(f"{folder}/trial.log: {net} ends at {final:.4g} V, neither level, at {value:.4g} s")
-    return passed
+    nets = [net for net, _ in check.nets]
+    return latch.Trial(moving, fixed, latch.analysis(ramp, end, [f"xdut.{net}" for net in nets], closed), nets,
+                       wanted)
 
 
 def run_check(job):
-    count = itertools.count()
-    try:
-        return latch.bisect(lambda value: check_trial(job, value, next(count)), *job.bracket())
-    except CharError as error:
-        raise CharError(f"{job.title}: {error}") from None
+    return latch.bisection(job, check_trial)
 
 
 @dataclass(frozen=True)
@@ -489,36 +460,43 @@ TABLES_PER_EDGE = 3
 
 
 def slowest(tasks, results):
-    """For each arc edge, the candidates whose delay at the middle point is longest, and the same states for
-    each pin that switches together with the searched one."""
+    """For each arc edge, the candidates whose delay at the middle point is longest, each with the operating point
+    of its search run. A pin that switches together with the searched one takes its tables from the same runs."""
     ranked = {}
     for (_, _, job), tables in zip(tasks, results):
         arc = job.arc
         key = (arc.pin, arc.rising, arc.output, arc.output_rising)
-        ranked.setdefault(key, []).append((tables["delay"][0][0], arc, job.cell))
+        ranked.setdefault(key, []).append((tables["delay"][0][0], arc, tables.get("operating_point", ())))
     found = []
     for candidates in ranked.values():
         candidates.sort(key=lambda item: -item[0])
         top = candidates[0][0]
-        for delay, arc, cell in candidates[:TABLES_PER_EDGE]:
-            if delay >= NEAR_SLOWEST * top:
-                found += [dataclasses.replace(arc, pin=pin) for pin in cell.moves(arc.pin)]
+        found += [(arc, point) for delay, arc, point in candidates[:TABLES_PER_EDGE] if delay >= NEAR_SLOWEST * top]
     return found
 
 
-def jobs(cell, netlist, corner, grid, folder, arcs):
-    """Tables in the slowest side states, input edges with no output edge, leakage and constraints."""
+def tables(cell, netlist, corner, grid, folder, chosen):
+    """Tables in the slowest side states, each run starting from its search's operating point."""
+    tasks = []
+    for index, (arc, point) in enumerate(chosen):
+        name = f"{arc.pin}{'r' if arc.rising else 'f'}_{arc.output}{'r' if arc.output_rising else 'f'}_{index:02d}"
+        tasks.append(("arc", measure.run_arc, measure.ArcJob(cell, netlist, corner, arc, grid,
+                                                             str(Path(folder) / name), point)))
+    return tasks
+
+
+def side_jobs(cell, netlist, corner, grid, folder):
+    """Input edges with no output edge, leakage and constraints, none of which waits for the searches."""
     plan, folder = BiserPlan(cell), Path(folder)
     tasks = []
-    for index, arc in enumerate(arcs):
-        name = f"{arc.pin}{'r' if arc.rising else 'f'}_{arc.output}{'r' if arc.output_rising else 'f'}_{index:02d}"
-        tasks.append(("arc", measure.run_arc, measure.ArcJob(cell, netlist, corner, arc, grid, str(folder / name))))
     for edge in plan.quiet_edges():
         name = f"{edge.pin}{'r' if edge.rising else 'f'}_quiet"
         tasks.append(("charge", measure.run_charge, measure.ChargeJob(cell, netlist, corner, edge, grid,
                                                                       str(folder / name))))
-    tasks.append(("leakage", run_leakage, LeakageJob(cell, netlist, corner, tuple(plan.leakage_states()),
-                                                     str(folder / "leakage"))))
+    # one run for each sampled state, so that no run of the slice is many times longer than the others
+    for index, state in enumerate(plan.leakage_states()):
+        tasks.append(("leakage", run_leakage, LeakageJob(cell, netlist, corner, (state,),
+                                                         str(folder / f"leakage_{index:02d}"))))
     for check in plan.checks():
         for kind in ("setup", "hold"):
             for level in (1, 0):

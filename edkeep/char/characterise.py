@@ -1,5 +1,7 @@
+import bisect
+import csv
 import os
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,6 +19,8 @@ DELAY_TEMPLATE = "delay_template_5x5"
 ENERGY_TEMPLATE = "energy_template_5x5"
 INPUT_ENERGY_TEMPLATE = "input_energy_template_5"
 BLOCK_TEMPLATES = ("delay_template_3x3", "energy_template_3x3", "input_energy_template_3")
+ESTIMATES = Path(__file__).with_name("estimates.csv")
+PROFILE_KINDS = {"arc": "table", "charge": "quiet"}
 
 
 @dataclass
@@ -48,8 +52,24 @@ def worst(tables):
     return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
 
 
+@dataclass
+class Task:
+    """One job of the stage: a search, a table, a quiet edge, a leakage run or a constraint search."""
+
+    corner: object
+    cell: object
+    kind: str
+    function: object
+    job: object
+    estimate: float = 0.0
+
+    @property
+    def key(self):
+        return (self.corner.name, self.cell.name, str(self.job.folder))
+
+
 def jobs(cell, netlist, corner, grid, folder):
-    """(kind, function, job) for every run that characterises one cell."""
+    """(kind, function, job) for every run that characterises one row cell."""
     folder = Path(folder)
     tasks = []
     for arc in cell.sensitizations():
@@ -75,16 +95,71 @@ def jobs(cell, netlist, corner, grid, folder):
     return tasks
 
 
-def run_all(tasks, workers=None):
-    """Run (function, job) pairs on a process pool; results in the same order."""
+def read_estimates(path=ESTIMATES):
+    """Seconds of one job by (cell, kind), from the profile of an earlier run."""
+    found = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise CharError(f"{path}: no estimates (python3 -m edkeep.char.profile --estimates writes them)") from None
+    rows = [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
+    if not rows or rows[0][1] != "cell,kind,seconds":
+        raise CharError(f"{path}: no header line cell,kind,seconds")
+    for number, line in rows[1:]:
+        try:
+            cell, kind, seconds = next(csv.reader([line]))
+            found[cell, kind] = float(seconds)
+        except ValueError:
+            raise CharError(f"{path}:{number}: not a row of cell, kind and seconds") from None
+    return found
+
+
+def estimate(task, estimates):
+    """A cell or kind missing from the profile ranks by its kind's longest known job."""
+    kind = PROFILE_KINDS.get(task.kind, task.kind)
+    known = estimates.get((task.cell.name, kind))
+    if known is not None:
+        return known
+    return max((seconds for (_, other), seconds in estimates.items() if other == kind), default=0.0)
+
+
+def order(task):
+    return (-task.estimate, task.key)
+
+
+def schedule(tasks, follow=None, workers=None):
+    """Run tasks on one process pool, the longest estimate first; follow(task, results) may give more tasks.
+
+    Only as many tasks as there are workers are handed to the pool, so a new task can still go ahead of a
+    shorter one that is waiting."""
     workers = workers or len(os.sched_getaffinity(0))
-    if not tasks:
-        return []
-    if workers == 1 or len(tasks) == 1:
-        return [function(job) for function, job in tasks]
-    with ProcessPoolExecutor(max_workers=min(workers, len(tasks))) as pool:
-        futures = [pool.submit(function, job) for function, job in tasks]
-        return [future.result() for future in futures]
+    waiting = sorted(tasks, key=order)
+    results = {}
+
+    def finished(task, result):
+        results[task.key] = result
+        for new in follow(task, results) if follow else []:
+            bisect.insort(waiting, new, key=order)
+
+    if workers == 1:
+        while waiting:
+            task = waiting.pop(0)
+            finished(task, task.function(task.job))
+        return results
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        running = {}
+        try:
+            while waiting or running:
+                while waiting and len(running) < workers:
+                    task = waiting.pop(0)
+                    running[pool.submit(task.function, task.job)] = task
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in sorted(done, key=lambda future: order(running[future])):
+                    finished(running.pop(future), future.result())
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    return results
 
 
 def collect(cell, area, tasks, results):
@@ -93,11 +168,13 @@ def collect(cell, area, tasks, results):
         done.setdefault(kind, []).append((job, result))
     arcs = done.get("arc", [])
 
+    # a pin that the legal space moves with the searched one takes the same run, and its own gate charge
     timing, groups = [], {}
     for job, tables in arcs:
         arc = job.arc
         when = condition(dict(arc.side)) if cell.state is not None and arc.side else None
-        groups.setdefault((arc.output, arc.pin, when), {}).setdefault(arc.output_rising, []).append(tables)
+        for pin in measure.moves(cell, arc.pin):
+            groups.setdefault((arc.output, pin, when), {}).setdefault(arc.output_rising, []).append(tables)
     for (output, pin, when), edges in sorted(groups.items(), key=lambda item: (item[0][0], item[0][1], item[0][2] or "")):
         merged = {rising: {kind: worst([tables[kind] for tables in found]) for kind in ("delay", "slew", "energy")}
                   for rising, found in sorted(edges.items(), reverse=True)}
@@ -107,10 +184,10 @@ def collect(cell, area, tasks, results):
     for pin in cell.inputs:
         edges = {}
         for rising in (True, False):
-            found = [tables["capacitance"][0][0] for job, tables in arcs
-                     if job.arc.pin == pin and job.arc.rising == rising]
-            found = found or [quiet["capacitance"] for job, quiet in done.get("charge", [])
-                              if job.edge.pin == pin and job.edge.rising == rising]
+            found = [tables["capacitance"][pin][0][0] for job, tables in arcs
+                     if pin in measure.moves(cell, job.arc.pin) and job.arc.rising == rising]
+            found = found or [quiet["capacitance"][pin] for job, quiet in done.get("charge", [])
+                              if pin in measure.moves(cell, job.edge.pin) and job.edge.rising == rising]
             if not found:
                 raise CharError(f"{cell.name}: no run moves {pin} {'up' if rising else 'down'}, "
                                 f"so its capacitance is not measured")
@@ -122,10 +199,11 @@ def collect(cell, area, tasks, results):
     for job, measured in done.get("charge", []):
         edge = job.edge
         start = dict(edge.start)
-        known = {pin: level for pin, level in start.items()
-                 if pin != edge.pin and (pin in cell.inputs or stateful(cell))}
-        group = quiet.setdefault(edge.pin, {}).setdefault(condition(known) if known else None, {})
-        group.setdefault(edge.rising, []).append(measured["energy"])
+        for pin in measure.moves(cell, edge.pin):
+            known = {other: level for other, level in start.items()
+                     if other != pin and (other in cell.inputs or stateful(cell))}
+            group = quiet.setdefault(pin, {}).setdefault(condition(known) if known else None, {})
+            group.setdefault(edge.rising, []).append(measured["energy"])
     input_power = {pin: {when: {rising: [max(values) for values in zip(*found)] for rising, found in edges.items()}
                          for when, edges in groups.items()}
                    for pin, groups in quiet.items()}
@@ -133,33 +211,69 @@ def collect(cell, area, tasks, results):
     constraints = {}
     for job, seconds in done.get("constraint", []):
         constraints.setdefault((job.kind, job.pair), {})[bool(job.level)] = seconds
-    (leakage,) = [result for _, result in done["leakage"]]
+    leakage = [state for _, result in done["leakage"] for state in result]
     return CellResult(cell, area, timing, capacitance, leakage, constraints, input_power)
 
 
-def characterise(cells, corner, netlists, areas, folder, grid=GRID, workers=None):
-    """CellResult for each cell at one corner; netlists and areas are keyed by cell name.
+def plan(cells, corners, netlists, folder, grid, estimates):
+    """Every task that can start at once, and the follow-up that turns a slice's finished searches into its
+    tables; a slice's constraints, quiet edges and leakage start with its searches."""
+    tasks, searches = [], {}
+    for corner in corners:
+        for cell in cells:
+            where = Path(folder) / corner.name / cell.name
+            netlist = netlists[cell.name]
+            if isinstance(cell, block.Block):
+                found = block.search(cell, netlist, corner, BLOCK_GRID, where)
+                searches[corner.name, cell.name] = [Task(corner, cell, "search", function, job)
+                                                    for _, function, job in found]
+                tasks += searches[corner.name, cell.name]
+                found = block.side_jobs(cell, netlist, corner, BLOCK_GRID, where)
+            else:
+                found = jobs(cell, netlist, corner, grid, where)
+            tasks += [Task(corner, cell, kind, function, job) for kind, function, job in found]
+    for task in tasks:
+        task.estimate = estimate(task, estimates)
 
-    A block first searches for the slowest side state of each arc, alongside the row cells, and then runs its
-    tables in those states."""
-    blocks = [cell for cell in cells if isinstance(cell, block.Block)]
-    plan = [(cell, jobs(cell, netlists[cell.name], corner, grid, Path(folder) / cell.name))
-            for cell in cells if cell not in blocks]
-    searches = [(cell, block.search(cell, netlists[cell.name], corner, BLOCK_GRID, Path(folder) / cell.name))
-                for cell in blocks]
-    first = [task for _, tasks in plan + searches for task in tasks]
-    results = run_all([(function, job) for _, function, job in first], workers)
-    done = dict(zip(map(id, first), results))
+    def follow(task, results):
+        if task.kind != "search":
+            return []
+        group = searches[task.corner.name, task.cell.name]
+        if not all(other.key in results for other in group):
+            return []
+        arcs = block.slowest([("search", None, other.job) for other in group],
+                             [results[other.key] for other in group])
+        where = Path(folder) / task.corner.name / task.cell.name
+        tables = [Task(task.corner, task.cell, kind, function, job)
+                  for kind, function, job in block.tables(task.cell, netlists[task.cell.name], task.corner,
+                                                          BLOCK_GRID, where, arcs)]
+        for table in tables:
+            table.estimate = estimate(table, estimates)
+        return tables
 
-    later = []
-    for cell, tasks in searches:
-        arcs = block.slowest(tasks, [done[id(task)] for task in tasks])
-        later.append((cell, block.jobs(cell, netlists[cell.name], corner, BLOCK_GRID, Path(folder) / cell.name,
-                                       arcs)))
-    second = [task for _, tasks in later for task in tasks]
-    done.update(zip(map(id, second), run_all([(function, job) for _, function, job in second], workers)))
+    return tasks, follow
 
-    return [collect(cell, areas[cell.name], tasks, [done[id(task)] for task in tasks]) for cell, tasks in plan + later]
+
+def characterise(cells, corners, netlists, areas, folder, grid=GRID, workers=None, estimates=None):
+    """{corner name: [CellResult]} for every cell at every corner, from one pool of ngspice runs."""
+    tasks, follow = plan(cells, corners, netlists, folder, grid, read_estimates() if estimates is None else estimates)
+    made = []
+
+    def kept(task, done):
+        new = follow(task, done)
+        made.extend(new)
+        return new
+
+    results = schedule(tasks, kept, workers)
+    every = [task for task in tasks + made if task.kind != "search"]
+    found = {}
+    for corner in corners:
+        for cell in cells:
+            mine = [task for task in every if task.corner is corner and task.cell is cell]
+            found.setdefault(corner.name, []).append(
+                collect(cell, areas[cell.name], [(task.kind, task.function, task.job) for task in mine],
+                        [results[task.key] for task in mine]))
+    return found
 
 
 def stateful(cell):
@@ -182,7 +296,12 @@ def sense(cell, output, pin, when=None):
 def library(name, corner, results, grid=GRID, netlists="extracted netlists"):
     vdd = corner.vdd
     top = Group("library", name)
-    top.set("comment", Text(f"characterised with ngspice from {netlists} by python3 -m edkeep.char"))
+    shared = [f"{pair[1]} of {result.cell.name} from those of {pair[0]}" for result in results
+              for pair in getattr(result.cell, "together", ())]
+    comment = f"characterised with ngspice from {netlists} by python3 -m edkeep.char"
+    if shared:
+        comment += f"; tables from the runs that move both pins: {', '.join(shared)}"
+    top.set("comment", Text(comment))
     top.set("delay_model", "table_lookup")
     top.set("technology", Complex(["cmos"]))
     top.set("revision", Text("1.0"))

@@ -173,6 +173,27 @@ class ConstraintJob:
         return {"setup": SETUP_BRACKET, "hold": HOLD_BRACKET, "pulse": PULSE_BRACKET}[self.kind]
 
 
+@dataclass
+class Trial:
+    """One trial of a bisection: the sources that its value sets, the lines that run and measure it, the levels
+    that a stored value leaves on the judged nets, and the names that those lines print."""
+
+    moving: list
+    fixed: list
+    analysis: list
+    nets: list
+    wanted: list
+
+    @property
+    def names(self):
+        return [f"{kind}{index}" for index in range(len(self.nets)) for kind in ("final", "lowest", "highest")]
+
+    def commands(self):
+        """The lines that give a loaded circuit this trial's sources and run it."""
+        alters = [f"alter @v{measure.node(pin)}[pwl] = [ {measure.pwl(points)} ]" for pin, points in self.moving]
+        return alters + self.analysis + ["destroy all"]
+
+
 def source(pin, points):
     return f"v{measure.node(pin)} {measure.node(pin)} 0 pwl({measure.pwl(points)})"
 
@@ -192,67 +213,94 @@ def pulse(start, width, vdd, ramp):
             (start + ramp + width, 0)]
 
 
-def constraint_deck(job, value):
-    """One run of a constraint search: the output level at the end tells whether the wanted value was stored.
+def analysis(ramp, end, nets, since):
+    """The transient to end and, for each judged net, its final level and its extremes after since."""
+    lines = [f"tran {ramp / 4:.6g} {end + ramp:.6g}"]
+    for index, net in enumerate(nets):
+        lines += [f"meas tran final{index} find v({net}) at={end:.6g}",
+                  f"meas tran lowest{index} min v({net}) from={since:.6g} to={end:.6g}",
+                  f"meas tran highest{index} max v({net}) from={since:.6g} to={end:.6g}"]
+    return lines
+
+
+def constraint_trial(job, value):
+    """One trial of a constraint search: the output level at the end tells whether the wanted value was stored.
 
     Every run starts with the enable high, so the inputs set the latch and no node needs an .ic."""
     cell, vdd = job.cell, job.corner.vdd
     data, enable = job.pair
     ramp = measure.ramp(CONSTRAINT_SLEW)
     opened = measure.START + OPEN_SECONDS
-    lines = measure.header(job, f"{job.title}, trial {value:.6g} s")
-    lines += [f"vvdd vdd 0 {vdd:.6g}", "vvss vss 0 0"]
     side = next(iter(cell.others(job.pair)))
-    for pin, level in side.items():
-        lines.append(f"v{measure.node(pin)} {measure.node(pin)} 0 {vdd * level:.6g}")
+    fixed = [f"v{measure.node(pin)} {measure.node(pin)} 0 {vdd * level:.6g}" for pin, level in side.items()]
 
     if job.kind == "pulse":
         # the old value is written first, so the stack nodes carry their real charge into the pulse
         closed = measure.START + OPEN_SECONDS / 3
         points = [(0, vdd), (closed - ramp / 2, vdd), (closed + ramp / 2, 0)] + pulse(opened, value, vdd, ramp)[1:]
-        lines.append(source(enable, points))
-        lines.append(source(data, edge(0, closed + OPEN_SECONDS / 3, vdd * (1 - job.level), vdd * job.level,
+        moving = [(enable, points)]
+        fixed.append(source(data, edge(0, closed + OPEN_SECONDS / 3, vdd * (1 - job.level), vdd * job.level,
                                        CONSTRAINT_SLEW)))
         wanted = cell.stored(job.level)
         last = opened + ramp + max(value, 0)
     else:
         closed = opened + ramp / 2
-        lines.append(source(enable, [(0, vdd), (closed - ramp / 2, vdd), (closed + ramp / 2, 0)]))
+        fixed.append(source(enable, [(0, vdd), (closed - ramp / 2, vdd), (closed + ramp / 2, 0)]))
         first, second = 1 - job.level, job.level
         at = closed - value if job.kind == "setup" else closed + value
-        lines.append(source(data, edge(0, at, vdd * first, vdd * second, CONSTRAINT_SLEW)))
+        moving = [(data, edge(0, at, vdd * first, vdd * second, CONSTRAINT_SLEW))]
         wanted = cell.stored(second) if job.kind == "setup" else cell.stored(first)
         last = max(closed, at)
     end = last + ramp + SETTLE_SECONDS
     output = measure.node(cell.output)
+    return Trial(moving, fixed, analysis(ramp, end, [output], 0), [cell.output], [wanted])
+
+
+def deck(job, trial, control=()):
+    """The circuit with the trial's sources; control lines, if given, make it a batch deck of its own."""
+    lines = measure.header(job, job.title)
+    lines += [f"vvdd vdd 0 {job.corner.vdd:.6g}", "vvss vss 0 0", *trial.fixed]
+    lines += [source(pin, points) for pin, points in trial.moving]
     lines.append(measure.instance(job))
-    lines.append(f"cload_{output} {output} 0 {1e-15:.6g}")
-    lines += [".control", f"tran {ramp / 4:.6g} {end + ramp:.6g}", f"meas tran final find v({output}) at={end:.6g}",
-              f"meas tran lowest min v({output}) from=0 to={end:.6g}",
-              f"meas tran highest max v({output}) from=0 to={end:.6g}", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", wanted
+    lines += [f"cload_{measure.node(pin)} {measure.node(pin)} 0 {1e-15:.6g}" for pin in job.cell.outputs]
+    if control:
+        lines += [".control", *control, "quit", ".endc"]
+    return "\n".join(lines + [".end"]) + "\n"
 
 
-def trial(job, value, count):
-    deck, wanted = constraint_deck(job, value)
-    folder = f"{job.folder}/{count:02d}"
-    final, lowest, highest = spice.need(spice.run(deck, folder, "trial"), ["final", "lowest", "highest"],
-                                        f"{folder}/trial.log")
-    vdd = job.corner.vdd
-    if abs(final - vdd * wanted) <= STORED_SHARE * vdd:
-        # a held output must not even glitch across half swing
-        if job.kind == "hold":
-            return lowest > vdd / 2 if wanted else highest < vdd / 2
-        return True
-    if abs(final - vdd * (1 - wanted)) <= STORED_SHARE * vdd:
-        return False
-    raise CharError(f"{folder}/trial.log: {job.cell.output} ends at {final:.4g} V, neither level, at {value:.4g} s")
+def judge(job, trial, found, where):
+    """True when every judged net keeps the wanted level, and for a hold never glitches past half swing."""
+    vdd, passed = job.corner.vdd, True
+    for index, (net, level) in enumerate(zip(trial.nets, trial.wanted)):
+        final, lowest, highest = (found[f"{kind}{index}"] for kind in ("final", "lowest", "highest"))
+        if abs(final - vdd * level) <= STORED_SHARE * vdd:
+            # a held output must not even glitch across half swing
+            if job.kind == "hold" and not (lowest > vdd / 2 if level else highest < vdd / 2):
+                passed = False
+        elif abs(final - vdd * (1 - level)) <= STORED_SHARE * vdd:
+            passed = False
+        else:
+            raise CharError(f"{where}: {net} ends at {final:.4g} V, neither level")
+    return passed
+
+
+def bisection(job, parts):
+    """The bracketed bisection of a constraint, every trial in one ngspice process, so the models load once."""
+    failing, passing = job.bracket()
+    count = itertools.count()
+    try:
+        with spice.Session(deck(job, parts(job, failing)), job.folder, "bisection") as session:
+            def passes(value):
+                trial = parts(job, value)
+                what = f"trial {next(count)} at {value:.6g} s"
+                found = session.step(trial.commands(), trial.names, what)
+                return judge(job, trial, found, f"{session.log}, {what}")
+
+            return bisect(passes, failing, passing)
+    except CharError as error:
+        raise CharError(f"{job.title}: {error}") from None
 
 
 def run_constraint(job):
-    """The constraint in s, from a bracketed bisection of separate ngspice runs."""
-    count = itertools.count()
-    try:
-        return bisect(lambda value: trial(job, value, next(count)), *job.bracket())
-    except CharError as error:
-        raise CharError(f"{job.title}: {error}") from None
+    """The constraint in s."""
+    return bisection(job, constraint_trial)

@@ -1,5 +1,6 @@
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import spice
 from .errors import CharError
@@ -34,6 +35,7 @@ class ArcJob:
     arc: object
     grid: Grid
     folder: str
+    nodesets: tuple = ()
 
     @property
     def title(self):
@@ -147,6 +149,8 @@ def arc_deck(job):
     lines.append(instance(job))
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs]
     lines += initial(cell, start, vdd)
+    # an operating point found before in the same state saves the gmin stepping of every point
+    lines += [f".nodeset v({name})={volts:.6g}" for name, volts in job.nodesets]
     lines.append(".control")
     source, output = node(arc.pin), node(arc.output)
     middle = vdd * DELAY_PCT / 100
@@ -168,7 +172,8 @@ def arc_deck(job):
                   f"meas tran slew_{tag} trig v({output}) val={first:.6g}{delayed} {out}=1 targ v({output}) val={second:.6g}{delayed} {out}=1",
                   f"meas tran supply_{tag} integ i(vvdd) from={edge:.6g} to={end:.6g}",
                   f"meas tran standing_{tag} find i(vvdd) at={end:.6g}",
-                  f"meas tran gate_{tag} integ i(v{source}) from={before:.6g} to={end:.6g}",
+                  *(f"meas tran gate_{tag}_{node(pin)} integ i(v{node(pin)}) from={before:.6g} to={end:.6g}"
+                    for pin in moving),
                   f"meas tran final_{tag} find v({output}) at={end:.6g}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -176,15 +181,19 @@ def arc_deck(job):
 
 
 def run_arc(job):
-    """Delay, slew, internal energy and input charge over the grid of one arc."""
+    """Delay, slew, internal energy, and the input charge of each moving pin, over the grid of one arc, with the
+    operating point of its first point."""
     found = spice.run(arc_deck(job), job.folder, "arc")
     where = f"{job.folder}/arc.log"
     vdd, arc, grid = job.corner.vdd, job.arc, job.grid
-    tables = {kind: [[None] * len(grid.loads) for _ in grid.slews] for kind in ("delay", "slew", "energy", "capacitance")}
+    moving = moves(job.cell, arc.pin)
+    tables = {kind: [[None] * len(grid.loads) for _ in grid.slews] for kind in ("delay", "slew", "energy")}
+    tables["capacitance"] = {pin: [[None] * len(grid.loads) for _ in grid.slews] for pin in moving}
     for row, column in grid.points():
         tag = f"{row}_{column}"
-        delay, slew, supply, standing, gate, final = spice.need(
-            found, [f"{kind}_{tag}" for kind in ("delay", "slew", "supply", "standing", "gate", "final")], where)
+        delay, slew, supply, standing, final = spice.need(
+            found, [f"{kind}_{tag}" for kind in ("delay", "slew", "supply", "standing", "final")], where)
+        gates = spice.need(found, [f"gate_{tag}_{node(pin)}" for pin in moving], where)
         if abs(final - vdd * arc.output_rising) > SETTLED_SHARE * vdd:
             raise CharError(f"{where}: {arc.output} has not settled at the end of point {tag} ({final:.4g} V)")
         if slew <= 0:
@@ -195,7 +204,11 @@ def run_arc(job):
         tables["delay"][row][column] = delay
         tables["slew"][row][column] = slew / SLEW_DERATE
         tables["energy"][row][column] = energy
-        tables["capacitance"][row][column] = abs(gate) / vdd
+        for pin, gate in zip(moving, gates):
+            tables["capacitance"][pin][row][column] = abs(gate) / vdd
+    fixed = {node(pin) for pin in (*job.cell.inputs, *job.cell.supplies)}
+    tables["operating_point"] = tuple((name, volts) for name, volts in spice.initial_solution(Path(where).read_text())
+                                      if name not in fixed)
     return tables
 
 
@@ -205,7 +218,6 @@ def charge_deck(job):
     start = dict(edge.start)
     load = job.grid.loads[0]
     low, high = (0, vdd) if edge.rising else (vdd, 0)
-    source = node(edge.pin)
     lines = header(job, job.title)
     lines += ["vvdd vdd 0 {:.6g}".format(vdd), "vvss vss 0 0"]
     moving = moves(cell, edge.pin)
@@ -223,7 +235,7 @@ def charge_deck(job):
         lines += [*(f"alter @v{node(pin)}[pwl] = [ {pwl([(0, low), (START, low), (START + ramp(slew), high)])} ]"
                     for pin in moving),
                   f"tran {step / 10:.6g} {end + step:.6g} 0 {step:.6g}",
-                  f"meas tran gate_{row} integ i(v{source}) from=0 to={end:.6g}",
+                  *(f"meas tran gate_{row}_{node(pin)} integ i(v{node(pin)}) from=0 to={end:.6g}" for pin in moving),
                   f"meas tran supply_{row} integ i(vvdd) from={START:.6g} to={end:.6g}",
                   f"meas tran standing_{row} find i(vvdd) at={end:.6g}",
                   *(f"meas tran final_{row}_{node(pin)} find v({node(pin)}) at={end:.6g}" for pin in cell.outputs),
@@ -233,14 +245,16 @@ def charge_deck(job):
 
 
 def run_charge(job):
-    """Input capacitance in F (charge over swing at the first slew) and the energy from VDD in J at every slew,
-    of an edge that moves no output."""
+    """Input capacitance in F of each moving pin (charge over swing at the first slew) and the energy from VDD in J
+    at every slew, of an edge that moves no output."""
     found = spice.run(charge_deck(job), job.folder, "charge")
     where = f"{job.folder}/charge.log"
     vdd, start = job.corner.vdd, dict(job.edge.start)
-    energies, capacitance = [], None
+    moving = moves(job.cell, job.edge.pin)
+    energies, capacitance = [], {}
     for row, slew in enumerate(job.grid.slews):
-        gate, supply, standing = spice.need(found, [f"gate_{row}", f"supply_{row}", f"standing_{row}"], where)
+        supply, standing = spice.need(found, [f"supply_{row}", f"standing_{row}"], where)
+        gates = spice.need(found, [f"gate_{row}_{node(pin)}" for pin in moving], where)
         for pin in job.cell.outputs:
             (final,) = spice.need(found, [f"final_{row}_{node(pin)}"], where)
             if abs(final - vdd * start[pin]) > SETTLED_SHARE * vdd:
@@ -248,7 +262,7 @@ def run_charge(job):
         end, _ = window(slew, job.grid.loads[0], settle=settling(job.cell))
         energies.append(-vdd * (supply - standing * (end - START)))
         if row == 0:
-            capacitance = abs(gate) / vdd
+            capacitance = {pin: abs(gate) / vdd for pin, gate in zip(moving, gates)}
     return {"capacitance": capacitance, "energy": energies}
 
 

@@ -101,13 +101,30 @@ def table(cells):
     return "\n".join(lines) + "\n"
 
 
+def estimates(cells, source):
+    """Mean wall seconds of one job by cell and kind over the corners, as the characteriser's plan reads them."""
+    jobs = {}
+    for cell in cells:
+        for kind in KINDS:
+            jobs.setdefault((cell.name, kind), []).extend(cell.jobs(kind).values())
+    lines = [f"# mean wall time of one job, written by python3 -m edkeep.char.profile --estimates from {source}",
+             "cell,kind,seconds"]
+    lines += [f"{name},{kind},{sum(found) / len(found):.2f}" for (name, kind), found in sorted(jobs.items()) if found]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m edkeep.char.profile",
                                      description="Runs, trials and times of a characterisation, by cell and kind.")
     parser.add_argument("--work", default="build/char", help="the characteriser's run folder")
+    parser.add_argument("--estimates", type=Path, help="also write the mean time of a job by cell and kind here")
+    parser.add_argument("--source", default="a characterisation run", help="the run, as the estimates name it")
     arguments = parser.parse_args(argv)
     try:
-        print(table(read(arguments.work)), end="")
+        cells = read(arguments.work)
+        print(table(cells), end="")
+        if arguments.estimates:
+            arguments.estimates.write_text(estimates(cells, arguments.source))
     except CharError as error:
         print(f"edkeep.char.profile: error: {error}", file=sys.stderr)
         return 1
