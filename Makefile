@@ -26,9 +26,12 @@ FLOW_WORK := build/flow
 ROUTED := $(FLOW_WORK)/results/edkeep/leafbank/base
 FLOW_SEED ?= 42
 
-# wall time of one stage, printed when it ends
-timed = start=$$(date +%s); $(1); status=$$?; \
-	printf 'stage %-18s %5d s\n' "$(2)" $$(( $$(date +%s) - start )); exit $$status
+# wall time and CPU time (user and system, of every process the stage ran) of one stage, printed when it ends
+SHELL := /bin/bash
+timed = start=$$(date +%s); $(1); status=$$?; record=$$(mktemp); times > $$record; cpu=($$(tail -n 1 $$record)); \
+	rm -f $$record; \
+	printf 'stage %-18s %5d s   CPU user %s system %s\n' "$(2)" $$(( $$(date +%s) - start )) $${cpu[0]} $${cpu[1]}; \
+	exit $$status
 
 .PHONY: all layouts lefs extract liberty verilog datasheets views platform flow upset-scan upset-random test test-modes test-others signoff check clean
 .DELETE_ON_ERROR:

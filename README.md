@@ -9,7 +9,7 @@ Every layout is drawn by a klayout.db script from the rule table `tech/rules.tom
 | command | what it does |
 | --- | --- |
 | `make` | builds every layout, LEF, extracted netlist, Liberty file and Verilog model from source under `build/`, then places and routes the block `flow/leafbank` |
-| `make check` | the test command: unit tests, the same build, then `signoff run signoff/edkeep.toml` on it, with the wall time of every stage |
+| `make check` | the test command: unit tests, the same build, then `signoff run signoff/edkeep.toml` on it, with the wall time and CPU time of every stage |
 | `make views` | copies the fresh LEF, Liberty and Verilog over the committed ones, for a developer to commit |
 | `make platform` | assembles the OpenROAD-flow-scripts platform folder `build/platform/edkeep` from the kit's technology files and the fresh views |
 | `make flow` | places and routes `flow/leafbank` with that platform, up to `6_final.odb` and `6_final.gds` under `build/flow` |
