@@ -440,7 +440,8 @@ that of its slowest side state, so the characteriser first runs every
 candidate at the middle point of the grid (0.3 ns, 7 fF). It then runs the
 3 by 3 table (0.05, 0.3 and 2 ns, and 1, 7 and 50 fF) in the slowest state
 and in up to two more whose delay there is within 15 % of it, and writes the
-largest value of each point. One state alone was not enough: at 50 fF a
+largest value of each point. Each arc edge therefore has one table, with no
+``when``. One state alone was not enough: at 50 fF a
 state that is not the slowest at 7 fF gave an SCB to Q delay 7.5 % longer
 than the table.
 Candidates that differ only in the level of D or SI while no open latch port
@@ -518,12 +519,532 @@ operating point. No value is ever replaced by zero or a default.
 Run time
 --------
 
-The runs go to a process pool with one worker for each core, and each ngspice
-process uses one thread. The command prints its wall time. In the CI run of
-``make check`` held to two cores, the ten cells took 310 s at tt and 271 s at
-ss, as its own wall-time lines printed. Most of it goes to the latches: every
-trial of a constraint search is an ngspice process of its own, and about
-0.6 s of each run of under 1 s is spent loading the models.
+Both corners run in one process pool with one worker for each core, and each
+ngspice process uses one thread. The command builds one plan of jobs: every
+table, quiet edge, leakage run and constraint search of a row cell, and a
+slice's side-state searches, quiet edges, leakage runs and constraint
+searches, all ready at the start. When the last search of a slice at a corner
+ends, its tables join the plan, each run starting from the operating point of
+the search run in the same state (``.nodeset``), which spares it the gmin
+stepping of every point. The pool is given the longest ready job first, from
+the mean job times of ``edkeep/char/estimates.csv``, which ``python3 -m
+edkeep.char.profile --estimates`` writes from a run. The slice's leakage is
+one run for each sampled state.
+
+The two tables below were printed by ``python3 -m edkeep.char.profile --work
+build/char`` after a whole characterisation on eight cores with nothing else
+running on the machine: before the rebuild by ``python3 -m edkeep.char
+--corner tt`` and then ``--corner ss`` at commit 0f8163a, the last one with
+the old scheme and the first with the time files, and after it by ``make
+liberty`` on the code of commit cf1940e, ordered by estimates from the run
+before the rebuild (the committed estimates come from this run). A run is an ngspice process and a trial a
+transient of a bisection; the CPU times are those of the ngspice processes.
+The longest chain is the longest search and the longest table of a slice one
+after the other, or the longest job if that is longer. Before the rebuild the
+stage took 432 s of wall time (217 s at tt, 214 s at ss) and after it 282 s,
+with 3020 and 2236 CPU seconds of the whole command.
+
+.. list-table:: Before the rebuild, commit 0f8163a
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - search (runs, trials, CPU s)
+     - table (runs, trials, CPU s)
+     - quiet (runs, trials, CPU s)
+     - leakage (runs, trials, CPU s)
+     - constraint (runs, trials, CPU s)
+     - CPU s
+     - longest chain (s)
+   * - edk_and2_1
+     - ss
+     - 
+     - 4, 4, 5
+     - 4, 4, 1
+     - 1, 1, 0
+     - 
+     - 6
+     - 1.5
+   * - edk_and2_1
+     - tt
+     - 
+     - 4, 4, 6
+     - 4, 4, 2
+     - 1, 1, 0
+     - 
+     - 8
+     - 1.9
+   * - edk_biser
+     - ss
+     - 58, 58, 101
+     - 40, 40, 776
+     - 18, 18, 77
+     - 1, 1, 54
+     - 64, 64, 132
+     - 1140
+     - 53.5
+   * - edk_biser
+     - tt
+     - 58, 58, 117
+     - 40, 40, 796
+     - 18, 18, 77
+     - 1, 1, 49
+     - 64, 64, 140
+     - 1179
+     - 49.4
+   * - edk_buf_4
+     - ss
+     - 
+     - 2, 2, 4
+     - 
+     - 1, 1, 0
+     - 
+     - 5
+     - 2.3
+   * - edk_buf_4
+     - tt
+     - 
+     - 2, 2, 3
+     - 
+     - 1, 1, 0
+     - 
+     - 4
+     - 2.0
+   * - edk_celem_1
+     - ss
+     - 
+     - 4, 4, 11
+     - 8, 8, 4
+     - 1, 1, 0
+     - 
+     - 14
+     - 3.0
+   * - edk_celem_1
+     - tt
+     - 
+     - 4, 4, 10
+     - 8, 8, 4
+     - 1, 1, 0
+     - 
+     - 14
+     - 2.9
+   * - edk_celemt_1
+     - ss
+     - 
+     - 10, 10, 34
+     - 20, 20, 8
+     - 1, 1, 0
+     - 
+     - 43
+     - 5.0
+   * - edk_celemt_1
+     - tt
+     - 
+     - 10, 10, 34
+     - 20, 20, 10
+     - 1, 1, 1
+     - 
+     - 45
+     - 5.5
+   * - edk_dlat2_1
+     - ss
+     - 
+     - 16, 16, 81
+     - 40, 40, 35
+     - 1, 1, 8
+     - 96, 96, 51
+     - 176
+     - 7.8
+   * - edk_dlat2_1
+     - tt
+     - 
+     - 16, 16, 89
+     - 40, 40, 38
+     - 1, 1, 9
+     - 96, 96, 58
+     - 194
+     - 8.7
+   * - edk_dlat_1
+     - ss
+     - 
+     - 4, 4, 12
+     - 8, 8, 5
+     - 1, 1, 1
+     - 48, 48, 18
+     - 36
+     - 3.8
+   * - edk_dlat_1
+     - tt
+     - 
+     - 4, 4, 17
+     - 8, 8, 6
+     - 1, 1, 2
+     - 48, 48, 20
+     - 45
+     - 5.2
+   * - edk_inv_1
+     - ss
+     - 
+     - 2, 2, 2
+     - 
+     - 1, 1, 0
+     - 
+     - 2
+     - 0.9
+   * - edk_inv_1
+     - tt
+     - 
+     - 2, 2, 2
+     - 
+     - 1, 1, 0
+     - 
+     - 2
+     - 0.9
+   * - edk_mux2_1
+     - ss
+     - 
+     - 12, 12, 33
+     - 12, 12, 6
+     - 1, 1, 0
+     - 
+     - 39
+     - 3.8
+   * - edk_mux2_1
+     - tt
+     - 
+     - 12, 12, 37
+     - 12, 12, 6
+     - 1, 1, 1
+     - 
+     - 44
+     - 4.0
+   * - edk_or2_1
+     - ss
+     - 
+     - 4, 4, 4
+     - 4, 4, 1
+     - 1, 1, 0
+     - 
+     - 6
+     - 1.3
+   * - edk_or2_1
+     - tt
+     - 
+     - 4, 4, 7
+     - 4, 4, 1
+     - 1, 1, 0
+     - 
+     - 9
+     - 2.0
+   * - edk_tap_1
+     - ss
+     - 
+     - 
+     - 
+     - 1, 1, 0
+     - 
+     - 0
+     - 0.2
+   * - edk_tap_1
+     - tt
+     - 
+     - 
+     - 
+     - 1, 1, 0
+     - 
+     - 0
+     - 0.2
+   * - all
+     - both
+     - 116, 116, 218
+     - 196, 196, 1965
+     - 228, 228, 281
+     - 22, 22, 127
+     - 416, 416, 419
+     - 3010
+     - 53.5
+
+.. list-table:: After the rebuild, commit cf1940e
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - search (runs, trials, CPU s)
+     - table (runs, trials, CPU s)
+     - quiet (runs, trials, CPU s)
+     - leakage (runs, trials, CPU s)
+     - constraint (runs, trials, CPU s)
+     - CPU s
+     - longest chain (s)
+   * - edk_and2_1
+     - ss
+     - 
+     - 4, 4, 5
+     - 4, 4, 1
+     - 1, 1, 0
+     - 
+     - 6
+     - 1.6
+   * - edk_and2_1
+     - tt
+     - 
+     - 4, 4, 6
+     - 4, 4, 1
+     - 1, 1, 0
+     - 
+     - 8
+     - 1.9
+   * - edk_biser
+     - ss
+     - 58, 58, 91
+     - 31, 31, 486
+     - 16, 16, 63
+     - 12, 12, 28
+     - 8, 64, 94
+     - 761
+     - 24.1
+   * - edk_biser
+     - tt
+     - 58, 58, 123
+     - 31, 31, 505
+     - 16, 16, 67
+     - 12, 12, 27
+     - 8, 64, 118
+     - 840
+     - 26.5
+   * - edk_buf_4
+     - ss
+     - 
+     - 2, 2, 3
+     - 
+     - 1, 1, 0
+     - 
+     - 3
+     - 1.5
+   * - edk_buf_4
+     - tt
+     - 
+     - 2, 2, 3
+     - 
+     - 1, 1, 0
+     - 
+     - 3
+     - 1.7
+   * - edk_celem_1
+     - ss
+     - 
+     - 4, 4, 8
+     - 8, 8, 3
+     - 1, 1, 0
+     - 
+     - 12
+     - 2.4
+   * - edk_celem_1
+     - tt
+     - 
+     - 4, 4, 9
+     - 8, 8, 3
+     - 1, 1, 0
+     - 
+     - 12
+     - 2.4
+   * - edk_celemt_1
+     - ss
+     - 
+     - 10, 10, 33
+     - 20, 20, 9
+     - 1, 1, 0
+     - 
+     - 42
+     - 4.7
+   * - edk_celemt_1
+     - tt
+     - 
+     - 10, 10, 37
+     - 20, 20, 10
+     - 1, 1, 1
+     - 
+     - 47
+     - 6.3
+   * - edk_dlat2_1
+     - ss
+     - 
+     - 16, 16, 77
+     - 40, 40, 33
+     - 1, 1, 10
+     - 12, 96, 37
+     - 158
+     - 10.4
+   * - edk_dlat2_1
+     - tt
+     - 
+     - 16, 16, 100
+     - 40, 40, 37
+     - 1, 1, 7
+     - 12, 96, 39
+     - 183
+     - 9.0
+   * - edk_dlat_1
+     - ss
+     - 
+     - 4, 4, 13
+     - 8, 8, 4
+     - 1, 1, 2
+     - 6, 48, 10
+     - 29
+     - 3.8
+   * - edk_dlat_1
+     - tt
+     - 
+     - 4, 4, 14
+     - 8, 8, 4
+     - 1, 1, 2
+     - 6, 48, 11
+     - 31
+     - 4.5
+   * - edk_inv_1
+     - ss
+     - 
+     - 2, 2, 1
+     - 
+     - 1, 1, 0
+     - 
+     - 1
+     - 0.5
+   * - edk_inv_1
+     - tt
+     - 
+     - 2, 2, 1
+     - 
+     - 1, 1, 0
+     - 
+     - 1
+     - 0.6
+   * - edk_mux2_1
+     - ss
+     - 
+     - 12, 12, 32
+     - 12, 12, 6
+     - 1, 1, 0
+     - 
+     - 38
+     - 3.4
+   * - edk_mux2_1
+     - tt
+     - 
+     - 12, 12, 30
+     - 12, 12, 7
+     - 1, 1, 0
+     - 
+     - 37
+     - 3.1
+   * - edk_or2_1
+     - ss
+     - 
+     - 4, 4, 6
+     - 4, 4, 1
+     - 1, 1, 0
+     - 
+     - 7
+     - 2.1
+   * - edk_or2_1
+     - tt
+     - 
+     - 4, 4, 5
+     - 4, 4, 1
+     - 1, 1, 0
+     - 
+     - 6
+     - 1.4
+   * - edk_tap_1
+     - ss
+     - 
+     - 
+     - 
+     - 1, 1, 0
+     - 
+     - 0
+     - 0.2
+   * - edk_tap_1
+     - tt
+     - 
+     - 
+     - 
+     - 1, 1, 0
+     - 
+     - 0
+     - 0.2
+   * - all
+     - both
+     - 116, 116, 214
+     - 178, 178, 1374
+     - 224, 224, 249
+     - 44, 44, 81
+     - 52, 416, 309
+     - 2227
+     - 26.5
+
+Signoff's ``logic``, ``arcs`` and ``leakage`` checks write their ngspice decks
+under ``build/signoff/edkeep/models/CELL/CORNER/``, and their logs carry no
+run time. The table below gives the CPU time of each deck when it was run
+again from its ``.log.cmd`` file, eight at a time, with the kit's start-up file
+for one thread (``SPICE_USERINIT_DIR``), after the eight-core ``.ci/run`` of
+commit 2235231. The row cells together take 28 s of ``logic`` and 72 s of
+``arcs`` at both corners, and the leakage decks of all cells 10 s.
+
+.. list-table:: Signoff's decks of edk_biser, commit 2235231
+   :header-rows: 1
+
+   * - Check
+     - Corner
+     - Decks
+     - Transients
+     - CPU s
+     - Longest deck (s)
+   * - logic
+     - tt
+     - 1
+     - 1 (2.75 us)
+     - 288
+     - 289
+   * - logic
+     - ss
+     - 1
+     - 1 (2.75 us)
+     - 288
+     - 290
+   * - arcs
+     - tt
+     - 6
+     - 151
+     - 719
+     - 130
+   * - arcs
+     - ss
+     - 4
+     - 139
+     - 603
+     - 243
+   * - leakage
+     - tt and ss
+     - 2
+     - 
+     - 4
+     - 2
+
+The project's own benches were timed the same way, each run by hand with its
+corner on the extracted netlists of that clone, one bench at a time with every
+worker it asks for. ``upset_biser`` took 102 CPU seconds at tt and 108 at ss,
+``upset_latch`` 13 at each corner, ``modes_biser`` 50 at each corner, the
+Table 1 benches 1 and 2 at tt and ``layout_biser`` under 1. The ``faults`` check
+reruns ``spec`` items in patched copies and took 32 s of wall time in the
+eight-core run and 70 s in the two-core run, as its report gives.
+
+The rebuilt Liberty agrees with the one of the old scheme to 0.081 % in every
+figure (an ``edk_biser`` energy at ss), and signoff's ``rebuilt`` check
+passed on it against the committed files. The slice takes 1601 CPU seconds of
+the 2227 at both corners, 505 and 486 s of them in its 31 tables, about 16 s
+for a table of nine points.
 
 Limitations
 -----------
