@@ -395,7 +395,8 @@ def deck(fixture, case, setting, ports, nets, drive, strike=None, charge=0.0, st
         data.append((EDGES[case.edge] - DATA_LEAD, 1 - case.value))
     lines += _inputs(fixture, ports, _pwl(clock, vdd, drive.ramp), _pwl(data, vdd, drive.ramp), vdd)
 
-    if strike and charge > 0:
+    striking = bool(strike) and charge > 0
+    if striking:
         node, sense = strike
         name = node_name(node, ports)
         plus, minus = (name, "0") if sense == "discharge" else ("0", name)
@@ -408,7 +409,7 @@ def deck(fixture, case, setting, ports, nets, drive, strike=None, charge=0.0, st
     method, reltol, step, longest = NUMERICS[numerics]
     lines += ["", f".ic {initial}", f".option method={method} reltol={reltol:g}",
               f".tran {step}p {CHECK + 0.1:g}n 0 {longest}p"]
-    if strike and charge > 0:
+    if striking:
         lines.append(f".meas tran injected integ i(vstrike) from=0 to={CHECK + 0.1:g}n")
     if state:
         for net in sorted(nets - set(ports)):
@@ -416,7 +417,7 @@ def deck(fixture, case, setting, ports, nets, drive, strike=None, charge=0.0, st
     probes = [f"v({node_name(fixture.output if name == 'out' else name, ports)})"
               for name in probe_names(fixture, nets)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run"]
-    if strike and charge > 0:
+    if striking:
         # charge of the exp source as ngspice read it: (v2 - v1) (td2 - td1 + tau2 - tau1)
         lines += ["let source = @istrike[exp]",
                   "let strike_charge = (source[1] - source[0]) * (source[4] - source[2] + source[5] - source[3])",
