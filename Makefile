@@ -5,11 +5,16 @@ export PYTHONPATH := $(CURDIR)
 export PDK ?= ihp-sg13g2
 
 CELLS := edk_inv_1 edk_buf_4 edk_celem_1 edk_celemt_1 edk_and2_1 edk_or2_1 edk_mux2_1 edk_dlat_1 edk_dlat2_1 edk_tap_1
-BLOCKS := edk_biser
+BLOCKS := edk_biser edk_mbiser
+# blocks drawn, extracted and signed off for their layout and function, but not characterised yet: no Liberty,
+# a Verilog model with no specify block and a datasheet with no timing
+UNTIMED := edk_mbiser
+CHARACTERISED := $(filter-out $(UNTIMED),$(CELLS) $(BLOCKS))
 CORNERS := tt_3p30V_25C ss_3p00V_125C
 
 # leaf cells placed in the slices
 BISER_LEAVES := edk_inv_1 edk_celemt_1 edk_and2_1 edk_or2_1 edk_dlat_1 edk_dlat2_1 edk_tap_1
+MBISER_LEAVES := $(BISER_LEAVES) edk_mux2_1
 
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 GDS := $(CELL_GDS) $(BLOCKS:%=build/gds/%.gds)
@@ -56,6 +61,7 @@ build/gds/%.gds: cells/%/layout.py edkeep/draw.py tech/rules.toml tech/template.
 
 # a slice reads its leaves' GDS, and their layout scripts for the inner nets it labels
 build/gds/edk_biser.gds: edkeep/slice.py $(BISER_LEAVES:%=build/gds/%.gds) $(BISER_LEAVES:%=cells/%/layout.py)
+build/gds/edk_mbiser.gds: edkeep/slice.py $(MBISER_LEAVES:%=build/gds/%.gds) $(MBISER_LEAVES:%=cells/%/layout.py)
 
 build/lef/edk_hv_site.lef: edkeep/lef.py tech/template.toml
 	$(PYTHON) -m edkeep.lef --site --out $@
@@ -74,16 +80,22 @@ build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 
 # every corner in one pool of ngspice runs; the corner is the first word of the library's suffix (tt_3p30V_25C
 # gives tt)
-$(LIBS) &: $(NETLISTS) $(LEF) $(wildcard edkeep/char/*.py) edkeep/char/estimates.csv
+comma := ,
+empty :=
+space := $(empty) $(empty)
+$(LIBS) &: $(CHARACTERISED:%=build/extracted/%.spice) $(CHARACTERISED:%=build/lef/%.lef) $(wildcard edkeep/char/*.py) \
+		edkeep/char/estimates.csv
 	$(PYTHON) -m edkeep.char $(foreach corner,$(CORNERS),--corner $(firstword $(subst _, ,$(corner))) \
-		--out build/lib/edkeep_$(corner).lib)
+		--out build/lib/edkeep_$(corner).lib) --cells $(subst $(space),$(comma),$(CHARACTERISED))
 
 build/verilog/%.v: build/lib/edkeep_tt_3p30V_25C.lib cells/$$*/$$*.v edkeep/verilog.py
-	$(PYTHON) -m edkeep.verilog --lib $< --cell $* --source cells/$*/$*.v --out $@
+	$(PYTHON) -m edkeep.verilog --lib $< --cell $* --source cells/$*/$*.v --out $@ $(UNTIMED_OPTION)
+
+$(UNTIMED:%=build/verilog/%.v) $(UNTIMED:%=build/doc/cells/%.rst): UNTIMED_OPTION := --untimed
 
 # datasheets are read from the committed views, so they are remade after the copy
 build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.lib) cells/$$*/$$*.cdl edkeep/datasheet.py edkeep/char/liberty.py
-	$(PYTHON) -m edkeep.datasheet --cell $* --out $@
+	$(PYTHON) -m edkeep.datasheet --cell $* --out $@ $(UNTIMED_OPTION)
 
 # a slice's datasheet also gives the distances that the layout check measures and the upset bench's window
 $(BLOCKS:%=build/doc/cells/%.rst): build/doc/cells/%.rst: build/gds/%.gds cells/%/layout.py edkeep/layoutcheck.py signoff/edkeep.toml edkeep/upset.py

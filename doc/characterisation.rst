@@ -1046,6 +1046,62 @@ passed on it against the committed files. The slice takes 1601 CPU seconds of
 the 2227 at both corners, 505 and 486 s of them in its 31 tables, about 16 s
 for a table of nine points.
 
+edk_mbiser's share before its Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``edk_mbiser`` is drawn, extracted and signed off for its layout and logic,
+but not characterised yet, so it adds no characterisation and no ``arcs``
+runs. Its own runs were timed one at a time with ``/usr/bin/time`` on this
+machine, with nothing else running, after the ``signoff run`` of the working
+tree that became the commit adding the slice: unrestricted on eight cores,
+and under ``taskset -c 0,1`` on two. The logic decks are signoff's own
+(``build/signoff/edkeep/models/edk_mbiser/CORNER/logic.sp``), run again with
+the kit's start-up file for one thread. The fault runs are those of
+``snapshot_and_bypassed`` in a patched copy: the slice's layout and LEF, its
+extraction and ``modes_mbiser`` at both corners. Every run is single-threaded
+apart from the mode runner, which runs Icarus beside ngspice, so CPU time and
+wall time agree within a second.
+
+.. list-table:: Runs of edk_mbiser, CPU seconds (wall seconds)
+   :header-rows: 1
+
+   * - Run
+     - Eight cores
+     - Two cores
+   * - ``signoff extract`` of the slice
+     - 2.3 (1.7)
+     - 2.1 (2.0)
+   * - signoff ``logic``, tt (one transient of 1.8 us)
+     - 94.6 (94.7)
+     - 116.5 (116.5)
+   * - signoff ``logic``, ss
+     - 133.2 (133.5)
+     - 102.8 (102.9)
+   * - ``modes_mbiser``, tt
+     - 117.0 (117.0)
+     - 86.7 (86.7)
+   * - ``modes_mbiser``, ss
+     - 93.6 (93.6)
+     - 87.8 (87.8)
+   * - ``layout_mbiser``
+     - 1.0 (1.0)
+     - 0.4 (0.4)
+   * - fault ``snapshot_and_bypassed``
+     - 196.6 (195.9)
+     - 201.4 (201.4)
+   * - total
+     - 638 (637)
+     - 598 (598)
+
+The same deck took 20 to 30 % longer or shorter from one run to the next
+(``logic`` at ss: 133 s on eight cores and 103 s on two), so the two columns
+differ by the machine's own spread, not by the core count. The unit test
+that runs ``mbiser.csv`` on the schematic at tt took 122 s of wall time on
+eight cores. The slice's share so far is therefore about 11 CPU-minutes of
+signoff and benches and 2 of unit tests, against the 13 of characterisation
+and 30 of signoff and benches that the plan's budget (section H1) gives it
+with its Liberty.
+
 Limitations
 -----------
 

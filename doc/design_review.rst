@@ -39,9 +39,11 @@ the test bypass) and the routed block ``flow/leafbank``.
      - C3. Snapshot and economy run with TEST = 1. ``edk_ctrl`` drives the
        slices' TE as TEST | !CAPTURE, which also covers power-up. Mode
        sequences check Q every cycle while D toggles during a snapshot.
-     - Not built yet. Arrives with ``edk_mbiser`` (Table 2 sequence checking
-       Q each cycle, bench ``modes_mbiser``) and ``edk_reg8`` (snapshot
-       sequence, bench ``modes_reg8``), both run by the mode-table runner.
+     - Covered for one slice. ``mbiser.csv`` runs the Table 2 snapshot and
+       economy on ``edk_mbiser`` with TEST = 1 and D toggling, and checks Q
+       at every step (bench ``modes_mbiser``, row ``mbiser_modes``, extracted
+       slice at tt and ss). The snapshot sequence of the register arrives
+       with ``edk_reg8`` (bench ``modes_reg8``).
    * - R2
      - A C-element without its keeper passes every short strike run. Q
        floats only while O1 and O2 differ, and its charge lasts for
@@ -107,8 +109,11 @@ the test bypass) and the routed block ``flow/leafbank``.
      - medium
      - E2. The Table 2 sequence holds CLK high between SCA and SCB and checks
        that SO has not moved, for both stored values.
-     - Not built yet. Arrives with ``edk_mbiser``, as the
-       ``snapshot_and_bypassed`` fault on ``modes_mbiser``.
+     - Covered. ``mbiser.csv`` runs CLK pulses between an SCA pulse and the
+       next SCB pulse with SDO checked unchanged, once with LB holding 0 and
+       LA 1 and once the other way. The ``snapshot_and_bypassed`` fault
+       removes the AND gate from the schematic and the layout and must fail
+       ``mbiser_modes``.
    * - R7
      - The CI budget did not close. Measured per-run costs at schematic
        level (hv latch 0.6 s for 6 ns, 60 devices 3.1 s for 40 ns, 900
@@ -173,7 +178,7 @@ A second reading of the plan and the specification found the cases below. S1 to 
    * - S4
      - Leaving snapshot with TEST = 0 and CAPTURE = 1 just before a CLK edge leaves LB with the old scan bit while PH1 takes the new D. TE is already 0, so Q keeps its old value for a cycle.
      - Snapshot and economy keep TEST = 1 until two CLK rising edges have followed the rise of CAPTURE. A mode sequence raises CAPTURE at a CLK edge.
-     - Not built yet (``edk_mbiser``, mode sequences).
+     - Covered for one slice. ``mbiser.csv`` raises CAPTURE together with the CLK edge at which D changes, on the way back from snapshot, and keeps TEST = 1 for two edges (bench ``modes_mbiser``).
    * - S5
      - Leaf cells placed against the ``edk_reg8`` outline leave 0.18 um between the ThickGateOx shapes at the ends and 0.02 um at top and bottom, against 0.86 um for TGO.e.
      - The keep-out is at least 1.70 um at top and bottom and, after R18, 3.36 um at each end, and DRC runs once with leaf cells against all four sides of the macro.
@@ -217,7 +222,7 @@ One more reviewer read the requirements and the plan with S1 to S5 folded in, an
      - Load O1 of the manufacturing-test MUX shifted out O1 = !Q, so a read through Load O1 and a restore through UPDATE inverted every bit, and a bench that follows the Verilog model passes either polarity.
      - medium
      - C2. The MUX takes O1 through an inverter on O1 in the system group, so Load O1 shifts out the polarity of Q.
-     - Not built yet. Arrives with ``edk_mbiser``: the Table 3 sequence checks SO against Q, and Q after UPDATE, in ``modes_mbiser``.
+     - Covered for one slice. ``edk_mbiser`` takes O1 into its MUX through the inverter ``xo1n``. ``mbiser.csv`` runs Load O1 with LB holding the other value, checks SDO = Q for Q = 0 and Q = 1, and checks that Q is unchanged after the restore through UPDATE (bench ``modes_mbiser``).
 
 Fourth review of the plan
 -------------------------
@@ -257,4 +262,4 @@ One more reviewer read the requirements and the plan after the first measured CI
      - At power-up every control input is low, so TE is 1. Raising CAPTURE with TEST = 0 drops TE at once, and if CAPTURE rises within LA's setup time of an edge at which D changes, every bit whose LA powered up different from D keeps its old Q with no strike at all.
      - medium
      - C3. On every entry into system mode, power-up included, TEST rises no later than CAPTURE and falls only after two CLK rising edges have followed the rise of CAPTURE. The macro datasheet states the protocol, and ``edk_ctrl`` measures a two-stage CAPTURE delay that would hold TE by itself.
-     - Not built yet. Arrives with a register sequence from an all-low start (``modes_reg8``), and with the system-mode entries of ``modes_mbiser``.
+     - Partly covered. ``mbiser.csv`` starts with every input low but TEST, which the control column drives as TEST | !CAPTURE, raises CAPTURE together with the edge at which D changes and keeps TEST = 1 for two edges (bench ``modes_mbiser``). The register sequence from an all-low start arrives with ``edk_reg8`` (``modes_reg8``).

@@ -18,6 +18,7 @@ edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, drawn in thick-o
    cells/edk_mux2_1
    cells/edk_tap_1
    cells/edk_biser
+   cells/edk_mbiser
    characterisation
    flow
    modes

@@ -94,7 +94,7 @@ Cut check
 
 The critical nets are listed in ``CRITICAL`` in the slice's layout script.
 For edk_biser they are the storage nets m and mb of every edk_dlat_1 and
-edk_dlat2_1 instance, O1, O2, Q and the keeper net xcel_yb. Every Cont, Via1 and Via2 cut of a
+edk_dlat2_1 instance, O1, O2, Q and the keeper net xcel_yb, and edk_mbiser has the same list. Every Cont, Via1 and Via2 cut of a
 critical net is sorted by the lower and the upper shape that it joins. Cuts
 that join the same two shapes form one connection, and each connection with
 one cut is printed with its net, cut layer and place. Their number is the
@@ -187,3 +187,40 @@ The two planted faults of ``signoff/edkeep.toml`` change these figures:
 ``pair_inside_spacing`` moves LA next to PH1 in row 0 and gives a system to
 scan distance of 0.445 um, and ``o1_single_cut`` gives input A of the
 C-element one poly contact cut and one single cut on o1.
+
+Results on edk_mbiser
+---------------------
+
+The figures below were printed by ``python3 -m edkeep.layoutcheck --cell
+edk_mbiser --netlist build/extracted/edk_mbiser.spice`` on
+``build/gds/edk_mbiser.gds``, built by ``make build/gds/edk_mbiser.gds``
+from the present layout scripts. 31 diffusion pieces without contact were
+given to their instances: four each in xph2, xlb and xmux, eight each in
+xph1 and xla, and one each in xand, xcap and xor.
+
+.. list-table:: Closest diffusions between groups
+   :header-rows: 1
+
+   * - Groups
+     - Distance (um)
+     - First group: net, Activ (um)
+     - Second group: net, Activ (um)
+   * - system, C-element
+     - 4.357
+     - o1 (PMOS drain of xph1), (9.995, 4.560; 10.335, 6.560)
+     - xcel_ten (PMOS, row 1), (14.535, 7.720; 14.875, 8.720)
+   * - system, scan
+     - 15.360
+     - o1 (NMOS drain of xph1), (9.995, 0.580; 10.335, 1.580)
+     - xand_xb (NMOS), (25.695, 0.580; 26.035, 1.580)
+   * - C-element, scan
+     - 4.920
+     - xcel_yb (NMOS, row 1), (21.095, 13.060; 21.465, 13.700)
+     - clkn_scan (NMOS of xscan), (26.385, 12.700; 26.725, 13.700)
+
+The result is ``spacing_um = 4.357``, the same pair as in edk_biser, because
+the slice keeps edk_biser's placement up to the scan group. The O1 inverter
+(xo1n, 8.16 to 9.60 um in row 1) keeps 5.04 um of x between its Activ and
+the C-element's. The cut check examined 66 connections on the 12 critical
+nets and printed ``single_cuts = 0``.
+

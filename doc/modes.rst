@@ -418,10 +418,121 @@ The bench ``modes_biser`` of ``signoff/edkeep.toml`` runs the table on the
 extracted slice at tt and ss, and the specification row ``biser_modes``
 judges its mismatches. The unit tests run it on the schematic at tt.
 
+MBISER slice
+------------
+
+``mbiser.csv`` takes ``edk_mbiser``, the MBISER cell of Figs. 2 and 3 of
+"CSER: BISER-Based Concurrent Soft-Error Resilience" (Sections 3.1 and 3.2),
+through Tables 2 and 3 of that paper and through every entry into system
+mode in 160 steps. The slice is ``edk_biser`` with two changes. LB is
+enabled by SCB | (CLK_SCAN & CAPTURE), so with CAPTURE = 0 the clock no
+longer moves the scan portion, and LA's port 1 takes SDI while SHIFT = 1 and
+the inverse of O1 while SHIFT = 0. O1 = !Q once Q has settled, so Load O1
+followed by one SCB pulse gives SDO = Q, and a restore through UPDATE writes
+O2 = !Q into PH1 and leaves Q as it was.
+
+CLK_SYS and CLK_SCAN always carry the same value. Apart from that pair one
+input changes per step, except where CAPTURE rises together with CLK, which
+is the latest that CAPTURE can rise before an edge. Q is checked at every
+step once it is known, and SDO at every step where LB holds a known bit (311
+checks). LA's value at power-up is unknown, so SDO is first checked after
+the second rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 35 30
+
+   * - Steps
+     - Mode
+     - Inputs
+     - Checks
+   * - ``power_up`` to ``up_test_off``
+     - entry from an all-low start
+     - Every input low but TEST, which the control column drives as
+       TEST | !CAPTURE = 1. D rises, then CAPTURE rises together with the
+       first CLK edge, D falls, a second edge, and TEST falls.
+     - Q follows the flip-flop through TEST = 1 from the first edge. SDO is
+       D from the second edge.
+   * - ``sys_d1`` to ``sys_low3``
+     - system
+     - TEST = 0, CAPTURE = 1. Three CLK pulses with D = 1, 0, 1, and one
+       change of D while CLK is high.
+     - Q and SDO take D at each rising edge and hold otherwise.
+   * - ``snap_test_on`` to ``snap_low2``
+     - snapshot, Load D (Table 2)
+     - TEST rises, D = 0, one CLK edge with CAPTURE = 1, and CAPTURE falls
+       while CLK is high. One more CLK pulse with D = 1.
+     - Q and SDO take 0 at the Load D edge. At the next edge Q takes 1 and
+       SDO keeps the loaded 0.
+   * - ``snap_shift_on`` to ``snap3_scb_off``
+     - snapshot, shift (Table 2)
+     - SHIFT = 1. Three bits, SDI = 1, 0, 1, each loaded by an SCA pulse and
+       then an SCB pulse, with CLK pulses and D toggling in between. The
+       first bit has one CLK pulse between SCA and SCB, the second two, and
+       the third has its SCA pulse while CLK is high.
+     - Q follows D at every edge. SDO does not move between an SCA pulse
+       and the next SCB pulse, once with LB holding 0 and LA 1
+       (``snap1_edge``, ``snap3_sca``) and once with LB holding 1 and LA 0
+       (``snap2_edge``, ``snap2_edge_b``), and takes the new bit at the SCB
+       pulse.
+   * - ``exit_shift_off`` to ``sys2_low2``
+     - entry from snapshot
+     - SHIFT = 0 and D falls. CAPTURE rises together with the next CLK
+       edge, then a second edge, and TEST falls. Two more CLK pulses with
+       D = 1, 0 and TEST = 0.
+     - Q takes D at the first edge through TEST = 1. SDO is not checked
+       until the second edge, because CAPTURE rising with CLK races LA's
+       enable, and is D from there on.
+   * - ``eco_test_on`` to ``eco_test_off``
+     - economy, and entry from economy
+     - TEST rises, D = 1, CAPTURE falls, SCB = 1. Four CLK pulses with
+       D = 1, 0, 1, 0. SCB falls, CAPTURE rises, two CLK pulses, TEST
+       falls.
+     - Q follows D every cycle and SDO holds 1. After the exit Q and SDO
+       take D at each edge.
+   * - ``test_on`` to ``sh2_scb_off``
+     - test, Shift SDI (Table 3) and update
+     - CLK = 0, CAPTURE = 0, SHIFT = 1. SDI = 0 by an SCA and an SCB
+       pulse, an UPDATE pulse, then SDI = 1 by an SCA and an SCB pulse.
+     - SDO takes each bit at its SCB pulse. Q takes the shifted 0 at the
+       update and keeps it while LB takes 1.
+   * - ``load1_shift_off`` to ``restore1_off``
+     - Load O1 (Table 3) and restore, Q = 0
+     - SHIFT = 0, an SCA and an SCB pulse, an UPDATE pulse.
+     - SDO = Q = 0 after the SCB pulse, over the 1 that LB held. Q keeps 0
+       through the restore.
+   * - ``sh3_shift_on`` to ``sh4_scb_off``
+     - Shift SDI and update
+     - SHIFT = 1. SDI = 1 shifted and updated, then SDI = 0 shifted.
+     - Q takes 1 at the update and keeps it while LB takes 0.
+   * - ``load2_shift_off`` to ``restore2_off``
+     - Load O1 and restore, Q = 1
+     - SHIFT = 0, an SCA and an SCB pulse, an UPDATE pulse.
+     - SDO = Q = 1 after the SCB pulse, over the 0 that LB held. Q keeps 1
+       through the restore.
+   * - ``cap_d0`` to ``load3_scb_off``
+     - capture, then Load O1
+     - D = 0, one CLK pulse with CAPTURE = 1, a 1 shifted in over the
+       captured 0, then Load O1.
+     - SDO = Q = 0: Load O1 reads the captured response from PH1, not from
+       LB.
+   * - ``ret_d1`` to ``system_low2``
+     - entry from test mode, then system
+     - CAPTURE rises, two CLK pulses with D = 1, 0, TEST falls, two CLK
+       pulses with D = 1, 0.
+     - Q and SDO take D at each edge.
+
+The bench ``modes_mbiser`` of ``signoff/edkeep.toml`` runs the table on the
+extracted slice at tt and ss, and the specification row ``mbiser_modes``
+judges its mismatches. The unit tests run it on the schematic at tt. The
+fault ``snapshot_and_bypassed`` of ``signoff/edkeep.toml`` removes the
+snapshot AND gate from the schematic and the layout, so that LB is enabled
+by SCB | CLK_SCAN, and must make ``mbiser_modes`` fail.
+
 Results
 -------
 
-Every ``signoff run signoff/edkeep.toml`` runs the benches ``modes_celem`` (``table1.csv`` on ``edk_celem_1``) and ``modes_celemt`` (``table1_te.csv`` on ``edk_celemt_1``) at tt and ss on the extracted netlists. The specification rows ``celem_table1`` and ``celemt_table1`` require ``mismatches`` to be 0 at both corners. The counts of the latest run are in ``build/signoff/edkeep/report.json``.
+Every ``signoff run signoff/edkeep.toml`` runs the benches ``modes_celem`` (``table1.csv`` on ``edk_celem_1``) and ``modes_celemt`` (``table1_te.csv`` on ``edk_celemt_1``) at tt and ss on the extracted netlists. The specification rows ``celem_table1`` and ``celemt_table1`` require ``mismatches`` to be 0 at both corners. The benches ``modes_biser`` and ``modes_mbiser`` run ``biser.csv`` and ``mbiser.csv`` on the extracted slices in the same way, judged by the rows ``biser_modes`` and ``mbiser_modes``. The counts of the latest run are in ``build/signoff/edkeep/report.json``.
 
 Tests
 -----
@@ -459,6 +570,8 @@ Tests
        ``economy_edge1``, ``mismatches = 2``
    * - ``biser_garbled.csv`` (``shift2_sca`` one field short)
      - exit status 2, message with file and line
+   * - ``mbiser.csv`` on ``edk_mbiser``, schematic, tt
+     - ``mismatches = 0``
    * - ``edk_biser`` with the CDL of ``edk_dlat2_1`` missing
      - exit status 2, the missing leaf schematic named
    * - ``table1_unchanged.csv`` (blank and ``-`` inputs)

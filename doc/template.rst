@@ -158,7 +158,25 @@ Slice template
 
 A bit slice is two rows of the row template, 14.28 um high. Row 0 is placed as drawn and row 1 is mirrored onto the VDD rail of row 0, so VSS runs at y = 0 and y = 14.28 um and VDD at y = 7.14 um, each a Metal1 rail 0.44 um wide. The two rows share one NWell from y = 2.72 to 11.56 um. pSD covers the PMOS band of each row (2.94 to 6.96 um and 7.32 to 11.34 um) and the substrate tap under each VSS rail. Every leaf cell of a slice carries its own ntap1 and ptap1, and edk_tap_1 cells fill the gaps between the groups, so every slice has both taps in each row and its rails run unbroken. Metal2 straps in the gaps join the two VSS rails inside the slice.
 
-Slices abut left to right, and the bit pitch is the slice width, a multiple of 0.48 um and the same for every slice of one macro. edk_biser is 39.36 um wide (82 sites).
+Slices abut left to right, and the bit pitch is the slice width, a multiple of 0.48 um and the same for every slice of one macro. The widest slice of a macro sets its pitch.
+
+.. list-table:: Slice widths
+   :header-rows: 1
+
+   * - Slice
+     - Width (um)
+     - Sites
+     - Area (um2)
+   * - edk_biser
+     - 39.36
+     - 82
+     - 562.06
+   * - edk_mbiser
+     - 44.16
+     - 92
+     - 630.60
+
+The widths are those of the committed LEF outlines, and the areas are width times 14.28 um. edk_mbiser is edk_biser with a snapshot AND2 and a MUX added to the scan group and an inverter added to the system group. Its left part, up to the scan group, is placed as in edk_biser, and the scan group is 4.80 um wider. The register macro edk_reg8 is built from edk_mbiser, so its bit pitch is 44.16 um.
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +192,13 @@ Slices abut left to right, and the bit pitch is the slice width, a multiple of 0
    * - Control tracks
      - full slice width, one track each, at the same y in every slice
    * - Scan track
-     - k = 14 (y = 6.09 um), SI stub at the left edge and SO stub at the right edge, so abutment joins SO of one slice to SI of the next
+     - k = 14 (y = 6.09 um), the scan input stub (SI, or SDI in edk_mbiser) at the left edge and the scan output stub (SO, or SDO) at the right edge, so abutment joins the output of one slice to the input of the next
    * - D and Q
      - Metal2, 0.20 um wide, pins 0.50 um long at the top edge
    * - Metal2 straps
      - vertical, 0.20 um wide, at the x of the leaf pin they serve
    * - Via1
-     - two cuts stacked on a Metal1 pad 0.21 um by 0.70 um over the leaf pin
+     - two cuts stacked on a Metal1 pad 0.21 um by 0.70 um over the leaf pin, centred on the pin where that keeps the Metal1 space, and otherwise flush with one edge of the pin, whichever keeps it
    * - Via2
      - two cuts side by side on a Metal2 landing 0.70 um by 0.20 um under the track
    * - Redundant groups
@@ -198,7 +216,7 @@ Slices abut left to right, and the bit pitch is the slice width, a multiple of 0
    * - SCA
      - 13
      - 5.67
-   * - SI, SO
+   * - SI, SO (SDI, SDO)
      - 14
      - 6.09
    * - UPDATE
@@ -216,9 +234,12 @@ Slices abut left to right, and the bit pitch is the slice width, a multiple of 0
    * - SCB
      - 22
      - 9.45
+   * - SHIFT (edk_mbiser)
+     - 23
+     - 9.87
 
 The other tracks carry the slice's own nets between its leaf cells. A slice's layout script places the leaf cells as instances and draws its wiring from a connection table. Each connection leaves a leaf pin through a Via1 pair, runs on a Metal2 strap to its track and joins the track through a Via2 pair, so every layer change of the slice's wiring has two cuts. The straps follow the leaf pins, not the 0.48 um Metal2 grid of the row template, and the script checks Metal1, Metal2 and Metal3 spacing between nets as it draws. Where two drops of one net meet the same track close together, they share a Via2 pair.
 
-The redundant groups of a slice are the system group (PH2, PH1, the system clock inverter and its nets, O1), the scan group (LA, LB, the scan clock inverter, the AND2 and OR2 with the enable nets, O2, the SO inverter) and the C-element group (Q and the keeper). The PMOS bands of the two rows are only 1.16 um apart across VDD, so the groups are separated in x, each using both rows. Each leaf cell keeps its Activ 0.105 um from its sides, so a gap of 3.84 um (8 sites) between the outlines of two groups gives 4.05 um between their Activ. A net of one group enters a cell of another group only on gates.
+The redundant groups of a slice are the system group (PH2, PH1, the system clock inverter and its nets, O1, and in edk_mbiser the O1 inverter), the scan group (LA, LB, the scan clock inverter, the AND2 and OR2 with the enable nets, O2, the SO inverter, and in edk_mbiser the snapshot AND2 and the MUX) and the C-element group (Q and the keeper). The PMOS bands of the two rows are only 1.16 um apart across VDD, so the groups are separated in x, each using both rows. Each leaf cell keeps its Activ 0.105 um from its sides, so a gap of 3.84 um (8 sites) between the outlines of two groups gives 4.05 um between their Activ. A net of one group enters a cell of another group only on gates.
 
 The top cell of a slice labels its ports, every net of its own wiring, and the inner nets of its leaves that carry Metal1, each named as the flat netlist names it (for example ``xph2_m`` for the storage node m of PH2). Two edk_biser slices placed side by side were run through the kit's DRC once, by hand, with ``signoff run --only drc`` on a scratch configuration, and were clean. That run is not part of ``make check``.

@@ -199,18 +199,26 @@ class Slice:
         for row in range(self.rows + 1):
             y = um(row * self.row_height)
             rails.insert(db.Box(-um(1), y - half_rail, um(self.width) + um(1), y + half_rail))
+        # pads centred on the strip come first; a pad flush with one edge of a narrower strip is tried only when
+        # no centred pad keeps its space, because it widens the pin towards one neighbour only
         candidates = []
         for strip in pin.decompose_trapezoids_to_region(db.Polygon.TD_vtrapezoids).each():
             strip = strip.bbox()
             if strip.height() < um(2 * half_y) or not um(r["m1_width"]) <= strip.width() <= um(2 * half_x):
                 continue
-            x = strip.center().x
+            centre = strip.center().x
+            overhang = um(half_x) - strip.width() // 2
             low, high = strip.bottom + um(half_y), strip.top - um(half_y)
-            for y in range(low, high + 1, 5):
-                candidates.append((x, y))
+            for shifted, x in ((0, centre), (1, centre - overhang), (1, centre + overhang)):
+                if shifted and not overhang:
+                    continue
+                for y in range(low, high + 1, 5):
+                    candidates.append((shifted, x, y))
         if drop.prefer is not None:
-            candidates.sort(key=lambda point: (abs(point[1] - um(drop.prefer)), point))
-        for x, y in candidates:
+            candidates.sort(key=lambda point: (point[0], abs(point[2] - um(drop.prefer)), point))
+        else:
+            candidates.sort(key=lambda point: point[0])
+        for _, x, y in candidates:
             pad = db.Box(x - um(half_x), y - um(half_y), x + um(half_x), y + um(half_y))
             near = others & db.Region(pad).sized(um(r["m1_space"]) - 1)
             near_rail = rails & db.Region(pad).sized(um(r["m1_space_wide"]) - 1)
@@ -384,3 +392,50 @@ class Slice:
                 name = layer.capitalize()
                 self.top.shapes(self.layers[name]).insert(region)
         return write_layout(self.layout, path)
+
+
+def assemble(name, tables, gds=None):
+    """A slice from the tables of its layout script, given as a dict of the script's names.
+
+    WIDTH, TAP, PLACEMENT (instance, leaf, x, row), FILLERS (x from, x to, row), CONNECTIONS (net, track, drops),
+    CONTROLS (net, drops; on the net's track of [slice.tracks], over the whole width, pinned at the left edge),
+    SCAN_IN and SCAN_OUT (net, drop, span; on the SCAN track, pinned at the left and right edge), DATA_PIN (net, x
+    of its Metal2 strap) and OUTPUT_PIN (net, instance, pin, preferred pad height), both at the top edge, INNER
+    (instance, inner nets to label), WIRE_LABELS (slice nets to label) and VSS_STRAPS (x of each strap).
+    """
+    block = Slice(name, gds=gds) if gds else Slice(name)
+    for instance, cell, x, row in tables["PLACEMENT"]:
+        block.place(instance, cell, x, row)
+    for left, right, row in tables["FILLERS"]:
+        block.fill(tables["TAP"], left, right, row, f"xfill_{row}_{left:g}_")
+    width = tables["WIDTH"]
+    block.check_rows(width)
+
+    tracks = block.template["slice"]["tracks"]
+    for net, track, drops in tables["CONNECTIONS"]:
+        block.route(net, track, [Drop(*drop) for drop in drops])
+    for net, drops in tables["CONTROLS"]:
+        if net not in tracks:
+            raise SliceError(f"{name}: the control {net} has no track in [slice.tracks]")
+        wire = block.route(net, tracks[net], [Drop(*drop) for drop in drops], span=(0, width))
+        block.edge_pin(net, wire, "left")
+
+    # scan input and output share one track, so abutted slices chain the output of one to the input of the next
+    for (net, drop, span), side in ((tables["SCAN_IN"], "left"), (tables["SCAN_OUT"], "right")):
+        wire = block.route(net, tracks["SCAN"], [Drop(*drop)], span=span)
+        block.edge_pin(net, wire, side)
+
+    # data pins at the top edge
+    block.extend_to_top(*tables["DATA_PIN"])
+    net, instance, pin, prefer = tables["OUTPUT_PIN"]
+    block.top_pin(net, instance, pin, prefer=prefer)
+
+    block.frame(("VSS", "VDD"))
+    for x in tables["VSS_STRAPS"]:
+        block.strap("VSS", x, 0.0, block.height, rails=(0.0, block.height))
+
+    for instance, nets in tables["INNER"].items():
+        block.label_inner(block.instances[instance], nets)
+    for net in tables["WIRE_LABELS"]:
+        block.label_wire(net)
+    return block

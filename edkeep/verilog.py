@@ -160,6 +160,20 @@ def unchanged(source_text, body, cell_name, blocks, where):
     return source_text
 
 
+def untimed(source_text, library, cell_name, where, source):
+    """The model of a block that is not characterised yet, copied as it is: Liberty must not have the cell, and the
+    model must have no specify block, so that no delay is written that no run measured."""
+    if any(group.name == cell_name for group in library.all("cell")):
+        raise CharError(f"{where}: {cell_name} is characterised, so its model takes its delays from it "
+                        f"(drop --untimed)")
+    module = re.search(rf"^\s*module\s+{re.escape(cell_name)}\b.*?^\s*endmodule\b", source_text, re.M | re.S)
+    if not module:
+        raise CharError(f"{source}: no module {cell_name}")
+    if re.search(r"^\s*specify\b", module[0], re.M):
+        raise CharError(f"{source}: module {cell_name} has a specify block, but {where} has no cell {cell_name}")
+    return source_text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m edkeep.verilog",
                                      description="Copy a cell's Verilog model with its specify block taken from Liberty.")
@@ -167,17 +181,22 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--source", required=True, help="hand-written Verilog model")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--untimed", action="store_true",
+                        help="the cell is not characterised yet: copy the model, which must have no specify block")
     options = parser.parse_args(argv)
     command = shlex.join(["python3", "-m", "edkeep.verilog", "--lib", options.lib, "--cell", options.cell,
                           "--source", options.source, "--out", options.out])
     try:
         library = liberty.read(options.lib)
-        paths = delays(library, options.cell, options.lib)
-        edges, constraints = checks(library, options.cell, options.lib)
         source = Path(options.source)
         if not source.is_file():
             raise CharError(f"{source}: Verilog model not found")
-        text = rewrite(source.read_text(), options.cell, paths, command, options.source, edges, constraints)
+        if options.untimed:
+            text = untimed(source.read_text(), library, options.cell, options.lib, source)
+        else:
+            paths = delays(library, options.cell, options.lib)
+            edges, constraints = checks(library, options.cell, options.lib)
+            text = rewrite(source.read_text(), options.cell, paths, command, options.source, edges, constraints)
         out = Path(options.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)

@@ -148,6 +148,17 @@ def test_biser_one_wrong_value_is_one_mismatch_in_each_simulator(biser_tables):
     assert total(biser_tables) == 2
 
 
+# the modes_mbiser bench of signoff runs the extracted slice at tt and ss, and the snapshot_and_bypassed fault of
+# signoff/edkeep.toml must make it fail
+def test_mbiser_sequence_passes_on_schematic(tmp_path):
+    done = run("--table", CASES / "mbiser.csv", "--corner", "tt", "--schematic", "--dir", tmp_path,
+               cell="edk_mbiser")
+    assert done.returncode == 0, done.stderr
+    assert "mbiser on edk_mbiser at tt (schematic, not extracted): 160 steps, 311 checks, icarus 0 and ngspice 0 " \
+           "mismatching" in done.stdout
+    assert total(done) == 0
+
+
 def test_biser_garbled_row_fails(tmp_path):
     done = run("--table", CASES / "biser_garbled.csv", "--corner", "tt", "--schematic", "--dir", tmp_path,
                cell="edk_biser")

@@ -7,7 +7,12 @@ from edkeep import datasheet, lef
 from edkeep.draw import ROOT
 from edkeep.slice import Drop, Slice, SliceError
 
-LEAVES = ("edk_inv_1", "edk_celemt_1", "edk_and2_1", "edk_or2_1", "edk_dlat_1", "edk_dlat2_1", "edk_tap_1")
+LEAVES = ("edk_inv_1", "edk_celemt_1", "edk_and2_1", "edk_or2_1", "edk_dlat_1", "edk_dlat2_1", "edk_tap_1",
+          "edk_mux2_1")
+SLICES = {
+    "edk_biser": "D Q SI SO TEST CAPTURE UPDATE SCA SCB CLK_SYS CLK_SCAN VDD VSS",
+    "edk_mbiser": "D Q SDI SDO TEST CAPTURE SHIFT UPDATE SCA SCB CLK_SYS CLK_SCAN VDD VSS",
+}
 
 
 def module(path, name):
@@ -25,10 +30,11 @@ def leaves(tmp_path_factory):
     return folder
 
 
-@pytest.fixture(scope="module")
-def biser(leaves, tmp_path_factory):
-    built = module(ROOT / "cells/edk_biser/layout.py", "edk_biser_layout").build(leaves)
-    return built, built.write(tmp_path_factory.mktemp("biser") / "edk_biser.gds")
+@pytest.fixture(scope="module", params=sorted(SLICES))
+def biser(leaves, tmp_path_factory, request):
+    cell = request.param
+    built = module(ROOT / "cells" / cell / "layout.py", f"{cell}_layout").build(leaves)
+    return built, built.write(tmp_path_factory.mktemp(cell) / f"{cell}.gds")
 
 
 def two_inverters(leaves):
@@ -138,7 +144,7 @@ def test_every_via_of_the_slice_wiring_comes_in_pairs(biser):
 
 def test_groups_keep_the_spacing_in_outlines(biser):
     built, _ = biser
-    script = module(ROOT / "cells/edk_biser/layout.py", "edk_biser_groups")
+    script = module(ROOT / "cells" / built.name / "layout.py", f"{built.name}_groups")
     spans = {}
     for name, cell, x, row in script.PLACEMENT:
         for group, names in script.GROUPS.items():
@@ -162,10 +168,10 @@ def test_labels_name_flat_nets(biser):
 
 
 def test_block_lef_takes_only_top_labels_as_pins(biser, tmp_path):
-    _, gds = biser
-    lines = lef.abstract(gds, ROOT / "cells/edk_biser/edk_biser.cdl", "edk_biser", block=True)
+    built, gds = biser
+    lines = lef.abstract(gds, ROOT / "cells" / built.name / f"{built.name}.cdl", built.name, block=True)
     pins = [line.split()[1] for line in lines if line.startswith("  PIN ")]
-    assert pins == "D Q SI SO TEST CAPTURE UPDATE SCA SCB CLK_SYS CLK_SCAN VDD VSS".split()
+    assert pins == SLICES[built.name].split()
     assert "  CLASS BLOCK ;" in lines and not any("SITE" in line for line in lines)
 
 
@@ -182,3 +188,38 @@ def test_wiring_waits_for_the_row_check(leaves):
     block.place("xa", "edk_inv_1", 0.0, 0)
     with pytest.raises(SliceError, match="check the rows before wiring"):
         block.route("n1", 10, [Drop("xa", "A")])
+
+
+@pytest.fixture(scope="module")
+def mbiser(leaves):
+    return module(ROOT / "cells/edk_mbiser/layout.py", "edk_mbiser_own").build(leaves)
+
+
+def test_scan_data_input_and_o1_inverter_are_labelled_in_mbiser(mbiser):
+    built = mbiser
+    wires = {shape.text_string for shape in built.top.shapes(built.layers["Metal2.text"]).each() if shape.is_text()}
+    assert {"o1n", "la_si", "clk_cap"} <= wires
+
+
+def test_pad_is_centred_where_it_keeps_its_space_and_flush_otherwise(mbiser):
+    # A1 of edk_mux2_1 has room for a centred pad; A0 has a neighbour 0.18 to 0.205 um away, so its pad is flush
+    # with the far edge of the pin
+    built = mbiser
+    placed = built.instances["xmux"]
+    metal1 = built.leaf_metal1()
+    half = round((built.rules["via1_size"] / 2 + built.rules["m1_over_via1"]) * 1000)
+    for pin, net, shift in (("A1", "SDI", 0), ("A0", "o1n", 25)):
+        strip = built.pin_metal(placed, pin, metal1).bbox()
+        (pad,) = [box.bbox() for box in built.nets[net].metal1.each() if box.bbox().overlaps(strip)]
+        assert pad.width() == 2 * half
+        assert abs(pad.center().x - strip.center().x) == shift, pin
+        if shift:
+            assert pad.left == strip.left or pad.right == strip.right
+
+
+def test_control_without_a_track_fails(leaves):
+    tables = dict(module(ROOT / "cells/edk_mbiser/layout.py", "edk_mbiser_tracks").__dict__)
+    tables["CONTROLS"] = tables["CONTROLS"] + [("LOAD", [("xmux", "S", None)])]
+    from edkeep.slice import assemble
+    with pytest.raises(SliceError, match="the control LOAD has no track"):
+        assemble("edk_mbiser", tables, leaves)

@@ -98,3 +98,40 @@ def test_slice_checks_keep_their_clock_edge():
 def test_three_by_three_table_is_read_at_its_middle(monkeypatch):
     monkeypatch.setattr(liberty, "values", lambda group: [[1, 2, 3], [4, 5, 6], [7, 8, 9]])
     assert verilog.entry(None, "case") == (5, 1, 9)
+
+
+def run_untimed(tmp_path, cell, source, lib="edk_buf_1.lib"):
+    out = tmp_path / "out.v"
+    status = verilog.main(["--lib", str(CASES / lib), "--cell", cell, "--source", str(source), "--out", str(out),
+                           "--untimed"])
+    return status, out
+
+
+def test_untimed_model_of_a_cell_not_in_liberty_is_copied(tmp_path):
+    source = tmp_path / "edk_slice_1.v"
+    source.write_text("module edk_slice_1 (A, Y);\n  input A;\n  output Y;\n  buf b (Y, A);\nendmodule\n")
+    status, out = run_untimed(tmp_path, "edk_slice_1", source)
+    assert status == 0
+    assert out.read_text() == source.read_text()
+
+
+@pytest.mark.parametrize("cell, text, message", [
+    ("edk_buf_1", "module edk_buf_1 (A, Y);\n  input A;\n  output Y;\n  buf b (Y, A);\nendmodule\n",
+     "edk_buf_1 is characterised"),
+    ("edk_slice_1", "module edk_slice_1 (A, Y);\n  input A;\n  output Y;\n  buf b (Y, A);\n  specify\n"
+     "    (A => Y) = (0.1, 0.1);\n  endspecify\nendmodule\n", "has a specify block, but"),
+    ("edk_slice_1", "module edk_other_1 (A, Y);\nendmodule\n", "no module edk_slice_1"),
+])
+def test_untimed_model_refuses_timing_it_cannot_have(tmp_path, capsys, cell, text, message):
+    source = tmp_path / "model.v"
+    source.write_text(text)
+    status, out = run_untimed(tmp_path, cell, source)
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_untimed_model_needs_its_source(tmp_path, capsys):
+    status, out = run_untimed(tmp_path, "edk_slice_1", tmp_path / "nosuch.v")
+    assert status == 1
+    assert "Verilog model not found" in capsys.readouterr().err

@@ -532,3 +532,20 @@ def test_edge_delays_take_the_slowest_group():
     library = liberty.parse(text)
     rise, fall = datasheet.edge_delays(library.first("cell", "c"), 0.1, 0.01, "x", library.first("lu_table_template"))
     assert (rise, fall) == (pytest.approx(0.2), pytest.approx(0.5))
+
+
+def test_untimed_datasheet_is_refused_for_a_characterised_slice():
+    with pytest.raises(datasheet.DatasheetError, match="edk_biser is characterised"):
+        datasheet.render("edk_biser", untimed=True)
+
+
+def test_untimed_datasheet_is_refused_for_a_row_cell():
+    with pytest.raises(datasheet.DatasheetError, match="row cell"):
+        datasheet.render("edk_inv_1", untimed=True)
+
+
+def test_untimed_slice_says_it_has_no_timing():
+    libraries = {corner: (liberty.read(ROOT / path), path) for corner, path in datasheet.CORNERS}
+    lines = datasheet.no_timing("edk_slice_1", libraries, "!(A & B)")
+    assert "``!(A & B)``" in lines
+    assert any(line.startswith("edk_slice_1 is not characterised yet") for line in lines)

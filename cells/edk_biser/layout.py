@@ -1,6 +1,6 @@
 import sys
 
-from edkeep.slice import Drop, Slice
+from edkeep.slice import assemble
 
 WIDTH = 39.36
 TAP = "edk_tap_1"
@@ -78,45 +78,21 @@ INNER = {
     "xor": ["xb"],
 }
 
+# slice nets that carry labels in the top cell
+WIRE_LABELS = ["o1", "o2", "ph2_qn", "la_q", "clkn_sys", "clkn_scan", "la_en", "lb_en"]
+
+# scan input and output on the SCAN track as (net, drop, span), data input and output pins at the top edge
+SCAN_IN = ("SI", ("xla", "D1"), (0, 30.0))
+SCAN_OUT = ("SO", ("xso", "Y", 7.6), (38.4, WIDTH))
+DATA_PIN = ("D", 3.03)
+OUTPUT_PIN = ("Q", "xcel", "Y", 13.3)
+
 # VSS straps join the two outer rails in the gaps between the groups
 VSS_STRAPS = [12.48, 23.52]
 
 
 def build(gds=None):
-    biser = Slice("edk_biser", gds=gds) if gds else Slice("edk_biser")
-    for name, cell, x, row in PLACEMENT:
-        biser.place(name, cell, x, row)
-    for left, right, row in FILLERS:
-        biser.fill(TAP, left, right, row, f"xfill_{row}_{left:g}_")
-    biser.check_rows(WIDTH)
-
-    tracks = biser.template["slice"]["tracks"]
-    for net, track, drops in CONNECTIONS:
-        biser.route(net, track, [Drop(*drop) for drop in drops])
-    for net, drops in CONTROLS:
-        wire = biser.route(net, tracks[net], [Drop(*drop) for drop in drops], span=(0, WIDTH))
-        biser.edge_pin(net, wire, "left")
-
-    # scan input and output share one track, so abutted slices chain SO to SI
-    scan = tracks["SCAN"]
-    wire = biser.route("SI", scan, [Drop("xla", "D1")], span=(0, 30.0))
-    biser.edge_pin("SI", wire, "left")
-    wire = biser.route("SO", scan, [Drop("xso", "Y", 7.6)], span=(38.4, WIDTH))
-    biser.edge_pin("SO", wire, "right")
-
-    # data pins at the top edge
-    biser.extend_to_top("D", 3.03)
-    biser.top_pin("Q", "xcel", "Y", prefer=13.3)
-
-    biser.frame(("VSS", "VDD"))
-    for x in VSS_STRAPS:
-        biser.strap("VSS", x, 0.0, biser.height, rails=(0.0, biser.height))
-
-    for name, nets in INNER.items():
-        biser.label_inner(biser.instances[name], nets)
-    for net in ("o1", "o2", "ph2_qn", "la_q", "clkn_sys", "clkn_scan", "la_en", "lb_en"):
-        biser.label_wire(net)
-    return biser
+    return assemble("edk_biser", globals(), gds)
 
 
 if __name__ == "__main__":

@@ -49,6 +49,7 @@ def build():
     cell.poly_contact(select_a, 2.27)
     cell.hwire(sb, inverted.x, select_a.x)
     cell.vwire(select_a.x, 2.27, sb)
+    cell.mark("sb", inverted.x, sb)
 
     # xb, joined over the A0 branch
     high = 3.80
@@ -58,6 +59,7 @@ def build():
     cell.hwire(low, mixed.x, output.x)
     cell.hwire(high, mixed.x, join)
     cell.vwire(join, low, high)
+    cell.mark("xb", join, (low + high) / 2)
     cell.poly_contact(output, 2.02, cuts=2)
 
     # data and output

@@ -1,6 +1,6 @@
 # edkeep
 
-edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, built from thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) only. Its storage element is the BISER cell with a C-element and keeper, built as the bit slice `edk_biser` from the library's own leaf cells, and it will grow into a tiled register macro with the CSER extensions for scan, snapshot and signature analysis.
+edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, built from thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) only. Its storage element is the BISER cell with a C-element and keeper, built as the bit slice `edk_biser` from the library's own leaf cells. The bit slice `edk_mbiser` adds the CSER extensions for slow-speed snapshot and manufacturing test; it is drawn, extracted and run through its mode tables, and is not characterised yet. The library will grow into a tiled register macro of `edk_mbiser` slices, with signature analysis and defect tolerance as further slices.
 
 Every layout is drawn by a klayout.db script from the rule table `tech/rules.toml` and the row and slice template `tech/template.toml`. A slice's script places the leaf layouts as instances and draws only its own wiring. No PCell or kit cell is used. The schematics (`cells/NAME/NAME.cdl`) are written by hand.
 
