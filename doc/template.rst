@@ -242,4 +242,4 @@ The other tracks carry the slice's own nets between its leaf cells. A slice's la
 
 The redundant groups of a slice are the system group (PH2, PH1, the system clock inverter and its nets, O1, and in edk_mbiser the O1 inverter), the scan group (LA, LB, the scan clock inverter, the AND2 and OR2 with the enable nets, O2, the SO inverter, and in edk_mbiser the snapshot AND2 and the MUX) and the C-element group (Q and the keeper). The PMOS bands of the two rows are only 1.16 um apart across VDD, so the groups are separated in x, each using both rows. Each leaf cell keeps its Activ 0.105 um from its sides, so a gap of 3.84 um (8 sites) between the outlines of two groups gives 4.05 um between their Activ. A net of one group enters a cell of another group only on gates.
 
-The top cell of a slice labels its ports, every net of its own wiring, and the inner nets of its leaves that carry Metal1, each named as the flat netlist names it (for example ``xph2_m`` for the storage node m of PH2). Two edk_biser slices placed side by side were run through the kit's DRC once, by hand, with ``signoff run --only drc`` on a scratch configuration, and were clean. That run is not part of ``make check``.
+The top cell of a slice labels its ports, every net of its own wiring, and the inner nets of its leaves that carry Metal1, each named as the flat netlist names it (for example ``xph2_m`` for the storage node m of PH2). Two edk_biser slices placed side by side were run through the kit's DRC once, by hand, with ``signoff run --only drc`` on a scratch configuration, and were clean. Two edk_mbiser slices were run the same way at commit 79f432d (a top cell with the built ``edk_mbiser`` at x = 0 and x = 44.16 um), and the deck reported no violation. Neither run is part of ``make check``.
