@@ -128,10 +128,16 @@ def specify_lines(paths, indent, edges=(), constraints=()):
     return lines
 
 
-def rewrite(source_text, cell_name, paths, command, where, edges=(), constraints=()):
+def find_module(source_text, cell_name, where):
+    """The match of module cell_name, from its header to its endmodule."""
     module = re.search(rf"^\s*module\s+{re.escape(cell_name)}\b.*?^\s*endmodule\b", source_text, re.M | re.S)
     if not module:
         raise CharError(f"{where}: no module {cell_name}")
+    return module
+
+
+def rewrite(source_text, cell_name, paths, command, where, edges=(), constraints=()):
+    module = find_module(source_text, cell_name, where)
     body = module[0]
     blocks = list(re.finditer(r"^([ \t]*)specify\b[^\n]*\n(.*?)^([ \t]*)endspecify\b", body, re.M | re.S))
     if not paths:
@@ -166,9 +172,7 @@ def untimed(source_text, library, cell_name, where, source):
     if any(group.name == cell_name for group in library.all("cell")):
         raise CharError(f"{where}: {cell_name} is characterised, so its model takes its delays from it "
                         f"(drop --untimed)")
-    module = re.search(rf"^\s*module\s+{re.escape(cell_name)}\b.*?^\s*endmodule\b", source_text, re.M | re.S)
-    if not module:
-        raise CharError(f"{source}: no module {cell_name}")
+    module = find_module(source_text, cell_name, source)
     if re.search(r"^\s*specify\b", module[0], re.M):
         raise CharError(f"{source}: module {cell_name} has a specify block, but {where} has no cell {cell_name}")
     return source_text
