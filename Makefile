@@ -8,7 +8,7 @@ CELLS := edk_inv_1 edk_buf_4 edk_celem_1 edk_celemt_1 edk_and2_1 edk_or2_1 edk_m
 BLOCKS := edk_biser edk_mbiser
 # blocks drawn, extracted and signed off for their layout and function, but not characterised yet: no Liberty,
 # a Verilog model with no specify block and a datasheet with no timing
-UNTIMED := edk_mbiser
+UNTIMED :=
 CHARACTERISED := $(filter-out $(UNTIMED),$(CELLS) $(BLOCKS))
 CORNERS := tt_3p30V_25C ss_3p00V_125C
 
@@ -38,7 +38,7 @@ timed = start=$$(date +%s); $(1); status=$$?; record=$$(mktemp); times > $$recor
 	printf 'stage %-18s %5d s   CPU user %s system %s\n' "$(2)" $$(( $$(date +%s) - start )) $${cpu[0]} $${cpu[1]}; \
 	exit $$status
 
-.PHONY: all layouts lefs extract liberty verilog datasheets views platform flow upset-scan upset-random test test-modes test-others signoff check clean
+.PHONY: all layouts lefs extract liberty verilog datasheets views platform flow upset-scan upset-random test test-modes test-others signoff miss-lists check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -97,8 +97,9 @@ $(UNTIMED:%=build/verilog/%.v) $(UNTIMED:%=build/doc/cells/%.rst): UNTIMED_OPTIO
 build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.lib) cells/$$*/$$*.cdl edkeep/datasheet.py edkeep/char/liberty.py
 	$(PYTHON) -m edkeep.datasheet --cell $* --out $@ $(UNTIMED_OPTION)
 
-# a slice's datasheet also gives the distances that the layout check measures and the upset bench's window
-$(BLOCKS:%=build/doc/cells/%.rst): build/doc/cells/%.rst: build/gds/%.gds cells/%/layout.py edkeep/layoutcheck.py signoff/edkeep.toml edkeep/upset.py
+# a slice's datasheet also gives the distances that the layout check measures, the upset bench's window and the
+# missed-update band of the last upset scan
+$(BLOCKS:%=build/doc/cells/%.rst): build/doc/cells/%.rst: build/gds/%.gds cells/%/layout.py edkeep/layoutcheck.py signoff/edkeep.toml edkeep/upset.py tests/cases/upset/%_band.csv
 
 # platform for OpenROAD-flow-scripts, from the kit's technology files and the fresh views
 platform: $(PLATFORM_DIR)/config.mk
@@ -137,13 +138,17 @@ views: $(LEF) $(LIBS) $(VERILOG)
 	$(MAKE) --no-print-directory datasheets
 	cp $(DATASHEETS) doc/cells/
 
-# every node of edk_biser at every strike time, bisected, at both corners; rewrites the worst strike
-# times that the sign-off bench upset_biser reads
+# every node of each slice at every strike time, bisected, at both corners, which rewrites the worst strike times
+# that the sign-off sets read; then the missed-update band of each slice, and the tables of the upset chapter
 UPSET_JOBS ?= $(shell nproc)
-upset-scan: build/extracted/edk_biser.spice build/extracted/edk_dlat_1.spice
-	$(PYTHON) -m edkeep.upset --cell edk_biser --set full --corner tt --corner ss --jobs $(UPSET_JOBS)
-	$(PYTHON) -m edkeep.upset --cell edk_dlat_1 --corner tt --corner ss --jobs $(UPSET_JOBS)
-	$(PYTHON) -m edkeep.upset --cell edk_biser --summary > build/upset/summary.rst
+UPSET_CORNERS := --corner tt --corner ss
+upset-scan: $(BLOCKS:%=build/extracted/%.spice) build/extracted/edk_dlat_1.spice
+	$(PYTHON) -m edkeep.upset --cell edk_dlat_1 $(UPSET_CORNERS) --jobs $(UPSET_JOBS)
+	for cell in $(BLOCKS); do \
+		$(PYTHON) -m edkeep.upset --cell $$cell --set full $(UPSET_CORNERS) --jobs $(UPSET_JOBS) && \
+		$(PYTHON) -m edkeep.upset --cell $$cell --set band $(UPSET_CORNERS) --jobs $(UPSET_JOBS) && \
+		$(PYTHON) -m edkeep.upset --cell $$cell --summary > build/upset/$$cell.rst || exit 1; \
+	done
 
 # strikes at random times at the ceiling, a score only
 UPSET_SEED ?= 1
@@ -154,7 +159,7 @@ upset-random: build/extracted/edk_biser.spice
 
 # the tests that simulate the extracted slice read its netlist, and the mode tables, which simulate the whole
 # slice, run beside the other tests
-test: build/extracted/edk_biser.spice
+test: build/extracted/edk_biser.spice build/extracted/edk_mbiser.spice
 	@$(MAKE) --no-print-directory -j2 --output-sync=target test-modes test-others
 
 test-modes:
@@ -166,10 +171,21 @@ test-others:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
+# the leaks of each slice's sign-off strike set, from the logs of the last signoff run
+UPSET_BENCHES := upset_biser upset_mbiser
+SIGNOFF_LOGS ?= build/signoff/edkeep/spec
+miss-lists:
+	@for bench in $(UPSET_BENCHES); do for corner in tt ss; do \
+		log=$(SIGNOFF_LOGS)/$$bench/$$corner/command.log; \
+		grep -q '^leaks = ' $$log || { echo "miss list: no leak count in $$log" >&2; exit 1; }; \
+		echo "miss list of $$bench at $$corner:"; grep -E '^(miss  |leaks = )' $$log; \
+	done; done
+
 check:
 	@$(call timed,$(MAKE) --no-print-directory test,unit tests)
 	@$(MAKE) --no-print-directory all
-	@$(call timed,$(MAKE) --no-print-directory signoff,signoff)
+	@$(call timed,$(MAKE) --no-print-directory signoff,signoff); status=$$?; \
+		$(MAKE) --no-print-directory miss-lists || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -470,6 +470,27 @@ outputs. The energy of every input is measured for a rise and the fall back
 from the first of those states in which neither edge moves an output, and
 written under a ``when`` over the other inputs.
 
+A candidate side state can be reached from several stored states. Where one
+of them rests as after normal operation (O1 = O2 and Q = !O1), the search
+starts from it. The first state found for CLK_SYS to Q rising had O1 and O2
+apart with Q held by the keeper, so PH1 did not switch in that run, and the
+``rise_power`` of that arc came out about 25 % below a direct run of the
+slice over whole clock cycles (ratios chapter). UPDATE and TEST move Q only
+from a state with O1 and O2 apart, so their arcs keep such a start.
+
+``edk_mbiser`` is characterised by the same plan. Its statetable adds SHIFT,
+and LA's scan port takes SDI while SHIFT = 1 and !O1 while SHIFT = 0, so
+the internal nodes are the same five. LB opens on SCB | (CLK_SCAN &
+CAPTURE), so CAPTURE rising while CLK_SCAN is high opens LB and gives a
+``rising_edge`` arc from CAPTURE to SDO, and CAPTURE is marked as a clock.
+The legal space drops !(SCA & CLK_SYS), because the snapshot of Table 2
+runs SCA and SCB with the clock while CAPTURE = 0. SDI is checked against
+the SCA fall with SHIFT = 1, on ``xla_m``. SHIFT and SDI are merged like D
+wherever LA's scan port is closed, and SDI also wherever SHIFT = 0, so the
+search runs 68 candidates against 58 for ``edk_biser``. The twelve leakage
+states are those of ``edk_biser``, with SHIFT = 0 in system mode and
+SHIFT = 1 in the shift and economy states.
+
 Cells without logic
 -------------------
 
@@ -1105,37 +1126,74 @@ with its Liberty.
 Limitations
 -----------
 
-- The sign-off arcs check does not simulate the setup and hold of SI against
-  SCA, because no legal input sequence shows the stored bit at an output
-  before SCB moves it on. ``tests/test_hand_si.py`` compares the setup of SI
-  falling and the hold of SI rising at tt with a hand-written deck of the
-  extracted slice (``tests/cases/hand/biser_si_sca.sp``), which loads the
-  other value into LB first, moves SI 62.5 ps (four bisection steps) either
-  side of the Liberty figure and reads SO after an SCB pulse. The ss figures
-  and the other two edges have no second simulation. The flip points that
-  the deck gave at tt, in 0.5 ps steps, are in the table below. The holds lie
-  33 to 41 ps from the point where SO changes, because the characteriser
-  also rejects a dip of ``xla_m`` past half swing, which SO never shows.
+- The sign-off arcs check does not simulate the setup and hold of the scan
+  input against SCA (SI of ``edk_biser``, SDI of ``edk_mbiser``), because no
+  legal input sequence shows the stored bit at an output before SCB moves it
+  on. ``tests/test_hand_si.py`` compares the setup of the scan input falling
+  and its hold rising at tt with a hand-written deck of each extracted slice
+  (``tests/cases/hand/biser_si_sca.sp`` and ``mbiser_sdi_sca.sp``, the
+  second with SHIFT = 1), which loads the other value into LB first, moves
+  the scan input 62.5 ps (four bisection steps) either side of the Liberty
+  figure and reads the scan output after an SCB pulse. The ss figures and the
+  other two edges have no second simulation. The flip points that the decks
+  gave at tt are in the table below, for ``edk_biser`` in 0.5 ps steps and
+  for ``edk_mbiser`` from a bisection of 11 steps (0.39 ps) by a script run
+  once outside the tests. The holds lie 28 to 44 ps from the point where the
+  scan output changes, because the characteriser also rejects a dip of
+  ``xla_m`` past half swing, which the scan output never shows.
 
-  .. list-table:: SI against the SCA fall at tt, hand deck on the extracted slice
+  .. list-table:: Scan input against the SCA fall at tt, hand decks on the extracted slices
      :header-rows: 1
 
-     * - Figure
+     * - Slice
+       - Figure
        - Liberty (ps)
-       - SI time less SCA fall at which SO changes (ps)
-     * - setup, SI rising
+       - Scan input time less SCA fall at which the scan output changes (ps)
+     * - edk_biser
+       - setup, SI rising
        - 178.13
        - -172.0 to -172.5
-     * - setup, SI falling
+     * - edk_biser
+       - setup, SI falling
        - 162.50
        - -148.5 to -149.0
-     * - hold, SI rising
+     * - edk_biser
+       - hold, SI rising
        - -131.25
        - -172.0 to -172.5
-     * - hold, SI falling
+     * - edk_biser
+       - hold, SI falling
        - -115.62
        - -148.5 to -149.0
+     * - edk_mbiser
+       - setup, SDI rising
+       - 365.62
+       - -362.9 to -363.3
+     * - edk_mbiser
+       - setup, SDI falling
+       - 350.00
+       - -331.3 to -331.6
+     * - edk_mbiser
+       - hold, SDI rising
+       - -318.75
+       - -362.9 to -363.3
+     * - edk_mbiser
+       - hold, SDI falling
+       - -303.12
+       - -331.3 to -331.6
 
+- The sign-off arcs check does not simulate TEST to Q of ``edk_mbiser``,
+  because Q differs from !O1 while TEST = 0 only after an upset, so no legal
+  input sequence reaches the arc. ``tests/test_hand_test.py`` runs a
+  hand-written deck of the extracted slice at tt
+  (``tests/cases/hand/mbiser_test_q.sp``) from ``.ic`` values on PH1, LB and
+  the C-element, with O1 and O2 apart and Q = O1, and compares delay and
+  transition at the middle point with the Liberty within 5 % or 2 ps. The
+  run gave 274.65 ps and 291.71 ps for Q rising (Liberty 274.58 and 291.72)
+  and 145.64 ps and 176.92 ps for Q falling (Liberty 145.57 and 177.07). At
+  the 2 ns input slew the ``cell_fall`` entries are negative (-0.173 ns at
+  1 fF), because Q falls before TEST reaches half swing. The deck gave
+  -172.6 ps at that point as well.
 - Constraints are scalars at 50 ps edges. The sign-off arcs check simulates
   setup and hold again at those edges, but not the pulse width, which
   ``tests/test_latch.py`` compares once with a hand-written deck.

@@ -71,8 +71,12 @@ the test bypass) and the routed block ``flow/leafbank``.
        both from the slice's Liberty at that corner. Strikes run with D held
        and with D toggling at the struck edge, and a 0 fC control run must
        leave Q right.
-     - Not built yet. Arrives with the upset bench, with the window figures
-       in each slice datasheet.
+     - Covered for ``edk_biser`` and ``edk_mbiser``. The upset bench reads
+       the window from each slice's Liberty, and each datasheet gives it.
+       The full scan found the predicted case in a wider band than the
+       window, so the ``leaks`` rows stay open, and the band before the
+       window is measured (``--set band``) and stated beside the write
+       protocol in each slice's datasheet.
    * - R4
      - A 500 fC strike on Q itself keeps Q past mid-rail for about 0.6 ns
        before the C-element restores it, and the plan's test (Q wrong at the
@@ -86,7 +90,10 @@ the test bypass) and the routed block ``flow/leafbank``.
        transient with its critical charge and duration, and is not counted
        in ``leaks``. The bench prints the extreme voltage of each struck
        node.
-     - Not built yet. Arrives with the upset bench.
+     - Covered for ``edk_biser`` and ``edk_mbiser``. Strikes on Q, the
+       keeper net and the C-element's stack nodes are judged as output
+       transients, and the sign-off sets bisect Q at the full scan's strike
+       time of least charge.
    * - R5
      - Only two of the four redundant pairs were spaced. With PH1 placed
        about 1.3 um from LA, one particle track can flip LA and glitch PH1

@@ -24,4 +24,5 @@ edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, drawn in thick-o
    modes
    layout_checks
    upset
+   ratios
    design_review

@@ -2,10 +2,11 @@ Upset bench
 ===========
 
 The upset bench (``edkeep.upset``) injects a single-event current into one
-node of the extracted ``edk_biser`` at a time, with the slice in system mode,
-and reports whether the strike reaches Q. The same bench strikes the storage
-nodes of ``edk_dlat_1`` in a one-latch fixture, which is the unprotected
-reference. Upset tolerance is shown by these simulations only.
+node of an extracted slice (``edk_biser`` or ``edk_mbiser``) at a time, with
+the slice in system mode, and reports whether the strike reaches Q. The same
+bench strikes the storage nodes of ``edk_dlat_1`` in a one-latch fixture,
+which is the unprotected reference. Upset tolerance is shown by these
+simulations only.
 
 Strike
 ------
@@ -21,11 +22,12 @@ Every strike run prints the charge of its source as ngspice read it
 (``(v2 - v1) (td2 - td1 + tau2 - tau1)`` of the ``exp`` parameters) and the
 integral of the current through a 0 V source in series with it. A run whose
 integral is more than 5 % off the source's charge fails, because the pulse
-did not run whole inside the transient. The integral over the run's own time
-points is not exact: it came out up to 1.6 % below the source's charge on
-strikes of 60 to 130 fC in the reference latch at tt, so the critical charges
-of this chapter are the sources' charges. ``ceiling_fc`` is the largest
-source charge of all runs of a set.
+did not run whole inside the transient or the steps did not resolve it. The
+circuit takes the pulse at the same time points as the integral, so the
+deck forces time points through the pulse (Numerical settings), after which
+a 31 fC strike on the reference latch at tt injected within 0.01 % of its
+source. The critical charges of this chapter are the sources' charges.
+``ceiling_fc`` is the largest source charge of all runs of a set.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +50,8 @@ Fixture and timeline
 --------------------
 
 The slice runs in system mode (TEST = 0, CAPTURE = 1, UPDATE = SCA = SCB =
-SI = 0) with CLK_SYS and CLK_SCAN driven together. Every case starts from
+SI = 0, and on ``edk_mbiser`` SDI = SHIFT = 0) with CLK_SYS and CLK_SCAN
+driven together. Every case starts from
 initial conditions in which every latch, Q and the keeper hold the stored
 value with D equal to it and the clock low. The clock and D ramps give the
 slew of the middle point of the slice's Liberty tables (0.3 ns from 20 % to
@@ -116,19 +119,36 @@ Struck nodes
    * - keeper
      - ``xcel_yb``
      - output
+   * - celem
+     - ``xcel_sn``, ``xcel_sp``, ``xcel_ten``
+     - output
    * - clock_sys
      - ``clkn_sys``, ``xph2_gn``, ``xph1_g1n``, ``xph1_g2n``
      - clock
    * - clock_scan
      - ``clkn_scan``, ``xand_xb``, ``la_en``, ``xor_xb``, ``lb_en``,
-       ``xla_g1n``, ``xla_g2n``, ``xlb_gn``
+       ``xla_g1n``, ``xla_g2n``, ``xlb_gn``, and on ``edk_mbiser``
+       ``xcap_sn``, ``xcap_xb``, ``clk_cap``
      - clock
+   * - o1n (``edk_mbiser``)
+     - ``o1n``
+     - logic
+   * - mux (``edk_mbiser``)
+     - ``xmux_sb``, ``xmux_xb``, ``xmux_n0``, ``xmux_n1``, ``xmux_p0``,
+       ``xmux_p1``, ``la_si``
+     - logic
 
-Every node is a net labelled in the slice's top cell, so it keeps its name
-in any extraction. The clock class holds both CLK inverters, the gating
-(AND2 and OR2 with their inner nodes) and the enable inverters inside the
-latches. The series nodes inside the latches and the stack nodes of the
-C-element (``xcel_sn``, ``xcel_sp``, ``xcel_ten``) are not struck.
+Every node is a net labelled in the slice's top cell or an inner net of a
+leaf that keeps its instance prefix, so it keeps its name in any extraction.
+The clock class holds both CLK inverters, the gating (AND2 and OR2 with their
+inner nodes, and on ``edk_mbiser`` the snapshot AND with its stack node) and
+the enable inverters inside the latches. The stack nodes of the C-element
+are struck as outputs, because a strike on ``xcel_sn`` with Q = 0 acts on
+Q's drain through the conducting transistor above it. On ``edk_mbiser`` every
+inner node of the MUX that feeds LA's scan port and the output of the O1
+inverter are struck as logic nodes. The series nodes inside the latches and
+the stack nodes of the AND2 and OR2 of ``edk_biser`` (``xand_sn``,
+``xor_sp``) are not struck.
 
 What counts
 -----------
@@ -144,11 +164,11 @@ What counts
        is an upset for every node.
    * - glitch
      - Q crosses VDD/2 more often between the strike and the check than in
-       the control run. This is an upset for storage and clock nodes.
+       the control run. This is an upset for storage, clock and logic nodes.
    * - output transient
-     - a glitch after a strike on Q or the keeper net. It is reported with
-       its critical charge and the time Q spends on the wrong side of VDD/2,
-       and is not an upset.
+     - a glitch after a strike on Q, the keeper net or a stack node of the
+       C-element. It is reported with its critical charge and the time Q
+       spends on the wrong side of VDD/2, and is not an upset.
    * - hold
      - after a strike that leaves O1 and O2 apart at the check (or either
        undecided), the run restarts from the node voltages at the check with
@@ -182,7 +202,8 @@ Strike sets
      - Command
      - Runs
    * - sign-off set
-     - ``python3 -m edkeep.upset --cell edk_biser`` (bench ``upset_biser``)
+     - ``python3 -m edkeep.upset --cell edk_biser`` and ``--cell
+       edk_mbiser`` (benches ``upset_biser``, ``upset_mbiser``)
      - every node at the ceiling once per stored value, at the worst strike
        time of its class; Q bisected; hold case at ss for ph1, o1, lb, o2
    * - reference
@@ -190,18 +211,25 @@ Strike sets
      - m and mb with both values, bisected, 2 ns after the falling edge of
        G while the latch holds
    * - full scan
-     - ``make upset-scan``
+     - ``make upset-scan`` (``--set full``)
      - every node, value, D case, edge and offset, bisected where the
        ceiling gives an upset or a transient, hold case at both corners
+   * - missed-update band
+     - ``make upset-scan`` (``--set band``)
+     - the ph2, la, clock_sys and clock_scan nodes with both values at the
+       ceiling, D toggling, at every 50 ps from 0.6 ns before the rising
+       edge to the edge
    * - random draw
      - ``make upset-random UPSET_SEED=1 UPSET_DRAWS=100``
      - strikes at random nodes and times at the ceiling, a score only
 
 The full scan writes the worst strike time of each class outside the
-window, at each corner, into ``tests/cases/upset/edk_biser_worst.csv``,
-which the sign-off set reads. A leak ranks first, by its charge. Next comes
-a strike that leaves O1 and O2 apart, because only the keeper holds Q after
-it. Last comes the time that Q spends on the wrong side of VDD/2. The
+window, at each corner, into ``tests/cases/upset/CELL_worst.csv``, which the
+sign-off set reads. A leak ranks first, by its charge. In the q class a
+transient comes next, by its least charge, so that the sign-off set bisects
+Q at the strike time of the full scan's least charge. Then comes a strike
+that leaves O1 and O2 apart, because only the keeper holds Q after it. Last
+comes the time that Q spends on the wrong side of VDD/2. The
 sign-off set refuses a file with a second line for one class and corner, an
 unknown corner or class, or a reason that is not a leak, split or transient
 on a node of its class.
@@ -456,11 +484,37 @@ strikes on PH1 and LB with Q = 0 end with Q near VDD, which fails the
 project's row ``biser_keeper_hold``. That fault cannot fail
 ``biser_leaks``, because the row already fails on the clean slice.
 
+Missed-update band
+------------------
+
+A strike shortly before the capturing edge, while D changes, can hold PH2 or
+LA on the old value until the latch closes, or close one of them early
+through a clock node. The two halves then capture different values and the
+C-element keeps the old Q for one cycle. The band set (``--set band``)
+strikes every node of the ph2, la, clock_sys and clock_scan classes with
+both stored values at the 500 fC ceiling, with D toggling, at every 50 ps
+from 0.6 ns before the rising edge to the edge (13 strike times). The band
+is the earliest strike time that left Q on the old value at the check, less
+the setup time of D from the slice's Liberty, and never less than zero. Its
+share of a 25 ns clock period is printed beside it. A missed update at
+0.6 ns, the first strike time, is printed as a band that may reach further.
+
+The set writes ``tests/cases/upset/CELL_band.csv``, with the earliest strike
+time, the setup time, the band, its share and the count of missed updates
+at each corner. The slice datasheets read it, and refuse a file whose band
+or share does not follow from its earliest strike time and setup time.
+
 Numerical settings
 ------------------
 
 Every strike run first uses the trapezoidal rule with ``reltol=1e-4``, a
-10 ps time step and a 20 ps maximum step. A run that stops with a time step
+10 ps time step and a 20 ps maximum step. An idle PWL source adds time points
+at 2 to 20 ps spacing through the first 100 ps of the strike, because the
+circuit takes the pulse only at the time points. Without them a 31.25 fC
+strike on Q at ss injected 29.6 fC, 5 % less than its source carries, which
+failed the injected-charge check of the first full scan after the
+C-element's stack nodes were added. The same deck with the added source
+injected 31.25 fC. A run that stops with a time step
 too small is run again with Gear integration, ``reltol=1e-4`` and a 10 ps
 maximum step, and its line in the printout ends with ``gear``. With the
 default ``reltol`` some 500 fC strikes on the enable inverters of PH1 and LA

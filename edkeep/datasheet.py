@@ -224,7 +224,7 @@ def render_block(cell, root=ROOT, untimed=False):
         lines += no_timing(cell, libraries, module_legal(cell, root))
     else:
         lines += block_timing(cell, libraries, module_legal(cell, root))
-        lines += upset_window(cell, libraries)
+        lines += upset_window(cell, libraries, root)
 
     lines += ["", "Floorplan", "---------", ""]
     lines += [f"Positions are in um from the lower left corner of the slice. Row 0 runs from y = 0 to "
@@ -271,10 +271,16 @@ def no_timing(cell, libraries, legal):
             "``signoff/pending``.", ""]
 
 
+def scan_clocks(legal):
+    if "!(SCA & CLK_SYS)" in legal.replace(" ", "").replace("&", " & "):
+        return "the scan clocks never run with the clock"
+    return "the scan clocks run with the clock only while CAPTURE is low (snapshot)"
+
+
 def block_timing(cell, libraries, legal):
     lines = ["", "Legal inputs", "------------", "",
              "The slice is characterised and signed off for the inputs that satisfy the Liberty expression below. "
-             "CLK_SYS and CLK_SCAN switch together, the scan clocks never run with the clock, UPDATE rises only "
+             f"CLK_SYS and CLK_SCAN switch together, {scan_clocks(legal)}, UPDATE rises only "
              "with the clock low, and no two-port latch opens both ports.", "", f"``{legal}``", ""]
     for corner, (library, path) in libraries.items():
         group = find_cell(library, cell, path)
@@ -306,26 +312,46 @@ def block_timing(cell, libraries, legal):
     return lines
 
 
-def upset_window(cell, libraries):
-    """The capture window of the upset bench, from the setup of D and the clock to Q delay."""
+def upset_window(cell, libraries, root):
+    """The capture window of the upset bench, from the setup of D and the clock to Q delay, and the band of strike
+    times before it that miss an update."""
     from edkeep import upset
 
     fixture = upset.FIXTURES.get(cell)
     if fixture is None or fixture.reference:
         return []
+    path = root / upset.WORST / f"{cell}_band.csv"
+    try:
+        bands = upset.read_band(path)
+    except upset.Failure as error:
+        raise DatasheetError(str(error)) from None
     rows = []
-    for corner, (library, path) in libraries.items():
+    for corner, (library, where) in libraries.items():
         try:
-            window = upset.window(library, fixture, path)
+            window = upset.window(library, fixture, where)
         except upset.Failure as error:
             raise DatasheetError(str(error)) from None
-        rows.append([corner, f"{window.setup * 1000:.0f}", f"{window.clk_to_q * 1000:.0f}"])
-    return ["Upset window", "------------", "",
+        if corner not in bands:
+            raise DatasheetError(f"{path}: no band at {corner}")
+        band = bands[corner]
+        # a missed update at the first strike time only bounds the band from below
+        least = "at least " if band.open_ended else ""
+        rows.append([corner, f"{window.setup * 1000:.0f}", f"{window.clk_to_q * 1000:.0f}",
+                     f"{least}{band.band_ps:.0f}", f"{least}{band.fraction * 100:.2f}"])
+    return ["Upset window and missed updates", "-------------------------------", "",
             "The upset bench expects a single strike to reach Q only while a new value is being captured, from the "
             "rising clock edge less the setup time of D to the edge plus the CLK to Q delay, both the larger of "
             "rise and fall at the middle point. The upset bench chapter gives the critical charges inside and "
-            "outside this window.", ""] + \
-        table(["Corner", "Before the edge (ps)", "After the edge (ps)"], rows) + [""]
+            "outside this window.", "",
+            "A strike on PH2, LA or a clock node shortly before an edge that captures a new value of D can leave the "
+            "two halves with different values, and the C-element then keeps the old Q for one cycle. The band is "
+            "the earliest such strike at the 500 fC ceiling, less the setup time, as measured by ``make "
+            f"upset-scan`` from {-upset.BAND_OFFSETS[0] * 1000:.0f} ps before the edge. A register that holds D at its own Q except during a write loses the write when a "
+            "strike in the band misses it. Holding the new value on D for a second rising edge recovers the write, "
+            f"because one strike misses one update. The share is that of a {upset.PERIOD_NS:g} ns clock period.",
+            ""] + \
+        table(["Corner", "Before the edge (ps)", "After the edge (ps)", "Missed-update band (ps)",
+               "Share of the period (%)"], rows) + [""]
 
 
 def spacing(cell, root):

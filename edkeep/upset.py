@@ -33,6 +33,13 @@ DATA = ("held", "toggled")
 NUMERICS = (("trap", 1e-4, 10, 20), ("gear", 1e-4, 5, 10))
 SETTLE_NS = 1.0
 INJECTED_SHARE = 0.05
+# forced time points after the start of a strike, in ps
+GRID_PS = (0, 2, 4, 6, 8, 10, 12.5, 15, 17.5, 20, 25, 30, 35, 40, 50, 60, 70, 80, 100)
+
+# missed-update band: strikes every 50 ps up to the capturing edge, D toggling, at the ceiling
+BAND_OFFSETS = tuple(round(-0.6 + 0.05 * step, 2) for step in range(13))
+BAND_CLASSES = ("ph2", "la", "clock_sys", "clock_scan")
+PERIOD_NS = 25.0
 
 HOLD_MS = 5.0
 HOLD_CLASSES = ("ph1", "o1", "lb", "o2")
@@ -43,7 +50,7 @@ WORST = Path("tests/cases/upset")
 class Node:
     name: str
     group: str
-    kind: str  # storage, clock, output, reference
+    kind: str  # storage, clock, logic, output, reference
 
 
 @dataclasses.dataclass(frozen=True)
@@ -69,26 +76,61 @@ def _nodes(kind, groups):
     return tuple(Node(name, group, kind) for group, names in groups.items() for name in names)
 
 
-BISER = Fixture(
-    cell="edk_biser",
-    output="Q",
-    clocks=("CLK_SYS", "CLK_SCAN"),
-    data="D",
-    levels={"SI": 0, "TEST": 0, "CAPTURE": 1, "UPDATE": 0, "SCA": 0, "SCB": 0},
-    nodes=_nodes("storage", {
+BISER_NODES = {
+    "storage": {
         "ph2": ["xph2_m", "xph2_mb", "ph2_qn"],
         "ph1": ["xph1_m", "xph1_mb"],
         "o1": ["o1"],
         "la": ["xla_m", "xla_mb", "la_q"],
         "lb": ["xlb_m", "xlb_mb"],
         "o2": ["o2"],
-    }) + _nodes("output", {"q": ["Q"], "keeper": ["xcel_yb"]}) + _nodes("clock", {
+    },
+    # a strike on a stack node of the C-element acts on Q's drain, as one on Q does
+    "output": {"q": ["Q"], "keeper": ["xcel_yb"], "celem": ["xcel_sn", "xcel_sp", "xcel_ten"]},
+    "clock": {
         "clock_sys": ["clkn_sys", "xph2_gn", "xph1_g1n", "xph1_g2n"],
         "clock_scan": ["clkn_scan", "xand_xb", "la_en", "xor_xb", "lb_en", "xla_g1n", "xla_g2n", "xlb_gn"],
+    },
+}
+BISER_STATE = {"xph2_m": "!v", "xph2_mb": "v", "ph2_qn": "!v", "xph1_m": "v", "xph1_mb": "!v", "o1": "!v",
+               "xla_m": "!v", "xla_mb": "v", "la_q": "v", "xlb_m": "!v", "xlb_mb": "v", "o2": "!v",
+               "Q": "v", "xcel_yb": "!v"}
+
+
+def _slice_nodes(extra=None):
+    found = ()
+    for kind in ("storage", "output", "clock", "logic"):
+        groups = {group: list(names) for group, names in BISER_NODES.get(kind, {}).items()}
+        for group, names in (extra or {}).get(kind, {}).items():
+            groups.setdefault(group, []).extend(names)
+        found += _nodes(kind, groups)
+    return found
+
+
+BISER = Fixture(
+    cell="edk_biser",
+    output="Q",
+    clocks=("CLK_SYS", "CLK_SCAN"),
+    data="D",
+    levels={"SI": 0, "TEST": 0, "CAPTURE": 1, "UPDATE": 0, "SCA": 0, "SCB": 0},
+    nodes=_slice_nodes(),
+    state=BISER_STATE,
+    expect="flop",
+)
+
+# the snapshot AND, the MUX of LA's scan data and the O1 inverter, with SHIFT low as in system mode
+MBISER = Fixture(
+    cell="edk_mbiser",
+    output="Q",
+    clocks=("CLK_SYS", "CLK_SCAN"),
+    data="D",
+    levels={"SDI": 0, "TEST": 0, "CAPTURE": 1, "SHIFT": 0, "UPDATE": 0, "SCA": 0, "SCB": 0},
+    nodes=_slice_nodes({
+        "clock": {"clock_scan": ["xcap_sn", "xcap_xb", "clk_cap"]},
+        "logic": {"o1n": ["o1n"], "mux": ["xmux_sb", "xmux_xb", "xmux_n0", "xmux_n1", "xmux_p0", "xmux_p1",
+                                          "la_si"]},
     }),
-    state={"xph2_m": "!v", "xph2_mb": "v", "ph2_qn": "!v", "xph1_m": "v", "xph1_mb": "!v", "o1": "!v",
-           "xla_m": "!v", "xla_mb": "v", "la_q": "v", "xlb_m": "!v", "xlb_mb": "v", "o2": "!v",
-           "Q": "v", "xcel_yb": "!v"},
+    state=dict(BISER_STATE, o1n="v", la_si="v"),
     expect="flop",
 )
 
@@ -105,7 +147,7 @@ LATCH = Fixture(
     reference=True,
 )
 
-FIXTURES = {fixture.cell: fixture for fixture in (BISER, LATCH)}
+FIXTURES = {fixture.cell: fixture for fixture in (BISER, MBISER, LATCH)}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -181,7 +223,7 @@ class Outcome:
             return "persistent"
         if self.held is False:
             return "hold"
-        if self.glitch and kind in ("storage", "clock"):
+        if self.glitch and kind in ("storage", "clock", "logic"):
             return "glitch"
         return ""
 
@@ -403,6 +445,11 @@ def deck(fixture, case, setting, ports, nets, drive, strike=None, charge=0.0, st
         # the charge that the run injects is measured through a 0 V source in series
         lines += [f"istrike {plus} nstrike exp(0 {amplitude(charge):.6g} {case.time:.4f}n {RISE_PS:g}p "
                   f"{case.time:.4f}n {FALL_PS:g}p)", f"vstrike nstrike {minus} 0"]
+        # the corners of an idle pwl source are breakpoints, so the steps resolve the pulse; at the largest step
+        # alone a 31 fC strike on Q at ss injected 5 % less than its source carries
+        points = " ".join(f"{case.time + offset / 1000:.4f}n {0.001 * (index % 2):g}"
+                          for index, offset in enumerate(GRID_PS))
+        lines += [f"vgrid ngrid 0 pwl(0 0 {points})", "rgrid ngrid 0 1meg"]
 
     initial = " ".join(f"v({node_name(node, ports)})={level(word, case.value) * vdd:g}"
                        for node, word in fixture.state.items())
@@ -525,8 +572,8 @@ def injected_charge(output, log):
     if source is None or integral is None:
         raise Failure(f"ngspice printed no {'strike_charge' if source is None else 'injected'} figure, see {log}")
     source, integral = source * 1e15, integral * 1e15
-    # this only shows that the whole pulse ran inside the transient: the trapezoidal sum over the run's own time
-    # points has come out up to 1.6 % below the source's charge on strikes of 60 to 130 fC
+    # the circuit takes the pulse at the same time points as this sum, so a short sum means a smaller strike;
+    # with the forced points of the deck it agrees within 0.01 % on a 31 fC strike
     if not source > 0 or abs(integral - source) > INJECTED_SHARE * source:
         raise Failure(f"the strike source carries {source:.2f} fC but the run injected {integral:.2f} fC, "
                       f"see {log}")
@@ -805,6 +852,114 @@ def run_reference(bench):
     return _run_jobs(bench, jobs)
 
 
+def run_band(bench):
+    jobs = [(node, Case(value, "toggled", "rise", offset), False, False)
+            for node in bench.fixture.nodes if node.group in BAND_CLASSES
+            for value in (0, 1) for offset in BAND_OFFSETS]
+    return _run_jobs(bench, jobs)
+
+
+@dataclasses.dataclass
+class Band:
+    corner: str
+    earliest_ps: float | None
+    setup_ps: float
+    missed: int
+
+    @property
+    def band_ps(self):
+        if self.earliest_ps is None:
+            return 0.0
+        return max(0.0, self.earliest_ps - self.setup_ps)
+
+    @property
+    def fraction(self):
+        return self.band_ps / (PERIOD_NS * 1000)
+
+    @property
+    def open_ended(self):
+        return self.earliest_ps is not None and self.earliest_ps >= -BAND_OFFSETS[0] * 1000 - 1e-6
+
+
+def band(rows, corner, window):
+    """The earliest strike before the capturing edge that left Q on the old value, less the setup time."""
+    if window is None:
+        raise Failure(f"no capture window at {corner}, so the band has no setup time to start from")
+    missed = [row for row in rows if row.corner == corner and row.case.edge == "rise"
+              and row.case.data == "toggled" and row.case.offset <= 0 and not row.top.right]
+    earliest = max((-row.case.offset * 1000 for row in missed), default=None)
+    return Band(corner, earliest, window.setup * 1000, len(missed))
+
+
+BAND_FIELDS = ["corner", "earliest_ps", "setup_ps", "band_ps", "period_fraction", "missed"]
+
+
+def write_band(path, bands, command):
+    lines = [f"# missed-update band of each corner, written by {command}",
+             f"# earliest strike before the capturing edge that missed the update, less the setup time, and its "
+             f"share of a {PERIOD_NS:g} ns clock period",
+             ",".join(BAND_FIELDS)]
+    for item in bands:
+        earliest = "none" if item.earliest_ps is None else f"{item.earliest_ps:.0f}"
+        lines.append(f"{item.corner},{earliest},{item.setup_ps:.1f},{item.band_ps:.1f},{item.fraction:.5f},"
+                     f"{item.missed}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_band(path):
+    """{corner: Band} from a band file."""
+    if not path.is_file():
+        raise Failure(f"{path}: no missed-update band (make upset-scan writes it)")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        if fields == BAND_FIELDS:
+            continue
+        if len(fields) != len(BAND_FIELDS):
+            raise Failure(f"{path}:{number}: {len(fields)} fields, {len(BAND_FIELDS)} expected")
+        corner, earliest, setup, width, fraction, missed = fields
+        if corner not in modes.CORNERS or corner in found:
+            raise Failure(f"{path}:{number}: unknown or repeated corner '{corner}'")
+        try:
+            item = Band(corner, None if earliest == "none" else float(earliest), float(setup), int(missed))
+            written = (float(width), float(fraction))
+        except ValueError:
+            raise Failure(f"{path}:{number}: unparsed line") from None
+        if not all(math.isfinite(value) for value in (item.setup_ps, *written)) or item.setup_ps < 0:
+            raise Failure(f"{path}:{number}: unparsed line")
+        # both were written rounded, the band to 0.1 ps and its share to 1e-5
+        if abs(written[0] - item.band_ps) > 0.1 or abs(written[1] - written[0] / (PERIOD_NS * 1000)) > 1e-5:
+            raise Failure(f"{path}:{number}: the band and its share do not follow from the earliest strike and "
+                          f"the setup time")
+        found[corner] = item
+    if not found:
+        raise Failure(f"{path}: no band")
+    return found
+
+
+def report_band(rows, fixture, corner, window):
+    for row in rows:
+        print(row.line())
+    for row in rows:
+        if not row.top.right:
+            print(f"missed  {row.corner}  {row.node.name} {row.case.label()} at the {CEILING_FC:g} fC ceiling")
+    found = band(rows, corner, window)
+    if found.earliest_ps is None:
+        print(f"band: no strike missed the update at {corner}")
+    else:
+        print(f"band: earliest missed update {found.earliest_ps:.0f} ps before the rising edge, setup "
+              f"{found.setup_ps:.1f} ps")
+    if found.open_ended:
+        print(f"band: a strike at the first offset ({BAND_OFFSETS[0]:g} ns) missed the update, so the band may "
+              f"reach further")
+    print(f"band_ps = {found.band_ps:.1f}")
+    print(f"band_period_share = {found.fraction:.5f}")
+    return found
+
+
 def _run_jobs(bench, jobs):
     corner = bench.setting["corner"]
     cases = {(case.value, case.data, case.edge): case for _, case, _, _ in jobs}
@@ -827,8 +982,9 @@ def _run_jobs(bench, jobs):
 def worst_times(rows, fixture):
     """Per class and corner, the strike outside the window closest to an upset.
 
-    A leak ranks first, by its charge; then a strike that leaves O1 and O2 apart at the check,
-    because only the keeper holds Q through it; then the largest time Q spent on the wrong side.
+    A leak ranks first, by its charge. On Q a transient comes next, by its least charge, because the sign-off set
+    bisects Q at that time. Then comes a strike that leaves O1 and O2 apart at the check, because only the keeper
+    holds Q through it, and last the largest time Q spent on the wrong side.
     """
     best = {}
     for row in rows:
@@ -837,10 +993,12 @@ def worst_times(rows, fixture):
         key = (row.corner, row.node.group)
         if row.leak:
             rank = (0, row.qcrit, 0.0)
+        elif row.node.group == "q" and row.qcrit is not None and row.searched:
+            rank = (1, row.qcrit, -row.top.transient_ns)
         elif row.top.split:
-            rank = (1, 0.0, -row.top.transient_ns)
-        else:
             rank = (2, 0.0, -row.top.transient_ns)
+        else:
+            rank = (3, 0.0, -row.top.transient_ns)
         order = (rank, row.case.edge, row.case.offset, row.case.data, row.node.name, row.case.value)
         if key not in best or order < best[key][0]:
             best[key] = (order, row)
@@ -850,7 +1008,8 @@ def worst_times(rows, fixture):
 def write_worst(path, rows, fixture, command):
     chosen = worst_times(rows, fixture)
     lines = [f"# worst strike time of each node class outside the capture window, written by {command}",
-             "# rank: a leak by its charge, then a strike that leaves O1 and O2 apart, then the time Q is wrong",
+             "# rank: a leak by its charge, then a transient on Q by its least charge, then a strike that leaves "
+             "O1 and O2 apart, then the time Q is wrong",
              "corner,class,edge,offset_ns,data,reason"]
     for (corner, group), row in chosen.items():
         reason = ("leak" if row.leak else "split" if row.top.split else "transient") + f" on {row.node.name}"
@@ -892,6 +1051,31 @@ def read_rows(path):
         except ValueError:
             raise Failure(f"{path}:{number}: unparsed row") from None
     return rows
+
+
+def table_rows(path, fixture):
+    """Rows of a finished full scan read back from its table, for its worst strike times."""
+    found = []
+    for number, entry in enumerate(read_rows(path), 2):
+        try:
+            node = fixture.node(entry["node"])
+            case = Case(int(entry["value"]), entry["data"], entry["edge"], float(entry["offset_ns"]))
+            vdd = modes.CORNERS[entry["corner"]].vdd
+            final = float(entry["out_v"])
+            held_volts = float(entry["held_v"]) if entry["held_v"] else None
+        except (KeyError, ValueError, Failure) as error:
+            raise Failure(f"{path}:{number}: unparsed row ({error})") from None
+        if case.edge not in EDGES or case.data not in DATA or entry["split"] not in ("0", "1") \
+                or entry["window"] not in ("0", "1"):
+            raise Failure(f"{path}:{number}: unparsed row")
+        want = expected(fixture, case)
+        held = None if held_volts is None else right(held_volts, want, vdd)
+        # the table keeps the cause of the least charge that hit; any hit at the ceiling was an upset or, on an
+        # output node, a transient, which the final and held levels tell apart
+        top = Outcome(CEILING_FC, final, right(final, want, vdd), entry["cause"] == "glitch", entry["transient"],
+                      entry["extreme"], entry["split"] == "1", held, held_volts)
+        found.append(Row(entry["corner"], node, case, entry["qcrit"], top, top, True, entry["window"] == "1"))
+    return found
 
 
 def summary(biser, latch):
@@ -973,17 +1157,20 @@ def report(rows, fixture, setting, window, hold_ms, holding):
 def _arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m edkeep.upset")
     parser.add_argument("--cell", required=True, choices=sorted(FIXTURES))
-    parser.add_argument("--set", default="ci", choices=("ci", "full", "random"))
+    parser.add_argument("--set", default="ci", choices=("ci", "full", "band", "random"))
     parser.add_argument("--corner", action="append", choices=sorted(modes.CORNERS))
     parser.add_argument("--netlist", type=Path)
     parser.add_argument("--dir", type=Path)
     parser.add_argument("--worst", type=Path)
+    parser.add_argument("--band", type=Path)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--draws", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=0)
     parser.add_argument("--hold-ms", type=float, default=HOLD_MS)
     parser.add_argument("--minutes", type=float, default=5)
     parser.add_argument("--keep", action="store_true", help="keep every run's waveform")
+    parser.add_argument("--worst-from", type=Path, action="append",
+                        help="rewrite the worst strike times from the full.csv tables of finished full scans")
     parser.add_argument("--summary", action="store_true",
                         help="print the table of the full scan and the reference from their results under build/upset")
     return parser.parse_args(argv)
@@ -1001,13 +1188,24 @@ def main(argv=None):
             latch = [row for corner in corners for row in read_rows(folder / LATCH.cell / corner / "ci.csv")]
             print(summary(biser, latch), end="")
             return 0
+        if arguments.worst_from:
+            rows = [row for path in arguments.worst_from for row in table_rows(path, fixture)]
+            if fixture.reference or not rows:
+                raise Failure("no strike results of a slice to take worst strike times from")
+            command = f"python3 -m edkeep.upset --cell {fixture.cell} " + \
+                " ".join(f"--worst-from {path}" for path in arguments.worst_from)
+            write_worst(arguments.worst or WORST / f"{fixture.cell}_worst.csv", rows, fixture, command)
+            return 0
         if not shutil.which("ngspice"):
             raise Failure("ngspice is not on PATH")
         check_hold(arguments.hold_ms)
         settings = _setting(arguments)
         workers = arguments.jobs or len(os.sched_getaffinity(0))
         worst_path = arguments.worst or WORST / f"{fixture.cell}_worst.csv"
-        every = []
+        band_path = arguments.band or WORST / f"{fixture.cell}_band.csv"
+        if arguments.set == "band" and fixture.reference:
+            raise Failure(f"{fixture.cell} is the reference latch, which has no capturing edge to miss")
+        every, bands = [], []
         for setting in settings:
             corner = setting["corner"]
             path = library_path(corner)
@@ -1015,8 +1213,7 @@ def main(argv=None):
                 library = liberty.read(path)
             except CharError as error:
                 raise Failure(str(error)) from None
-            reference_fixture = fixture if fixture.reference else BISER
-            drive_now = drive(library, reference_fixture, path)
+            drive_now = drive(library, fixture, path)
             window_now = None if fixture.reference else window(library, fixture, path)
             bench = Bench(fixture, setting, window_now, drive_now, workers, arguments.minutes,
                           arguments.hold_ms, arguments.keep)
@@ -1026,6 +1223,8 @@ def main(argv=None):
                 rows, failures = run_ci(bench, read_worst(worst_path, corner, fixture))
             elif arguments.set == "full":
                 rows, failures = run_full(bench)
+            elif arguments.set == "band":
+                rows, failures = run_band(bench)
             else:
                 rows, failures = run_random(bench, arguments.seed, arguments.draws)
             if failures:
@@ -1038,6 +1237,8 @@ def main(argv=None):
                     print(row.line())
                 leaks = sum(row.leak for row in rows)
                 print(f"score: {leaks} leaks in {len(rows)} random strikes at the ceiling (seed {arguments.seed})")
+            elif arguments.set == "band":
+                bands.append(report_band(rows, fixture, corner, window_now))
             else:
                 status = max(status, report(rows, fixture, setting, window_now, arguments.hold_ms, holding))
             write_rows(Path(setting["folder"]) / f"{arguments.set}.csv", rows)
@@ -1046,6 +1247,10 @@ def main(argv=None):
             command = f"python3 -m edkeep.upset --cell {fixture.cell} --set full " + \
                 " ".join(f"--corner {setting['corner']}" for setting in settings)
             write_worst(worst_path, every, fixture, command)
+        if arguments.set == "band":
+            command = f"python3 -m edkeep.upset --cell {fixture.cell} --set band " + \
+                " ".join(f"--corner {setting['corner']}" for setting in settings)
+            write_band(band_path, bands, command)
     except Failure as failure:
         print(f"upset: {failure}", file=sys.stderr)
         return 2

@@ -275,3 +275,68 @@ def test_one_process_check_gives_the_bracket_of_separate_runs(tmp_path, biser_ne
     assert len(tried) == 2 + latch.STEPS
     assert alone == verdicts
     assert found == latch.bisect(dict(zip(tried, alone)).__getitem__, *job.bracket())
+
+
+# edk_mbiser
+
+MBISER = block.Mbiser()
+MBISER_SYSTEM = dict(MBISER.system)
+
+
+def loaded(value):
+    """edk_mbiser after a system edge that wrote value to Q, with TEST high for the scan modes."""
+    state = MBISER.settle(dict(MBISER_SYSTEM, D=value), dict.fromkeys(MBISER.nodes, 0))
+    state = MBISER.settle(dict(MBISER_SYSTEM, D=value, CLK_SYS=1, CLK_SCAN=1), state)
+    return MBISER.settle(dict(MBISER_SYSTEM, D=value), state)
+
+
+def test_mbiser_statetable_rows_give_the_model_for_every_legal_state():
+    MBISER.check_rows()
+    assert MBISER.allowed(dict(MBISER_SYSTEM, TEST=1, CAPTURE=0, SCA=1, CLK_SYS=1, CLK_SCAN=1))
+    assert not BISER.allowed(dict(SYSTEM, TEST=1, CAPTURE=0, SCA=1, CLK_SYS=1, CLK_SCAN=1))
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_mbiser_load_o1_shifts_out_q(value):
+    state = loaded(value)
+    load = dict(MBISER_SYSTEM, D=value, TEST=1, CAPTURE=0)
+    for pins in ({"SCA": 1}, {}, {"SCB": 1}, {}):
+        state = MBISER.settle(dict(load, **pins), state)
+    assert MBISER.evaluate(load, state) == {"Q": value, "SDO": value}
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_mbiser_snapshot_holds_lb_while_the_clock_runs(value):
+    state = loaded(value)
+    snapshot = dict(MBISER_SYSTEM, D=1 - value, TEST=1, CAPTURE=0)
+    for pins in ({}, {"CLK_SYS": 1, "CLK_SCAN": 1}, {}):
+        state = MBISER.settle(dict(snapshot, **pins), state)
+    assert MBISER.evaluate(snapshot, state) == {"Q": 1 - value, "SDO": value}
+
+
+def test_mbiser_shift_takes_sdi_only_with_shift_high():
+    state = loaded(0)
+    shift = dict(MBISER_SYSTEM, TEST=1, CAPTURE=0, SDI=1)
+    for pins in ({"SCA": 1, "SHIFT": 1}, {"SHIFT": 1}, {"SCB": 1}, {}):
+        state = MBISER.settle(dict(shift, **pins), state)
+    assert MBISER.evaluate(shift, state)["SDO"] == 1
+    plan = block.BiserPlan(MBISER)
+    assert plan.opened(dict(shift, SCA=1)) == {"D": True, "SDI": False, "SHIFT": True}
+    assert plan.opened(dict(shift, SCA=1, SHIFT=1))["SDI"]
+    assert plan.checks()[1].data == "SDI" and dict(plan.checks()[1].side)["SHIFT"] == 1
+
+
+def test_mbiser_capture_opens_lb_with_the_scan_clock():
+    arcs = [arc for arc in MBISER.sensitizations() if arc.pin == "CAPTURE"]
+    assert arcs and all(arc.output == "SDO" and arc.rising and dict(arc.side)["CLK_SCAN"] for arc in arcs)
+    assert "CAPTURE" in MBISER.edges
+
+
+@pytest.mark.parametrize("cell", [BISER, MBISER])
+def test_clock_arcs_start_from_a_resting_state(cell):
+    plan = block.BiserPlan(cell)
+    clock = [arc for arc in plan.candidates() if arc.pin == "CLK_SYS"]
+    assert clock and all(plan.rests(arc) for arc in clock)
+    # the first stable state found for CLK_SYS to Q rising has O1 and O2 apart
+    first = next(arc for arc in cell.sensitizations() if arc.pin == "CLK_SYS" and arc.output == "Q" and arc.output_rising)
+    assert not plan.rests(first)

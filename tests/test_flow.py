@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import pytest
 
@@ -41,3 +42,34 @@ def test_rails_and_site_match_the_template():
     config = (PLATFORM / "config.mk").read_text()
     assert re.search(r"^export PLACE_SITE = (\S+)$", config, re.M).group(1) == template["site"]["name"]
 
+
+
+def miss_lists(logs, benches="upset_biser"):
+    return subprocess.run(["make", "--no-print-directory", "miss-lists", f"SIGNOFF_LOGS={logs}",
+                           f"UPSET_BENCHES={benches}"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def write_log(logs, corner, text, bench="upset_biser"):
+    folder = logs / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_miss_lists_print_every_leak_and_count(tmp_path):
+    write_log(tmp_path, "tt", "strike  tt  xph2_m ...\nmiss  tt  xph2_m 0 toggled rise-0.1 persistent at <= 500.0 fC\n"
+                              "leaks = 1\n")
+    write_log(tmp_path, "ss", "leaks = 0\n")
+    done = miss_lists(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "miss  tt  xph2_m 0 toggled" in done.stdout and "strike" not in done.stdout
+    assert done.stdout.count("leaks = ") == 2
+
+
+@pytest.mark.parametrize("ss_log", [None, "miss  ss  xph2_m 0 toggled rise-0.1 persistent at <= 500.0 fC\n"])
+def test_miss_lists_fail_without_a_log_or_its_count(tmp_path, ss_log):
+    write_log(tmp_path, "tt", "leaks = 0\n")
+    if ss_log is not None:
+        write_log(tmp_path, "ss", ss_log)
+    done = miss_lists(tmp_path)
+    assert done.returncode != 0
+    assert "no leak count" in done.stderr

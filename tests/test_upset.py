@@ -103,6 +103,19 @@ def test_strike_source_polarity_in_the_deck():
     assert "let source = @istrike[exp]" in down and "print strike_charge" in down
     control = upset.deck(upset.LATCH, case, setting, ports, set(), drive)
     assert "istrike" not in control and "injected" not in control and "strike_charge" not in control
+    assert "vgrid" not in control
+
+
+def test_strike_forces_time_points_through_its_rise():
+    case = upset.Case(0, "held", "fall", 2.0)
+    setting = dict(vdd=3.3, header=Path("h.spice"), netlist=Path("n.spice"))
+    text = upset.deck(upset.LATCH, case, setting, ["D", "G", "QN", "VDD", "VSS"], set(), upset.Drive(0.3, 0.007, 0.5),
+                      ("m", "discharge"), 30.0)
+    line = next(line for line in text.splitlines() if line.startswith("vgrid"))
+    times = [float(word[:-1]) for word in line.split("(")[1].rstrip(")").split()[2::2]]
+    steps = [1000 * (later - earlier) for earlier, later in zip(times, times[1:])]
+    assert times[0] == pytest.approx(case.time)
+    assert max(steps[:9]) <= 2.5 + 1e-9 and times[-1] >= case.time + 0.1 - 1e-9
 
 
 @pytest.mark.parametrize("integral, ok", [(4.751e-13, True), (4.749e-13, False), (5.249e-13, True),
@@ -143,6 +156,12 @@ def test_halved_strike_amplitude_prints_the_lower_ceiling(tmp_path, monkeypatch)
     node = upset.LATCH.node("m")
     full = bench.strike(node, case, upset.CEILING_FC, tmp_path / "full")
     assert full.injected == pytest.approx(upset.CEILING_FC, abs=0.05)
+    # a small strike moves the node little, so only the forced points keep the steps short: without them this
+    # run injected 0.48 % less than its source
+    bench.strike(node, case, upset.CEILING_FC / 16, tmp_path / "small")
+    log = tmp_path / "small" / "ngspice.log"
+    integral = upset.measures(log.read_text(), "injected", log)[""]
+    assert integral * 1e15 == pytest.approx(upset.CEILING_FC / 16, rel=0.001)
     monkeypatch.setattr(upset, "amplitude", lambda charge: charge * 1e-15 / ((upset.FALL_PS - upset.RISE_PS) * 1e-12) / 2)
     half = bench.strike(node, case, upset.CEILING_FC, tmp_path / "half")
     assert half.injected == pytest.approx(upset.CEILING_FC / 2, abs=0.05)
@@ -218,6 +237,7 @@ def test_what_counts_as_an_upset():
     assert outcome(right=False).upset("output")
     assert outcome(glitch=True).upset("storage")
     assert outcome(glitch=True).upset("clock")
+    assert outcome(glitch=True).upset("logic")
     assert not outcome(glitch=True).upset("output")
     assert outcome(split=True, held=False).upset("output")
     assert not outcome(split=True, held=True).upset("storage")
@@ -333,6 +353,18 @@ def test_worst_time_ranks_leak_then_split_then_transient(order):
     assert chosen["tt", "o2"].case.offset == 1.0
 
 
+def q_row(offset, qcrit, transient):
+    top = outcome(glitch=True, transient_ns=transient)
+    return upset.Row("tt", upset.BISER.node("Q"), upset.Case(0, "toggled", "rise", offset), qcrit, top, top, True,
+                     False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_time_of_q_is_its_least_charge(order):
+    rows = [q_row(-0.2, 90.0, 1.0), q_row(0.5, 60.0, 0.4), q_row(1.0, None, 0.0)][::order]
+    assert upset.worst_times(rows, upset.BISER)["tt", "q"].case.offset == 0.5
+
+
 def test_worst_file_round_trip(tmp_path):
     rows = [row(node.group, node.name, 1.0, split=True) for node in upset.BISER.nodes]
     path = tmp_path / "worst.csv"
@@ -343,10 +375,104 @@ def test_worst_file_round_trip(tmp_path):
         upset.read_worst(path, "ss", upset.BISER)
 
 
-def test_committed_worst_file_names_every_class_at_both_corners():
+@pytest.mark.parametrize("fixture", [upset.BISER, upset.MBISER])
+def test_committed_worst_file_names_every_class_at_both_corners(fixture):
     for corner in ("tt", "ss"):
-        worst = upset.read_worst(ROOT / upset.WORST / "edk_biser_worst.csv", corner, upset.BISER)
-        assert set(worst) == {node.group for node in upset.BISER.nodes}
+        worst = upset.read_worst(ROOT / upset.WORST / f"{fixture.cell}_worst.csv", corner, fixture)
+        assert set(worst) == {node.group for node in fixture.nodes}
+
+
+def test_mbiser_strikes_the_nodes_of_edk_biser_and_its_own():
+    biser = {node.name for node in upset.BISER.nodes}
+    mbiser = {node.name for node in upset.MBISER.nodes}
+    assert {"xcel_sn", "xcel_sp", "xcel_ten"} <= biser
+    assert mbiser - biser == {"xcap_sn", "xcap_xb", "clk_cap", "o1n", "xmux_sb", "xmux_xb", "xmux_n0", "xmux_n1",
+                              "xmux_p0", "xmux_p1", "la_si"}
+
+
+# missed-update band
+
+def band_row(offset, right=True, corner="tt", edge="rise", data="toggled"):
+    top = outcome(right=right)
+    return upset.Row(corner, upset.Node("xph2_m", "ph2", "storage"), upset.Case(0, data, edge, offset),
+                     None if right else upset.CEILING_FC, top, top, False, False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_starts_at_the_earliest_missed_update(order):
+    rows = [band_row(-0.5), band_row(-0.4, right=False), band_row(-0.2, right=False), band_row(-0.05, right=False),
+            band_row(-0.55, right=False, edge="fall"), band_row(-0.6, right=False, data="held"),
+            band_row(-0.6, right=False, corner="ss")][::order]
+    found = upset.band(rows, "tt", upset.Window(0.084, 0.8))
+    assert found.earliest_ps == pytest.approx(400)
+    assert found.band_ps == pytest.approx(316)
+    assert found.fraction == pytest.approx(0.316 / 25)
+    assert found.missed == 3
+    assert not found.open_ended
+
+
+def test_band_inside_the_window_is_zero_wide():
+    found = upset.band([band_row(-0.05, right=False)], "tt", upset.Window(0.084, 0.8))
+    assert found.band_ps == 0.0
+    assert upset.band([band_row(-0.3)], "tt", upset.Window(0.084, 0.8)).earliest_ps is None
+
+
+def test_band_at_the_first_offset_is_open_ended():
+    found = upset.band([band_row(upset.BAND_OFFSETS[0], right=False)], "tt", upset.Window(0.1, 0.8))
+    assert found.open_ended
+    assert not upset.band([band_row(upset.BAND_OFFSETS[1], right=False)], "tt", upset.Window(0.1, 0.8)).open_ended
+
+
+def test_band_without_a_window_fails():
+    with pytest.raises(Failure, match="no capture window"):
+        upset.band([band_row(-0.3, right=False)], "tt", None)
+
+
+def test_band_file_round_trip(tmp_path):
+    path = tmp_path / "band.csv"
+    bands = [upset.Band("tt", 300.0, 84.4, 12), upset.Band("ss", None, 147.0, 0)]
+    upset.write_band(path, bands, "test")
+    found = upset.read_band(path)
+    assert found["tt"].band_ps == pytest.approx(215.6)
+    assert found["ss"].band_ps == 0.0
+
+
+@pytest.mark.parametrize("line, message", [
+    ("tt,300,84.4,215.6,0.00862", "5 fields"),
+    ("nokit,300,84.4,215.6,0.00862,3", "unknown or repeated corner"),
+    ("tt,300,84.4,215.6,0.00862,3\ntt,300,84.4,215.6,0.00862,3", "unknown or repeated corner"),
+    ("tt,soon,84.4,215.6,0.00862,3", "unparsed line"),
+    ("tt,300,nan,215.6,0.00862,3", "unparsed line"),
+    ("tt,300,84.4,431.2,0.00862,3", "do not follow"),
+    ("tt,300,84.4,215.6,0.0172,3", "do not follow"),
+    ("tt,300,84.4,215.75,0.00863,3", "do not follow"),
+    ("tt,300,84.4,215.6,0.00864,3", "do not follow"),
+])
+def test_garbled_band_file_fails(tmp_path, line, message):
+    path = tmp_path / "band.csv"
+    path.write_text(",".join(upset.BAND_FIELDS) + "\n" + line + "\n")
+    with pytest.raises(Failure, match=message):
+        upset.read_band(path)
+
+
+def test_band_file_just_inside_its_rounding_passes(tmp_path):
+    path = tmp_path / "band.csv"
+    path.write_text(",".join(upset.BAND_FIELDS) + "\ntt,300,84.4,215.65,0.00863,3\n")
+    assert upset.read_band(path)["tt"].band_ps == pytest.approx(215.6)
+
+
+def test_missing_or_empty_band_file_fails(tmp_path):
+    with pytest.raises(Failure, match="no missed-update band"):
+        upset.read_band(tmp_path / "absent.csv")
+    (tmp_path / "empty.csv").write_text(",".join(upset.BAND_FIELDS) + "\n")
+    with pytest.raises(Failure, match="no band"):
+        upset.read_band(tmp_path / "empty.csv")
+
+
+def test_reference_latch_has_no_band(tmp_path):
+    done = run("--cell", "edk_dlat_1", "--set", "band", "--corner", "tt", "--dir", tmp_path)
+    assert done.returncode == 2
+    assert "no capturing edge" in done.stderr
 
 
 @pytest.mark.parametrize("line, message", [
@@ -678,3 +804,35 @@ def test_command_refuses_a_zero_hold_time():
     done = run("--cell", "edk_dlat_1", "--corner", "tt", "--hold-ms", "0")
     assert done.returncode == 2
     assert "positive number of ms" in done.stderr
+
+
+# worst strike times from a finished scan's table
+
+def test_worst_times_read_back_from_the_table(tmp_path):
+    rows = [row("ph1", "xph1_m", 1.0, split=True), row("ph2", "xph2_m", -0.1, qcrit=80.0, leak_value=True),
+            row("ph2", "xph2_mb", -0.2, qcrit=60.0, leak_value=True, window=True), q_row(0.5, 60.0, 0.4),
+            q_row(-0.2, 90.0, 1.0)]
+    for item in rows:
+        # a wrong Q sits at the other rail, from which the table's reader tells it
+        want = upset.expected(upset.BISER, item.case)
+        item.top.final = 3.3 * (want if item.top.right else 1 - want)
+    persistent = outcome(right=False, final=0.0)
+    rows.append(upset.Row("tt", upset.BISER.node("xcel_yb"), upset.Case(1, "held", "fall", 2.0), 200.0, persistent,
+                          persistent, True, False))
+    path = tmp_path / "full.csv"
+    upset.write_rows(path, rows)
+    back = upset.table_rows(path, upset.BISER)
+    assert [item.leak for item in back] == [item.leak for item in rows] == [False, True, False, False, False, True]
+    chosen = {key: (item.node.name, item.case.offset) for key, item in upset.worst_times(back, upset.BISER).items()}
+    assert chosen == {key: (item.node.name, item.case.offset)
+                      for key, item in upset.worst_times(rows, upset.BISER).items()}
+
+
+def test_table_with_an_unknown_node_fails(tmp_path):
+    path = tmp_path / "full.csv"
+    upset.write_rows(path, [row("ph1", "xph1_m", 1.0, split=True)])
+    with pytest.raises(Failure, match="unparsed row"):
+        upset.table_rows(path, upset.LATCH)
+    path.write_text(path.read_text().replace(",rise,", ",middle,"))
+    with pytest.raises(Failure, match="unparsed row"):
+        upset.table_rows(path, upset.BISER)

@@ -100,14 +100,14 @@ module edk_biser (D, Q, SI, SO, TEST, CAPTURE, UPDATE, SCA, SCB, CLK_SYS, CLK_SC
 
   specify
     // generated from the typical Liberty by: python3 -m edkeep.verilog --lib build/lib/edkeep_tt_3p30V_25C.lib --cell edk_biser --source cells/edk_biser/edk_biser.v --out build/verilog/edk_biser.v
-    (posedge CLK_SCAN => (Q : D)) = (0.7281, 0.7995);
-    (posedge CLK_SYS => (Q : D)) = (0.7281, 0.7995);
+    (posedge CLK_SCAN => (Q : D)) = (0.7288, 0.7995);
+    (posedge CLK_SYS => (Q : D)) = (0.7288, 0.7995);
     (SCB => Q) = (1.0243, 1.0455);
     (TEST => Q) = (0.2740, 0.1454);
     (UPDATE => Q) = (0.6145, 0.4070);
-    (posedge CLK_SCAN => (SO : D)) = (0.6066, 0.7273);
-    (posedge CLK_SYS => (SO : D)) = (0.6066, 0.7273);
-    (SCB => SO) = (0.5945, 0.7161);
+    (posedge CLK_SCAN => (SO : D)) = (0.6065, 0.7273);
+    (posedge CLK_SYS => (SO : D)) = (0.6065, 0.7273);
+    (SCB => SO) = (0.5952, 0.7161);
     $setuphold(posedge CLK_SCAN, D, 0.084375, 0.0250);
     $setuphold(posedge CLK_SYS, D, 0.084375, 0.0250);
     $setuphold(negedge SCA, SI, 0.1781, -0.115620);

@@ -117,7 +117,20 @@ module edk_mbiser (D, Q, SDI, SDO, TEST, CAPTURE, SHIFT, UPDATE, SCA, SCB, CLK_S
   // output
   edk_mbiser_celement cel (Q, o1, o2, TEST);
 
-  // no specify block: the slice is not characterised yet, so make copies this model with
-  // python3 -m edkeep.verilog --untimed, which refuses it once the typical Liberty has the cell
+  specify
+    // generated from the typical Liberty by: python3 -m edkeep.verilog --lib build/lib/edkeep_tt_3p30V_25C.lib --cell edk_mbiser --source cells/edk_mbiser/edk_mbiser.v --out build/verilog/edk_mbiser.v
+    (posedge CLK_SCAN => (Q : D)) = (0.8699, 0.9404);
+    (posedge CLK_SYS => (Q : D)) = (0.8699, 0.9404);
+    (SCB => Q) = (1.0890, 1.1117);
+    (TEST => Q) = (0.2746, 0.1456);
+    (UPDATE => Q) = (0.6573, 0.4514);
+    (CAPTURE => SDO) = (0.7502, 0.8717);
+    (posedge CLK_SCAN => (SDO : D)) = (0.7474, 0.8684);
+    (posedge CLK_SYS => (SDO : D)) = (0.7474, 0.8684);
+    (SCB => SDO) = (0.6156, 0.7372);
+    $setuphold(posedge CLK_SCAN, D, 0.084375, 0.0250);
+    $setuphold(posedge CLK_SYS, D, 0.084375, 0.0250);
+    $setuphold(negedge SCA, SDI, 0.3656, -0.303120);
+  endspecify
 endmodule
 `endcelldefine

@@ -202,17 +202,32 @@ class Biser(Block):
     legal = ("!(CLK_SYS ^ CLK_SCAN) & !(CLK_SYS & UPDATE) & !(SCA & CAPTURE) & !(SCB & CAPTURE) & !(SCA & SCB) "
              "& !(SCA & CLK_SYS) & (TEST | CAPTURE)")
     together = (("CLK_SYS", "CLK_SCAN"),)
+    # system mode with the clock low: the start of the checks and of the sampled states
+    system = {"D": 0, "SI": 0, "TEST": 0, "CAPTURE": 1, "UPDATE": 0, "SCA": 0, "SCB": 0, "CLK_SYS": 0, "CLK_SCAN": 0}
+    # levels that move the scan data into LA while SCA is high
+    shift = {"TEST": 1, "CAPTURE": 0}
+
+    @property
+    def scan_in(self):
+        return self.data[1]
+
+    def scan_data(self, levels, state):
+        """The level that LA's scan port takes."""
+        return levels["SI"]
+
+    def lb_open(self, levels):
+        return levels["SCB"] or levels["CLK_SCAN"]
 
     def step(self, levels, state):
         after = dict.fromkeys(self.nodes)
         if not levels["CLK_SYS"]:
             after["IPH2"] = 1 - levels["D"]
         if levels["SCA"]:
-            after["ILA"] = levels["SI"]
+            after["ILA"] = self.scan_data(levels, state)
         elif levels["CAPTURE"] and not levels["CLK_SCAN"]:
             after["ILA"] = levels["D"]
         la = state["ILA"] if after["ILA"] is None else after["ILA"]
-        if levels["SCB"] or levels["CLK_SCAN"]:
+        if self.lb_open(levels):
             after["ILB"] = 1 - la
         lb = state["ILB"] if after["ILB"] is None else after["ILB"]
         if levels["CLK_SYS"]:
@@ -225,10 +240,33 @@ class Biser(Block):
         return after
 
 
+class Mbiser(Biser):
+    """The MBISER slice of Figs. 2 and 3: edk_biser with LB clocked by SCB | (CLK_SCAN & CAPTURE), so the scan
+    latches can hold while the system runs, and a MUX that gives LA SDI or the inverse of O1."""
+
+    name = "edk_mbiser"
+    inputs = ("D", "SDI", "TEST", "CAPTURE", "SHIFT", "UPDATE", "SCA", "SCB", "CLK_SYS", "CLK_SCAN")
+    data = ("D", "SDI")
+    # CAPTURE rising while CLK_SCAN is high opens LB
+    edges = ("CLK_SYS", "CLK_SCAN", "SCB", "UPDATE", "CAPTURE")
+    clocks = ("CLK_SYS", "CLK_SCAN", "SCA", "SCB", "UPDATE", "CAPTURE")
+    functions = (("Q", "IQ"), ("SDO", "!ILB"))
+    # as edk_biser, but the scan clocks may run with the clock while CAPTURE = 0 (snapshot, Table 2)
+    legal = ("!(CLK_SYS ^ CLK_SCAN) & !(CLK_SYS & UPDATE) & !(SCA & CAPTURE) & !(SCB & CAPTURE) & !(SCA & SCB) "
+             "& (TEST | CAPTURE)")
+    system = {"D": 0, "SDI": 0, "TEST": 0, "CAPTURE": 1, "SHIFT": 0, "UPDATE": 0, "SCA": 0, "SCB": 0,
+              "CLK_SYS": 0, "CLK_SCAN": 0}
+    shift = {"TEST": 1, "CAPTURE": 0, "SHIFT": 1}
+
+    def scan_data(self, levels, state):
+        return levels["SDI"] if levels["SHIFT"] else 1 - state["IPH1"]
+
+    def lb_open(self, levels):
+        return levels["SCB"] or (levels["CLK_SCAN"] and levels["CAPTURE"])
+
+
 # measurement plan
 
-# system mode with the clock low: the start of the checks and of the sampled states
-SYSTEM = {"D": 0, "SI": 0, "TEST": 0, "CAPTURE": 1, "UPDATE": 0, "SCA": 0, "SCB": 0, "CLK_SYS": 0, "CLK_SCAN": 0}
 SETUP_BRACKET = (-0.4e-9, 0.6e-9)
 HOLD_BRACKET = (-0.6e-9, 0.4e-9)
 
@@ -253,8 +291,13 @@ class BiserPlan:
 
     def opened(self, levels):
         """Data inputs that an open latch port takes in."""
-        return {"D": (not levels["CLK_SYS"]) or (levels["CAPTURE"] and not levels["CLK_SCAN"]),
-                "SI": bool(levels["SCA"])}
+        found = {"D": (not levels["CLK_SYS"]) or (levels["CAPTURE"] and not levels["CLK_SCAN"]),
+                 self.cell.scan_in: bool(levels["SCA"])}
+        # the MUX select only matters while LA's scan port is open
+        if "SHIFT" in levels:
+            found["SHIFT"] = bool(levels["SCA"])
+            found[self.cell.scan_in] = bool(levels["SCA"] and levels["SHIFT"])
+        return found
 
     def candidates(self):
         """One sensitization for each arc edge and side state, with data levels that no open port sees merged."""
@@ -268,19 +311,30 @@ class BiserPlan:
             before, later = self.opened(levels), self.opened(after)
             key = tuple((pin, level if pin not in before or before[pin] or later[pin] else None)
                         for pin, level in arc.side)
-            chosen.setdefault((arc.pin, arc.rising, arc.output, arc.output_rising, key), arc)
+            key = (arc.pin, arc.rising, arc.output, arc.output_rising, key)
+            # a start with O1 and O2 apart moves only half of the slice, so a resting start is taken where one exists
+            if key not in chosen or (self.rests(arc) and not self.rests(chosen[key])):
+                chosen[key] = arc
         return list(chosen.values())
 
+    @staticmethod
+    def rests(arc):
+        """O1 = O2 and Q = !O1 at the start, as after normal operation."""
+        start = dict(arc.start)
+        return start["IPH1"] == start["ILB"] and start["IQ"] == 1 - start["IPH1"]
+
     def checks(self):
-        shift = dict(SYSTEM, TEST=1, CAPTURE=0)
+        system = self.cell.system
+        shift = dict(system, **self.cell.shift)
         # one clock edge closes PH2 and LA together, so D must reach both in time
-        return [Check("D", "CLK_SYS", True, tuple(SYSTEM.items()), (("xph2_m", True), ("xla_m", True))),
-                Check("SI", "SCA", False, tuple(shift.items()), (("xla_m", True),))]
+        return [Check("D", "CLK_SYS", True, tuple(system.items()), (("xph2_m", True), ("xla_m", True))),
+                Check(self.cell.scan_in, "SCA", False, tuple(shift.items()), (("xla_m", True),))]
 
     def leakage_vectors(self):
-        return [SYSTEM, dict(SYSTEM, D=1), dict(SYSTEM, CLK_SYS=1, CLK_SCAN=1),
-                dict(SYSTEM, D=1, CLK_SYS=1, CLK_SCAN=1), dict(SYSTEM, TEST=1, CAPTURE=0),
-                dict(SYSTEM, TEST=1, CAPTURE=0, SCB=1)]
+        system = self.cell.system
+        shift = dict(system, **self.cell.shift)
+        return [system, dict(system, D=1), dict(system, CLK_SYS=1, CLK_SCAN=1),
+                dict(system, D=1, CLK_SYS=1, CLK_SCAN=1), shift, dict(shift, SCB=1)]
 
     def resting(self, levels):
         """Stable states of a vector in which O1 = O2 and Q = !O1, as after normal operation."""

@@ -1,4 +1,4 @@
-from .block import Biser
+from .block import Biser, Mbiser
 from .latch import Latch
 from .logic import Cell, StateTable
 
@@ -19,6 +19,7 @@ CELLS = {
         Cell("edk_mux2_1", ("A0", "A1", "S"), (("X", "(S & A1) | (!S & A0)"),)),
         Cell("edk_tap_1", (), ()),
         Biser(),
+        Mbiser(),
     )
 }
 
