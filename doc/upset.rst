@@ -242,44 +242,81 @@ reference prints ``ceiling_fc`` and ``qcrit_min_fc``.
 Results
 -------
 
-The figures in this section come from one run of the commands of ``make
-upset-scan`` on 2026-12-20, with the code and extracted netlists of the
-commit that added this chapter: the full scan of ``edk_biser`` (3854
-ngspice runs at tt and 3905 at ss, seven workers, about 20 minutes a corner)
-and the reference set of ``edk_dlat_1`` (46 runs a corner). Four runs of the
-full scan went on to Gear integration. The table was printed by ``python3 -m
-edkeep.upset --cell edk_biser --summary``.
+The figures in this section come from one full scan of each slice and one
+run of the reference set, on 2026-12-21, with the code, Liberty and
+extracted netlists of the commit that added ``edk_mbiser``'s upset figures.
+Each slice and corner ran as its own process (``python3 -m edkeep.upset
+--cell CELL --set full --corner CORNER``, three workers for ``edk_mbiser``
+and two for ``edk_biser``, all four at once), and the reference ran with
+``python3 -m edkeep.upset --cell edk_dlat_1 --corner tt --corner ss``. The
+worst strike times were then written from the scans' tables by ``python3 -m
+edkeep.upset --cell CELL --worst-from build/upset/CELL/tt/full.csv
+--worst-from build/upset/CELL/ss/full.csv``, which ranks the rows as the
+scan itself does and gave the same file for ``edk_biser`` as its own scan
+processes. The node tables were printed by ``python3 -m edkeep.upset --cell
+CELL --summary``. No run went on to Gear integration.
+
+Two runs of the ``edk_mbiser`` scan at tt failed: 500 fC on ``xcel_sp`` with
+value 0 at the rising edge (offset 0, D held and D toggling) stopped with a
+time step too small under both integration methods. Both lie inside the
+capture window, so they cannot be leaks and cannot set a worst strike time,
+but the tt inside figure of ``xcel_sp`` lacks them, and the scan process
+exited with an error after writing its table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Slice
+     - Corner
+     - Runs
      - Window before the edge (ps)
      - Window after the edge (ps)
      - Strikes that split O1 and O2
      - Hold cases with Q wrong
-   * - tt
+   * - edk_biser
+     - tt
+     - 4555
      - 84
-     - 799
-     - 385
+     - 800
+     - 348
      - 0
-   * - ss
+   * - edk_biser
+     - ss
+     - 4588
      - 147
      - 1204
-     - 363
+     - 319
+     - 0
+   * - edk_mbiser
+     - tt
+     - about 5600
+     - 84
+     - 940
+     - 353
+     - 0
+   * - edk_mbiser
+     - ss
+     - 5638
+     - 147
+     - 1428
+     - 326
      - 0
 
 Every strike that split O1 and O2 was followed by the 5 ms hold, and the
 keeper held Q in every one. No strike with D held reached Q at any node or
-time.
+time, apart from the output transients. The ``edk_mbiser`` run count at tt
+is that of the deck folders, because the failed process printed none.
 
-The table below gives, for each node, the least charge that reached Q over
+The tables below give, for each node, the least charge that reached Q over
 all values, D cases and strike times outside the window and inside it. For
-``Q`` and ``xcel_yb`` it is the critical charge of an output transient,
-which is not an upset. A figure of > 500 means that no strike up to the
-ceiling reached Q. The last rows are the storage nodes of the unprotected
-``edk_dlat_1``, struck while it holds, whose least figure is
-``qcrit_min_fc``.
+the output nodes (``Q``, ``xcel_yb`` and the stack nodes ``xcel_sn``,
+``xcel_sp`` and ``xcel_ten``) it is the critical charge of an output
+transient, which is not an upset. A figure of > 500 means that no strike up
+to the ceiling reached Q. The last rows are the storage nodes of the
+unprotected ``edk_dlat_1``, struck while it holds, whose least figure is
+``qcrit_min_fc`` (67.9 fC at tt and 50.8 fC at ss).
+
+.. rubric:: edk_biser
 
 .. list-table::
    :header-rows: 1
@@ -291,12 +328,12 @@ ceiling reached Q. The last rows are the storage nodes of the unprotected
      - ss inside (fC)
    * - ``xph2_m``
      - 73.7
-     - 49.8
-     - 51.3
+     - 49.3
+     - 51.8
      - 39.1
    * - ``xph2_mb``
      - 145.0
-     - 101.6
+     - 102.0
      - > 500
      - 73.2
    * - ``ph2_qn``
@@ -308,7 +345,7 @@ ceiling reached Q. The last rows are the storage nodes of the unprotected
      - > 500
      - > 500
      - > 500
-     - 136.2
+     - 131.8
    * - ``xph1_mb``
      - > 500
      - > 500
@@ -320,10 +357,10 @@ ceiling reached Q. The last rows are the storage nodes of the unprotected
      - > 500
      - > 500
    * - ``xla_m``
-     - 94.7
-     - 64.5
      - 95.2
-     - 55.2
+     - 64.9
+     - 95.7
+     - 54.7
    * - ``xla_mb``
      - > 500
      - > 500
@@ -343,26 +380,41 @@ ceiling reached Q. The last rows are the storage nodes of the unprotected
      - > 500
      - > 500
      - > 500
-     - 116.7
+     - 114.8
    * - ``o2``
      - > 500
      - > 500
      - > 500
-     - 416.0
+     - 417.0
    * - ``Q``
      - 64.5
-     - 69.3
-     - 47.4
+     - 69.8
+     - 46.4
      - 51.8
    * - ``xcel_yb``
      - > 500
      - > 500
-     - 388.7
+     - 388.2
+     - > 500
+   * - ``xcel_sn``
+     - 127.0
+     - 174.3
+     - 105.0
+     - 239.8
+   * - ``xcel_sp``
+     - 463.9
+     - 189.0
+     - > 500
+     - > 500
+   * - ``xcel_ten``
+     - > 500
+     - > 500
+     - > 500
      - > 500
    * - ``clkn_sys``
-     - 124.0
+     - 123.0
      - > 500
-     - 74.7
+     - 73.7
      - > 500
    * - ``xph2_gn``
      - 264.2
@@ -380,17 +432,17 @@ ceiling reached Q. The last rows are the storage nodes of the unprotected
      - > 500
      - > 500
    * - ``clkn_scan``
-     - 136.2
+     - 133.3
      - > 500
-     - 77.2
+     - 76.2
      - > 500
    * - ``xand_xb``
-     - 141.1
+     - 140.6
      - > 500
-     - 79.1
+     - 78.1
      - > 500
    * - ``la_en``
-     - 412.6
+     - 413.1
      - > 500
      - 115.2
      - > 500
@@ -405,60 +457,297 @@ ceiling reached Q. The last rows are the storage nodes of the unprotected
      - > 500
      - > 500
    * - ``xla_g1n``
-     - 248.1
-     - 105.0
+     - 246.6
+     - 106.5
      - > 500
-     - 70.3
+     - 70.8
    * - ``xla_g2n``
-     - 388.7
+     - 387.7
      - > 500
      - 72.3
-     - 90.8
+     - 92.8
    * - ``xlb_gn``
      - > 500
      - > 500
      - > 500
      - > 500
    * - ``m`` of edk_dlat_1
-     - 68.8
+     - 67.9
      -
-     - 51.8
+     - 50.8
      -
    * - ``mb`` of edk_dlat_1
-     - 107.4
+     - 106.0
      -
-     - 80.6
+     - 79.1
      -
+
+.. rubric:: edk_mbiser
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt outside (fC)
+     - tt inside (fC)
+     - ss outside (fC)
+     - ss inside (fC)
+   * - ``xph2_m``
+     - 73.7
+     - 49.3
+     - 51.3
+     - 39.1
+   * - ``xph2_mb``
+     - 145.0
+     - 102.0
+     - > 500
+     - 73.2
+   * - ``ph2_qn``
+     - > 500
+     - > 500
+     - > 500
+     - 333.5
+   * - ``xph1_m``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xph1_mb``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``o1``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xla_m``
+     - 96.7
+     - 61.5
+     - 97.2
+     - 54.2
+   * - ``xla_mb``
+     - > 500
+     - 213.4
+     - > 500
+     - 156.2
+   * - ``la_q``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xlb_m``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xlb_mb``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``o2``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``Q``
+     - 48.3
+     - 69.8
+     - 33.2
+     - 51.8
+   * - ``xcel_yb``
+     - 297.9
+     - > 500
+     - 194.8
+     - > 500
+   * - ``xcel_sn``
+     - 104.5
+     - 174.8
+     - 78.6
+     - 241.7
+   * - ``xcel_sp``
+     - 286.6
+     - 110.8
+     - 397.0
+     - 219.7
+   * - ``xcel_ten``
+     - > 500
+     - > 500
+     - 305.2
+     - > 500
+   * - ``clkn_sys``
+     - 123.0
+     - > 500
+     - 73.7
+     - > 500
+   * - ``xph2_gn``
+     - 263.7
+     - > 500
+     - 110.3
+     - > 500
+   * - ``xph1_g1n``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xph1_g2n``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``clkn_scan``
+     - 139.2
+     - > 500
+     - 76.7
+     - > 500
+   * - ``xand_xb``
+     - 144.5
+     - > 500
+     - 78.6
+     - > 500
+   * - ``la_en``
+     - 425.8
+     - > 500
+     - 117.7
+     - > 500
+   * - ``xor_xb``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``lb_en``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xla_g1n``
+     - 260.2
+     - 84.5
+     - > 500
+     - 68.4
+   * - ``xla_g2n``
+     - 414.1
+     - > 500
+     - 73.7
+     - 101.1
+   * - ``xlb_gn``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xcap_sn``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xcap_xb``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``clk_cap``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``o1n``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xmux_sb``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xmux_xb``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xmux_n0``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xmux_n1``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xmux_p0``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``xmux_p1``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``la_si``
+     - > 500
+     - > 500
+     - > 500
+     - > 500
+   * - ``m`` of edk_dlat_1
+     - 67.9
+     -
+     - 50.8
+     -
+   * - ``mb`` of edk_dlat_1
+     - 106.0
+     -
+     - 79.1
+     -
+
+No strike on the nodes that ``edk_mbiser`` adds (the snapshot AND, the MUX
+and the O1 inverter) reached Q up to the ceiling, in system mode with SHIFT
+low. Outside the window the storage and clock nodes that both slices share
+gave charges within 7 % of each other. Inside it several differ more
+(``ph2_qn``, ``xph1_m``, ``xla_mb``, ``xlb_mb``, ``o2`` and ``xla_g1n``),
+where the strike and the capture overlap. The output nodes of
+``edk_mbiser`` reach Q with less charge
+than those of ``edk_biser``. No run has separated the cause, which lies in
+the slices' wiring at Q and the keeper net, because the C-element leaf is
+the same.
 
 Output transients
 ~~~~~~~~~~~~~~~~~
 
-A strike on Q pulls it past VDD/2 from 64.5 fC at tt and 47.4 fC at ss, and
-the C-element restores it. At the ceiling Q stays on the wrong side for up
-to 1.00 ns at tt and 1.40 ns at ss. A strike on the keeper net reached Q
-once, at ss from 388.7 fC. The ideal source drives a struck node to between
--4 and 7 V on most nodes and to between -10 and 15.7 V on the keeper net,
-whose capacitance is the smallest.
+A strike on Q pulls it past VDD/2 from 64.5 fC at tt and 46.4 fC at ss on
+``edk_biser`` and from 48.3 fC and 33.2 fC on ``edk_mbiser``, and the
+C-element restores it. At the ceiling Q stays on the wrong side for up to
+1.00 ns at tt and 1.40 ns at ss on ``edk_biser`` and 1.13 and 1.61 ns on
+``edk_mbiser``. The stack node ``xcel_sn`` reaches Q from 127.0 fC at tt
+and 105.0 fC at ss on ``edk_biser`` (104.5 and 78.6 fC on ``edk_mbiser``),
+always as a transient. The ideal source drives most struck nodes to between
+-11 and 15 V. The stack nodes of the C-element, the snapshot AND and the
+MUX, whose capacitance is the smallest, go to between -44 and 45 V.
 
 Miss list
 ~~~~~~~~~
 
-Every leak of the full scan is a missed update: D toggles, a strike 0.1 to
+Every leak of the full scans is a missed update: D toggles, a strike 0.1 to
 0.4 ns before the capturing edge keeps one half of the slice on the old
 value, the two halves capture different values, and the C-element keeps the
 old Q for one cycle. A strike on a storage node of PH2 or LA does it by
 holding the node against the open latch until the latch closes. A strike on
 a clock node does it by closing PH2 or LA early, before the new D has
-reached the storage node. The least charges are 73.7 fC at tt and 51.3 fC
-at ss, on ``xph2_m``, which is about the critical charge of the unprotected
-latch (68.8 and 51.8 fC). The window of the setup time alone is therefore
-too short for strikes of this size, and ``biser_leaks`` stays open.
+reached the storage node. The least charges are 73.7 fC at tt on both
+slices, and 51.8 fC (``edk_biser``) and 51.3 fC (``edk_mbiser``) at ss, on
+``xph2_m``, which is about the critical charge of the unprotected latch
+(67.9 and 50.8 fC). The window of the setup time alone is therefore too
+short for strikes of this size, and ``biser_leaks`` and ``mbiser_leaks``
+stay open. Both slices leak at the same nodes and times.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Leaks
+     - Leaks in each slice
      - Nodes
      - Strike times
    * - tt
@@ -472,17 +761,13 @@ too short for strikes of this size, and ``biser_leaks`` stays open.
        ``xand_xb``, ``la_en``, ``xla_g2n``
      - 0.4 and 0.2 ns before the rising edge, D toggling
 
-The sign-off set strikes each class at the time of its least leak, so it
-prints leaks at both corners as well. Run by ``signoff run --only
-spec,faults`` on the same tree, it made 66 runs at tt and 70 at ss and
-printed 15 leaks at tt and 8 at ss, no hold case with Q wrong at ss, and
-``q_transient_fc`` of 91.8 fC at tt and 64.9 fC at ss. The sign-off set
-bisects Q at the strike time of its longest transient, not of its least
-charge, so its ``q_transient_fc`` lies above the least of the full scan.
-With the keeper removed (fault ``keeper_removed``), the hold cases after
-strikes on PH1 and LB with Q = 0 end with Q near VDD, which fails the
-project's row ``biser_keeper_hold``. That fault cannot fail
-``biser_leaks``, because the row already fails on the clean slice.
+The sign-off sets strike each class at the time of its least leak, so they
+print leaks at both corners as well, and every ``make check`` prints their
+miss lists. They bisect Q at the strike time of the full scan's least
+charge. With the keeper removed (fault ``keeper_removed``), the hold cases
+after strikes on PH1 and LB end with Q on the wrong rail, which fails the
+project's row ``biser_keeper_hold``. That fault cannot fail ``biser_leaks``,
+because the row already fails on the clean slice.
 
 Missed-update band
 ------------------
@@ -503,6 +788,61 @@ The set writes ``tests/cases/upset/CELL_band.csv``, with the earliest strike
 time, the setup time, the band, its share and the count of missed updates
 at each corner. The slice datasheets read it, and refuse a file whose band
 or share does not follow from its earliest strike time and setup time.
+
+The band sets ran on 2026-12-21 with the code, Liberty and netlists of the
+commit that added them, one process for each slice and corner
+(``python3 -m edkeep.upset --cell CELL --set band --corner CORNER``, 470
+runs for ``edk_biser`` and 548 for ``edk_mbiser`` at each corner), and
+their files were joined into one for each slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Corner
+     - Earliest missed update before the edge (ps)
+     - Setup of D (ps)
+     - Band (ps)
+     - Share of a 25 ns period (%)
+     - Missed updates
+   * - edk_biser
+     - tt
+     - 600 or more
+     - 84.4
+     - at least 516
+     - at least 2.06
+     - 80
+   * - edk_biser
+     - ss
+     - 600 or more
+     - 146.9
+     - at least 453
+     - at least 1.81
+     - 106
+   * - edk_mbiser
+     - tt
+     - 550
+     - 84.4
+     - 466
+     - 1.86
+     - 78
+   * - edk_mbiser
+     - ss
+     - 600 or more
+     - 146.9
+     - at least 453
+     - at least 1.81
+     - 105
+
+The earliest missed updates come from strikes on the clock inverters and
+the gating (``clkn_sys``, ``clkn_scan``, ``xand_xb``) at 0.6 ns. D moves
+only at 0.5 ns, so the disturbance of the clock node outlasts the D edge.
+Its waveforms were not examined further. Strikes on ``xph2_m`` and ``xla_m`` miss the update from
+0.35 ns before the edge at tt and 0.3 ns at ss. Three of the four bands reach the first strike time of the set,
+so they are lower bounds. The full scan struck every one of these nodes at
+1.0 ns before the edge with D toggling and found no leak there, so every
+band is shorter than 1.0 ns less the setup time (916 ps at tt and 853 ps at
+ss).
 
 Numerical settings
 ------------------
@@ -535,8 +875,15 @@ Limitations
   bench.
 - The sense of a strike follows the node's level in the control run at the
   strike time, so a node in mid-transition is struck only in one direction.
-- The series nodes inside the latches and the stack nodes of the C-element
-  are not struck.
+- The series nodes inside the latches and the stack nodes of the AND2 and
+  OR2 of ``edk_biser`` (``xand_sn``, ``xor_sp``) are not struck.
+- The slices are struck in system mode only, so the MUX and the O1 inverter
+  of ``edk_mbiser`` are struck with SHIFT low and no scan operation running.
+- The band set starts at 0.6 ns before the edge, and three of its four bands
+  reach that first strike time, so they are lower bounds.
+- A strike run that stops with a time step too small under both integration
+  methods fails its case. Two such cases of the ``edk_mbiser`` full scan at
+  tt are missing from the results (Results).
 - The sign-off set runs the hold case at ss only, and only after strikes on
   the ph1, o1, lb and o2 classes. The full scan runs it after every strike
   that splits O1 and O2, at both corners.

@@ -1,5 +1,6 @@
 import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -73,3 +74,14 @@ def test_miss_lists_fail_without_a_log_or_its_count(tmp_path, ss_log):
     done = miss_lists(tmp_path)
     assert done.returncode != 0
     assert "no leak count" in done.stderr
+
+
+def test_every_fault_patch_applies():
+    with open(ROOT / "signoff" / "edkeep.toml", "rb") as handle:
+        faults = tomllib.load(handle)["fault"]
+    assert faults
+    for fault in faults:
+        patch = ROOT / fault["patch"]
+        done = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(patch)], cwd=ROOT, capture_output=True,
+                              text=True, timeout=60)
+        assert done.returncode == 0, f"{patch}: {done.stdout}{done.stderr}"
