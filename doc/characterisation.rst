@@ -1067,61 +1067,105 @@ passed on it against the committed files. The slice takes 1601 CPU seconds of
 the 2227 at both corners, 505 and 486 s of them in its 31 tables, about 16 s
 for a table of nine points.
 
-edk_mbiser's share before its Liberty
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+edk_mbiser's share with its Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``edk_mbiser`` is drawn, extracted and signed off for its layout and logic,
-but not characterised yet, so it adds no characterisation and no ``arcs``
-runs. Its own runs were timed one at a time with ``/usr/bin/time`` on this
-machine, with nothing else running, after the ``signoff run`` of the working
-tree that became the commit adding the slice: unrestricted on eight cores,
-and under ``taskset -c 0,1`` on two. The logic decks are signoff's own
-(``build/signoff/edkeep/models/edk_mbiser/CORNER/logic.sp``), run again with
-the kit's start-up file for one thread. The fault runs are those of
-``snapshot_and_bypassed`` in a patched copy: the slice's layout and LEF, its
-extraction and ``modes_mbiser`` at both corners. Every run is single-threaded
-apart from the mode runner, which runs Icarus beside ngspice, so CPU time and
-wall time agree within a second.
+``.ci/run`` was run on a clean clone of commit ee3934c, with ``../shared``
+copied beside it, an empty HOME and nothing else running on the eight cores
+of this machine. Its only failure was the ``keeper_removed`` fault patch,
+which no longer applied to the new worst-time file, so the ``faults`` check
+stopped early. Commit 066e180 made the patch again. The figures of the
+earlier eight-core run at commit 79f432d, before the slice was
+characterised, are given for comparison.
 
-.. list-table:: Runs of edk_mbiser, CPU seconds (wall seconds)
+.. list-table:: Eight-core clean-clone runs, wall seconds (CPU seconds where measured)
    :header-rows: 1
 
-   * - Run
-     - Eight cores
-     - Two cores
-   * - ``signoff extract`` of the slice
-     - 2.3 (1.7)
-     - 2.1 (2.0)
-   * - signoff ``logic``, tt (one transient of 1.8 us)
-     - 94.6 (94.7)
-     - 116.5 (116.5)
-   * - signoff ``logic``, ss
-     - 133.2 (133.5)
-     - 102.8 (102.9)
-   * - ``modes_mbiser``, tt
-     - 117.0 (117.0)
-     - 86.7 (86.7)
-   * - ``modes_mbiser``, ss
-     - 93.6 (93.6)
-     - 87.8 (87.8)
-   * - ``layout_mbiser``
-     - 1.0 (1.0)
-     - 0.4 (0.4)
-   * - fault ``snapshot_and_bypassed``
-     - 196.6 (195.9)
-     - 201.4 (201.4)
-   * - total
-     - 638 (637)
-     - 598 (598)
+   * - Stage
+     - 79f432d
+     - ee3934c
+   * - unit tests
+     - 163
+     - 217 (427)
+   * - characterisation
+     - 284
+     - 713 (5639)
+   * - signoff
+     - 681
+     - 1144 (6176)
+   * - signoff ``logic``
+     - 385
+     - 552
+   * - signoff ``arcs``
+     - 547
+     - 1000
+   * - signoff ``spec``
+     - 195
+     - 321
+   * - whole run
+     - 1199 (6135)
+     - 2151 (12335)
 
-The same deck took 20 to 30 % longer or shorter from one run to the next
-(``logic`` at ss: 133 s on eight cores and 103 s on two), so the two columns
-differ by the machine's own spread, not by the core count. The unit test
-that runs ``mbiser.csv`` on the schematic at tt took 122 s of wall time on
-eight cores. The slice's share so far is therefore about 11 CPU-minutes of
-signoff and benches and 2 of unit tests, against the 13 of characterisation
-and 30 of signoff and benches that the plan's budget (section H1) gives it
-with its Liberty.
+The characteriser's own profile of the ee3934c run (``python3 -m
+edkeep.char.profile --work build/char``) gives the slices' share of its
+5621 CPU seconds.
+
+.. list-table:: Slices in the characterisation of ee3934c, CPU seconds
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - search
+     - tables
+     - quiet edges
+     - leakage
+     - constraints
+     - total
+   * - edk_biser
+     - tt
+     - 162
+     - 769
+     - 75
+     - 27
+     - 161
+     - 1194
+   * - edk_biser
+     - ss
+     - 96
+     - 508
+     - 55
+     - 24
+     - 141
+     - 824
+   * - edk_mbiser
+     - tt
+     - 248
+     - 932
+     - 109
+     - 34
+     - 211
+     - 1535
+   * - edk_mbiser
+     - ss
+     - 180
+     - 848
+     - 89
+     - 36
+     - 190
+     - 1343
+
+``edk_mbiser`` takes 2878 CPU seconds (48 CPU-minutes) of characterisation,
+against the 13 CPU-minutes that the plan's budget (architecture, section
+H1) gives it, and its 30 tables take 1780 of them, about 59 s for a table of
+nine points. ``edk_biser``'s share rose from 1601 CPU seconds at commit
+cf1940e to 2018 here, most of it in its tt tables (769 against 505 s) while
+the slices ran side by side on all eight cores. The whole eight-core run
+took 35.9 minutes, inside the budget of 55. Its CPU time grew by 6200
+seconds over the run at 79f432d. On two cores that is about 52 more minutes
+at full use, which would take the two-core run of commit db78896 (50.9
+minutes) to about 100 minutes. No two-core run of the whole CI was made with
+the slice's Liberty, because it would not have finished within the session
+that did this work, so that figure is a projection and not a measurement.
 
 Limitations
 -----------
@@ -1193,7 +1237,8 @@ Limitations
   and 145.64 ps and 176.92 ps for Q falling (Liberty 145.57 and 177.07). At
   the 2 ns input slew the ``cell_fall`` entries are negative (-0.173 ns at
   1 fF), because Q falls before TEST reaches half swing. The deck gave
-  -172.6 ps at that point as well.
+  -172.6 ps at that point as well. Signoff lists TEST to Q of ``edk_biser``
+  as not simulated too, and that arc has no second simulation yet.
 - Constraints are scalars at 50 ps edges. The sign-off arcs check simulates
   setup and hold again at those edges, but not the pulse width, which
   ``tests/test_latch.py`` compares once with a hand-written deck.
