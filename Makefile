@@ -168,24 +168,26 @@ test-modes:
 test-others:
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_modes.py
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
-
 # the leaks of each slice's sign-off strike set, from the logs of the last signoff run
 UPSET_BENCHES := upset_biser upset_mbiser
 SIGNOFF_LOGS ?= build/signoff/edkeep/spec
-miss-lists:
-	@for bench in $(UPSET_BENCHES); do for corner in tt ss; do \
+print_miss_lists = for bench in $(UPSET_BENCHES); do for corner in tt ss; do \
 		log=$(SIGNOFF_LOGS)/$$bench/$$corner/command.log; \
 		grep -q '^leaks = ' $$log || { echo "miss list: no leak count in $$log" >&2; exit 1; }; \
 		echo "miss list of $$bench at $$corner:"; grep -E '^(miss  |leaks = )' $$log; \
 	done; done
 
+# the miss lists are printed after the verdict, also when signoff fails
+signoff:
+	$(SIGNOFF) run $(CONFIG); status=$$?; ( $(print_miss_lists) ) || status=1; exit $$status
+
+miss-lists:
+	@$(print_miss_lists)
+
 check:
 	@$(call timed,$(MAKE) --no-print-directory test,unit tests)
 	@$(MAKE) --no-print-directory all
-	@$(call timed,$(MAKE) --no-print-directory signoff,signoff); status=$$?; \
-		$(MAKE) --no-print-directory miss-lists || status=1; exit $$status
+	@$(call timed,$(MAKE) --no-print-directory signoff,signoff)
 
 clean:
 	rm -rf build

@@ -1074,7 +1074,9 @@ edk_mbiser's share with its Liberty
 copied beside it, an empty HOME and nothing else running on the eight cores
 of this machine. Its only failure was the ``keeper_removed`` fault patch,
 which no longer applied to the new worst-time file, so the ``faults`` check
-stopped early. Commit 066e180 made the patch again. The figures of the
+stopped early. Commit 066e180 made the patch again, and the clean-clone run
+of commit 427d5d8 passed every check apart from the pending rows (``SIGNOFF
+OPEN``, exit 0), its ``faults`` check with 4 of 4. The figures of the
 earlier eight-core run at commit 79f432d, before the slice was
 characterised, are given for comparison.
 
@@ -1084,27 +1086,39 @@ characterised, are given for comparison.
    * - Stage
      - 79f432d
      - ee3934c
+     - 427d5d8
    * - unit tests
      - 163
      - 217 (427)
+     - 248 (498)
    * - characterisation
      - 284
      - 713 (5639)
+     - 677 (5351)
    * - signoff
      - 681
      - 1144 (6176)
+     - 1295 (6849)
    * - signoff ``logic``
      - 385
      - 552
+     - 578
    * - signoff ``arcs``
      - 547
      - 1000
+     - 1123
    * - signoff ``spec``
      - 195
      - 321
+     - 277
+   * - signoff ``faults``
+     - 132
+     - 143, stopped early
+     - 170
    * - whole run
      - 1199 (6135)
      - 2151 (12335)
+     - 2299 (12795)
 
 The characteriser's own profile of the ee3934c run (``python3 -m
 edkeep.char.profile --work build/char``) gives the slices' share of its
@@ -1160,10 +1174,10 @@ H1) gives it, and its 30 tables take 1780 of them, about 59 s for a table of
 nine points. ``edk_biser``'s share rose from 1601 CPU seconds at commit
 cf1940e to 2018 here, most of it in its tt tables (769 against 505 s) while
 the slices ran side by side on all eight cores. The whole eight-core run
-took 35.9 minutes, inside the budget of 55. Its CPU time grew by 6200
-seconds over the run at 79f432d. On two cores that is about 52 more minutes
-at full use, which would take the two-core run of commit db78896 (50.9
-minutes) to about 100 minutes. No two-core run of the whole CI was made with
+took 35.9 minutes and that of 427d5d8 38.3 minutes, inside the budget of
+55. Their CPU time grew by 6200 to 6660 seconds over the run at 79f432d. On two cores that is 52 to 56 more
+minutes at full use, which would take the two-core run of commit db78896
+(50.9 minutes) to about 100 minutes. No two-core run of the whole CI was made with
 the slice's Liberty, because it would not have finished within the session
 that did this work, so that figure is a projection and not a measurement.
 

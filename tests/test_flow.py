@@ -85,3 +85,13 @@ def test_every_fault_patch_applies():
         done = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(patch)], cwd=ROOT, capture_output=True,
                               text=True, timeout=60)
         assert done.returncode == 0, f"{patch}: {done.stdout}{done.stderr}"
+
+
+def test_signoff_target_prints_the_miss_lists_after_the_verdict(tmp_path):
+    write_log(tmp_path, "tt", "miss  tt  xph2_m 0 toggled rise-0.1 persistent at <= 500.0 fC\nleaks = 1\n")
+    write_log(tmp_path, "ss", "leaks = 0\n")
+    arguments = ["make", "--no-print-directory", "signoff", f"SIGNOFF_LOGS={tmp_path}", "UPSET_BENCHES=upset_biser"]
+    for stand_in, status in (("true", 0), ("false", 1)):
+        done = subprocess.run(arguments + [f"SIGNOFF={stand_in}"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+        assert "miss  tt  xph2_m 0 toggled" in done.stdout
+        assert (done.returncode == 0) == (status == 0), done.stderr

@@ -17,7 +17,7 @@ Every layout is drawn by a klayout.db script from the rule table `tech/rules.tom
 | `python3 -m edkeep.ratios` | prints the area, leakage, energy per cycle and delays of each built CSER slice as ratios to `edk_biser`, from the committed LEF and Liberty |
 | `make upset-random` | strikes random nodes at random times at the 500 fC ceiling (`UPSET_SEED`, `UPSET_DRAWS`) and prints a score, which gates nothing |
 
-Neither `make` nor `make check` writes a committed file, so the sign-off's `rebuilt` check compares the committed views with fresh ones. `make check` ends by printing the miss list of each slice's sign-off strike set. `.ci/run` installs the packages it uses, runs `make check` and prints `signoff/pending`.
+Neither `make` nor `make check` writes a committed file, so the sign-off's `rebuilt` check compares the committed views with fresh ones. `make signoff`, and so `make check`, ends by printing the miss list of each slice's sign-off strike set from signoff's logs, also when signoff fails. `.ci/run` installs the packages it uses, runs `make check` and prints `signoff/pending`.
 
 ## Tools
 
