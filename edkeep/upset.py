@@ -1243,13 +1243,11 @@ def main(argv=None):
                 status = max(status, report(rows, fixture, setting, window_now, arguments.hold_ms, holding))
             write_rows(Path(setting["folder"]) / f"{arguments.set}.csv", rows)
             every += rows
+        command = f"python3 -m edkeep.upset --cell {fixture.cell} --set {arguments.set} " + \
+            " ".join(f"--corner {setting['corner']}" for setting in settings)
         if arguments.set == "full" and not fixture.reference:
-            command = f"python3 -m edkeep.upset --cell {fixture.cell} --set full " + \
-                " ".join(f"--corner {setting['corner']}" for setting in settings)
             write_worst(worst_path, every, fixture, command)
         if arguments.set == "band":
-            command = f"python3 -m edkeep.upset --cell {fixture.cell} --set band " + \
-                " ".join(f"--corner {setting['corner']}" for setting in settings)
             write_band(band_path, bands, command)
     except Failure as failure:
         print(f"upset: {failure}", file=sys.stderr)

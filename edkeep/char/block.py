@@ -215,6 +215,10 @@ class Biser(Block):
         """The level that LA's scan port takes."""
         return levels["SI"]
 
+    def scan_opened(self, levels):
+        """Inputs that LA's scan port takes in."""
+        return {"SI": bool(levels["SCA"])}
+
     def lb_open(self, levels):
         return levels["SCB"] or levels["CLK_SCAN"]
 
@@ -261,11 +265,20 @@ class Mbiser(Biser):
     def scan_data(self, levels, state):
         return levels["SDI"] if levels["SHIFT"] else 1 - state["IPH1"]
 
+    def scan_opened(self, levels):
+        # the MUX select only matters while LA's scan port is open
+        return {"SHIFT": bool(levels["SCA"]), "SDI": bool(levels["SCA"] and levels["SHIFT"])}
+
     def lb_open(self, levels):
         return levels["SCB"] or (levels["CLK_SCAN"] and levels["CAPTURE"])
 
 
 # measurement plan
+
+def resting_state(state):
+    """O1 = O2 and Q = !O1, as after normal operation."""
+    return state["IPH1"] == state["ILB"] and state["IQ"] == 1 - state["IPH1"]
+
 
 SETUP_BRACKET = (-0.4e-9, 0.6e-9)
 HOLD_BRACKET = (-0.6e-9, 0.4e-9)
@@ -291,13 +304,8 @@ class BiserPlan:
 
     def opened(self, levels):
         """Data inputs that an open latch port takes in."""
-        found = {"D": (not levels["CLK_SYS"]) or (levels["CAPTURE"] and not levels["CLK_SCAN"]),
-                 self.cell.scan_in: bool(levels["SCA"])}
-        # the MUX select only matters while LA's scan port is open
-        if "SHIFT" in levels:
-            found["SHIFT"] = bool(levels["SCA"])
-            found[self.cell.scan_in] = bool(levels["SCA"] and levels["SHIFT"])
-        return found
+        return {"D": (not levels["CLK_SYS"]) or (levels["CAPTURE"] and not levels["CLK_SCAN"]),
+                **self.cell.scan_opened(levels)}
 
     def candidates(self):
         """One sensitization for each arc edge and side state, with data levels that no open port sees merged."""
@@ -320,8 +328,7 @@ class BiserPlan:
     @staticmethod
     def rests(arc):
         """O1 = O2 and Q = !O1 at the start, as after normal operation."""
-        start = dict(arc.start)
-        return start["IPH1"] == start["ILB"] and start["IQ"] == 1 - start["IPH1"]
+        return resting_state(dict(arc.start))
 
     def checks(self):
         system = self.cell.system
@@ -339,7 +346,7 @@ class BiserPlan:
     def resting(self, levels):
         """Stable states of a vector in which O1 = O2 and Q = !O1, as after normal operation."""
         found = [(state, outputs) for vector, state, outputs in self.cell.stable_states()
-                 if vector == levels and state["IPH1"] == state["ILB"] and state["IQ"] == 1 - state["IPH1"]]
+                 if vector == levels and resting_state(state)]
         if not found:
             raise CharError(f"{self.cell.name}: no resting state for {levels}")
         return found
