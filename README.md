@@ -31,7 +31,7 @@ Sign-off is the command `signoff`, installed on the machine. The project configu
 | --- | --- |
 | `tech/` | rule table, row template and slice template |
 | `cells/NAME/` | schematic, layout script and Verilog model of each cell |
-| `edkeep/` | drawing code for cells and slices, LEF writer, characteriser, mode-table runner, layout checks, upset bench and ratios report |
+| `edkeep/` | drawing code for cells and slices, LEF writer, characteriser, mode-table runner, layout checks, upset bench, setup and hold bench and ratios report |
 | `lef/`, `lib/` | committed LEF and Liberty views |
 | `flow/platform/` | OpenROAD-flow-scripts platform settings for the edkeep cells |
 | `flow/leafbank/` | the routed block: netlist, constraints and design configuration |
