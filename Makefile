@@ -79,14 +79,15 @@ build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 	test -s $@
 
 # every corner in one pool of ngspice runs; the corner is the first word of the library's suffix (tt_3p30V_25C
-# gives tt)
+# gives tt). The committed Liberty, where there is one, starts the setup and hold searches.
 comma := ,
 empty :=
 space := $(empty) $(empty)
 $(LIBS) &: $(CHARACTERISED:%=build/extracted/%.spice) $(CHARACTERISED:%=build/lef/%.lef) $(wildcard edkeep/char/*.py) \
 		edkeep/char/estimates.csv
 	$(PYTHON) -m edkeep.char $(foreach corner,$(CORNERS),--corner $(firstword $(subst _, ,$(corner))) \
-		--out build/lib/edkeep_$(corner).lib) --cells $(subst $(space),$(comma),$(CHARACTERISED))
+		--out build/lib/edkeep_$(corner).lib $(if $(wildcard lib/edkeep_$(corner).lib),--seed lib/edkeep_$(corner).lib)) \
+		--cells $(subst $(space),$(comma),$(CHARACTERISED))
 
 build/verilog/%.v: build/lib/edkeep_tt_3p30V_25C.lib cells/$$*/$$*.v edkeep/verilog.py
 	$(PYTHON) -m edkeep.verilog --lib $< --cell $* --source cells/$*/$*.v --out $@ $(UNTIMED_OPTION)
@@ -94,7 +95,8 @@ build/verilog/%.v: build/lib/edkeep_tt_3p30V_25C.lib cells/$$*/$$*.v edkeep/veri
 $(UNTIMED:%=build/verilog/%.v) $(UNTIMED:%=build/doc/cells/%.rst): UNTIMED_OPTION := --untimed
 
 # datasheets are read from the committed views, so they are remade after the copy
-build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.lib) cells/$$*/$$*.cdl edkeep/datasheet.py edkeep/char/liberty.py
+build/doc/cells/%.rst: cells/$$*/about.rst lef/%.lef $(CORNERS:%=lib/edkeep_%.lib) cells/$$*/$$*.cdl edkeep/datasheet.py edkeep/verilog.py \
+		edkeep/char/liberty.py
 	$(PYTHON) -m edkeep.datasheet --cell $* --out $@ $(UNTIMED_OPTION)
 
 # a slice's datasheet also gives the distances that the layout check measures, the upset bench's window and the

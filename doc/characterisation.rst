@@ -29,10 +29,13 @@ as written by ``signoff extract``, and its area is the ``SIZE`` of
 ``build/lef/NAME.lef``. Before a layout exists, ``--schematic`` simulates the
 CDL schematic instead, with every ``M`` device line turned into a call of the
 kit's ``sg13_hv_nmos`` or ``sg13_hv_pmos`` subcircuit. A library built that way
-says so in its ``comment`` attribute and must not be committed. The ngspice
-decks and logs are kept under ``build/char/CORNER/CELL/``, one folder for each
-arc, quiet edge, constraint search and leakage run, and each run leaves its
-wall and CPU time beside its log (``NAME.time``).
+says so in its ``comment`` attribute and must not be committed. ``--seed
+FILE``, given once for each corner, names a Liberty file whose setup and hold
+start the searches of that corner. ``make liberty`` passes the committed
+files. The ngspice decks and logs are kept under ``build/char/CORNER/CELL/``,
+one folder for each arc, quiet edge, constraint row, pulse width and leakage
+run, and each run leaves its wall and CPU time beside its log
+(``NAME.time``).
 
 Corners
 -------
@@ -286,6 +289,7 @@ most one enable is high, and the output Q.
        enable. Setup is the least lead at which the new value is stored, hold
        the least lag at which the old value is kept with the output never
        crossing half of VDD. ``rise_constraint`` is the rising data edge.
+       Each is a 7 by 5 table over the enable slew and the data slew.
    * - ``min_pulse_width_high`` on each enable
      - The enable pulses high, as wide as asked at half swing, onto a data
        level that the latch does not hold. The larger of the widths that write
@@ -294,22 +298,127 @@ most one enable is high, and the output Q.
      - The falling enable moves no output, so its charge comes from a run of
        its own at the first slew and load.
 
-Every constraint is found by a bisection of six steps inside a bracket that
-is written in ``edkeep/char/latch.py``: setup from -0.1 ns to 0.7 ns, hold
-from -0.7 ns to 0.1 ns and pulse width from 0 to 0.8 ns, so the last step is
-12.5 ps. Both ends of the bracket are simulated first, and a bracket that does
-not hold the flip point is an error, never a result at its edge. The result is
-the passing end of the last step. Every trial of one search runs in one
-ngspice process in pipe mode (``bisection.log``), which loads the models once
-and then takes, for each trial, new data or enable sources (``alter`` of their
-PWL), a transient and its measures. Each trial starts from its own operating
-point, so it gives what a run of its own would give, and
-``tests/test_latch.py`` and ``tests/test_block.py`` compare one search of
-``edk_dlat_1`` and one of ``edk_biser`` with separate runs. The trials have
-50 ps edges (the first slew of the grid) on data and enable and the first load
-on the output. A trial whose output ends at neither rail, a failed
-simulation or a missing measure stops the search with an error that names the
-trial.
+Setup and hold tables use the template ``constraint_template_7x5``, whose
+``index_1`` is the slew of the closing enable edge (``related_pin_transition``,
+0.05, 0.12, 0.3, 0.5, 0.8, 1.3 and 2 ns) and ``index_2`` the slew of the data
+edge (``constrained_pin_transition``, the five slews of the delay tables). The
+slices use the same template. The enable axis has two points more than the
+delay tables because a latch closes where its own enable gate switches, which
+moves along a curve with the enable slew. On five points, searched from the
+closed start below, the straight line between 0.3 and 0.8 ns missed the setup
+of D falling on ``edk_dlat_1`` at tt by 4.5 ps at 0.55 ns (84 ps against
+88.5 ps), and the line between 0.8 and 2 ns missed it by 5 ps at 1.4 ns and
+a data slew of 0.8 ns (73 ps against 78 ps), more than the 5 % or 2 ps that
+the Liberty must keep.
+A trial starts in the state that the latch has in use. At the DC operating
+point the enable is low and the latch holds the old data level, its storage
+node and output set by ``.ic``. The enable then rises with a 50 ps edge, stays
+high for at least 1.5 ns and until 0.2 ns before the data edge starts, for any
+lead up to 2 ns, and falls with the slew of the table row, while the data edge
+has the slew of the table column. With the enable already high at the
+operating point, as the characteriser started before, the feedback stack
+nodes of a clocked inverter sit near VDD where in use they have been pulled
+to about a threshold voltage, and the setup of SDI falling on ``edk_mbiser``
+at ss came out at 521.9 ps against 566 ps from the closed start. A start that
+writes the old value, closes the latch for 2 ns and opens it again gave the
+same point within 1 ps as the start from ``.ic`` at four points of
+``edk_mbiser`` and ``edk_dlat_1``, and 2 ps less at the two holds listed
+under Limitations.
+
+A point passes only where the latch stores the wanted value in every variant
+of the trial: from the closed start and from a start with the enable already
+high at the operating point (no ``.ic``, the same edges and times), and for
+``edk_dlat2_1`` with the other port's data at 0 and at 1. The closed start
+alone gave a hold of D1 falling on ``edk_dlat2_1`` that the sign-off arcs
+check found short: at tt -113 ps (0.3 ns enable slew, 0.05 ns data slew),
+where with D2 = 1 the output still moved at -103.6 ps, and at ss -369 ps
+(0.12 ns and 0.8 ns), where from the open start it still moved at
+-350.6 ps. Each variant keeps its own ngspice process, and the one that
+failed last is run first, so a failing point mostly costs one run.
+
+Each point is found on a lattice of 1 ps between leads of -2 ns and 2 ns. The
+search tries the lattice point of a seed and the point below it. Where they do
+not straddle the flip point, it walks on with doubling steps until they do and
+then halves the last step down to 1 ps. The result is the lowest passing
+lattice point above a failing one, so where pass and fail change once along
+the lead, the seed changes only the count of trials. The seed is the same
+point of the committed Liberty (``--seed``), where that file has a table of
+this shape, or else the line through the row's last two results, and a
+committed scalar seeds the first point of a row. A rebuild of an unchanged
+cell therefore costs two trials a point. A flip point outside the limits is
+an error, never a result at the limit. All trials of one row, the five data
+slews at one enable slew, run in one ngspice process in pipe mode
+(``bisection.log``), which loads the models once and then takes, for each
+trial, new enable and data sources (``alter`` of their PWL), a transient and
+its measures. These runs use ``method=gear reltol=1e-3 chgtol=1e-16
+trtol=1`` with a 100 ps cap on the time step. A script run once on the
+tables of the closed start, before the open start below was added, searched
+14 points again from the closed start with those options and with
+``method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15`` and a 10 ps cap, from
+the same seeds, and the two gave the same point or one 1 ps apart at every
+one of them.
+
+.. list-table:: Setup and hold points under both sets of options (ps)
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Figure
+     - Slews (ns)
+     - ``trtol=1``, 100 ps cap
+     - ``reltol=1e-5``, 10 ps cap
+   * - edk_dlat_1
+     - tt, ss
+     - setup, D rising
+     - 0.3, 0.3
+     - 206, 295
+     - 206, 295
+   * - edk_dlat_1
+     - tt, ss
+     - hold, D falling
+     - 2, 0.05
+     - 59, -24
+     - 59, -24
+   * - edk_dlat2_1
+     - tt, ss
+     - setup, D2 falling
+     - 0.8, 2
+     - 436, 514
+     - 435, 513
+   * - edk_biser
+     - tt, ss
+     - hold, D rising
+     - 0.5, 0.05
+     - 69, 101
+     - 69, 101
+   * - edk_biser
+     - tt, ss
+     - setup, D falling
+     - 0.3, 0.3
+     - 72, 81
+     - 72, 81
+   * - edk_mbiser
+     - tt, ss
+     - setup, SDI falling
+     - 0.05, 0.05
+     - 368, 566
+     - 368, 566
+   * - edk_mbiser
+     - tt, ss
+     - hold, D falling
+     - 2, 2
+     - -216, -65
+     - -215, -64
+ Each trial starts from its own operating point, so it gives what
+a run of its own would give, and ``tests/test_latch.py`` and
+``tests/test_block.py`` compare one search of ``edk_dlat_1`` and one of
+``edk_biser`` with separate runs. A trial whose output ends at neither rail,
+a failed simulation or a missing measure stops the search with an error that
+names the trial.
+
+The pulse width is found by a bisection of six steps from 0 to 0.8 ns, so the
+last step is 12.5 ps, with 50 ps edges on data and enable. Both ends are
+simulated first, and a bracket that does not hold the flip point is an error.
 
 A closed latch holds its value in a loop that the output does not set, so a
 run that starts closed gets ``.ic`` on the storage node ``m`` of the schematic
@@ -333,8 +442,8 @@ enable, so ``edk_dlat2_1`` uses a statetable instead, with Q as
 The rows with both enables high are left out, and the sign-off configuration
 states the same rule as ``legal = "!(G1 & G2)"``. The Verilog generator writes
 an edge path ``(posedge G => (QN : D))`` for each enable, ``$setuphold`` with
-the larger of the rising and falling constraints, and ``$width`` for the pulse
-width.
+the larger of the rising and falling constraints at the middle entry of their
+tables (0.3 ns on enable and data), and ``$width`` for the pulse width.
 
 The C-element with test bypass
 ------------------------------
@@ -452,16 +561,21 @@ gives the tables of both and the gate charge of each, as the Liberty's
 the storage nets of every closed loop, and leaves open latches to their
 inputs.
 
-Setup and hold are scalar, found by the six-step bisection of the latches on
-the storage nets that the closing edge leaves. The clock edge closes PH2
+Setup and hold are 7 by 5 tables found by the search of the latches, judged
+on the storage nets that the closing edge leaves. The clock edge closes PH2
 (``xph2_m``) and, through the scan clock inverter and the AND2, LA
 (``xla_m``), and D must reach both in time, so a trial passes only when both
-nets keep the wanted level. The result is written against CLK_SYS and
-against CLK_SCAN. SI is checked against the fall of SCA on ``xla_m``. The
-brackets are -0.4 to 0.6 ns for setup and -0.6 to 0.4 ns for hold, because
-the slice's clock inverters and gating move the closing point away from the
-latch's own. Judged on LA alone, the setup of D was 22 ps at tt, and the
-sign-off arcs check still saw Q move at 51 ps, because PH2 closes first.
+nets keep the wanted level. Judged on LA alone, the setup of D was 22 ps at
+tt, and the sign-off arcs check still saw Q move at 51 ps, because PH2
+closes first. Each half closes where its own enable gate switches, and the
+two gates move differently with the clock slew, so the constraints of D do
+not follow the slew in a straight line (setup of D falling on ``edk_mbiser``
+at tt: 66 ps at a 0.05 ns clock slew, -4 ps at 0.8 ns and 6 ps at 2 ns). The
+trial starts with the clock high at the operating point, PH2 and LA closed
+and holding the old level of D, and with PH1, LB and Q set as after normal
+operation. The result is written against CLK_SYS and against CLK_SCAN. SI is
+checked against the fall of SCA on ``xla_m``, starting with SCA low and LA
+holding the old level in the shift state.
 
 Leakage is written for a sample of twelve states, two stored values in each
 of the system mode with the clocks low and high, with D at 0 and 1, the shift
@@ -1187,17 +1301,20 @@ Limitations
 - The sign-off arcs check does not simulate the setup and hold of the scan
   input against SCA (SI of ``edk_biser``, SDI of ``edk_mbiser``), because no
   legal input sequence shows the stored bit at an output before SCB moves it
-  on. ``tests/test_hand_si.py`` compares the setup of the scan input falling
-  and its hold rising at tt with a hand-written deck of each extracted slice
-  (``tests/cases/hand/biser_si_sca.sp`` and ``mbiser_sdi_sca.sp``, the
+  on. The setup and hold bench (``doc/setuphold.rst``) simulates them at tt
+  and ss. ``tests/test_hand_si.py`` also compares the setup of the scan input
+  falling and its hold rising at tt with a hand-written deck of each extracted
+  slice (``tests/cases/hand/biser_si_sca.sp`` and ``mbiser_sdi_sca.sp``, the
   second with SHIFT = 1), which loads the other value into LB first, moves
-  the scan input 62.5 ps (four bisection steps) either side of the Liberty
-  figure and reads the scan output after an SCB pulse. The ss figures and the
-  other two edges have no second simulation. The flip points that the decks
-  gave at tt are in the table below, for ``edk_biser`` in 0.5 ps steps and
-  for ``edk_mbiser`` from a bisection of 11 steps (0.39 ps) by a script run
-  once outside the tests. The holds lie 28 to 44 ps from the point where the
-  scan output changes, because the characteriser also rejects a dip of
+  the scan input 62.5 ps either side of the Liberty figure at 0.05 ns on
+  SCA and the scan input, and reads the scan output after an SCB pulse. These
+  decks load the old bit into LA by a fresh write, not from a closed latch
+  that holds it, so their setups of a falling scan input lie about 36 ps
+  short of the Liberty. The flip points that the decks gave at tt are in the
+  table below, for ``edk_biser`` in 0.5 ps steps and for ``edk_mbiser`` from
+  a bisection of 11 steps (0.39 ps) by a script run once outside the tests.
+  The holds of a rising scan input lie 40 ps from the point where the scan
+  output changes, because the characteriser also rejects a dip of
   ``xla_m`` past half swing, which the scan output never shows.
 
   .. list-table:: Scan input against the SCA fall at tt, hand decks on the extracted slices
@@ -1205,39 +1322,39 @@ Limitations
 
      * - Slice
        - Figure
-       - Liberty (ps)
+       - Liberty at 0.05 ns (ps)
        - Scan input time less SCA fall at which the scan output changes (ps)
      * - edk_biser
        - setup, SI rising
-       - 178.13
+       - 177
        - -172.0 to -172.5
      * - edk_biser
        - setup, SI falling
-       - 162.50
+       - 185
        - -148.5 to -149.0
      * - edk_biser
        - hold, SI rising
-       - -131.25
+       - -132
        - -172.0 to -172.5
      * - edk_biser
        - hold, SI falling
-       - -115.62
+       - -131
        - -148.5 to -149.0
      * - edk_mbiser
        - setup, SDI rising
-       - 365.62
+       - 368
        - -362.9 to -363.3
      * - edk_mbiser
        - setup, SDI falling
-       - 350.00
+       - 368
        - -331.3 to -331.6
      * - edk_mbiser
        - hold, SDI rising
-       - -318.75
+       - -323
        - -362.9 to -363.3
      * - edk_mbiser
        - hold, SDI falling
-       - -303.12
+       - -314
        - -331.3 to -331.6
 
 - The sign-off arcs check does not simulate TEST to Q of ``edk_mbiser``,
@@ -1253,9 +1370,19 @@ Limitations
   1 fF), because Q falls before TEST reaches half swing. The deck gave
   -172.6 ps at that point as well. Signoff lists TEST to Q of ``edk_biser``
   as not simulated too, and that arc has no second simulation yet.
-- Constraints are scalars at 50 ps edges. The sign-off arcs check simulates
-  setup and hold again at those edges, but not the pulse width, which
+- The sign-off arcs check simulates one grid point of each setup and hold
+  table, and the setup and hold bench the points of ``doc/setuphold.rst``.
+  Between grid points a timing tool interpolates, and the bench's points
+  there show how far that goes wrong. The pulse width is a scalar at 50 ps
+  edges, which the sign-off arcs check does not simulate and
   ``tests/test_latch.py`` compares once with a hand-written deck.
+- Setup and hold start from a latch that has been closed long enough for its
+  stack nodes to settle (the DC operating point), and from one open at the
+  operating point. A closed phase of 2 ns, as in the setup and hold bench,
+  needed 2 ps less hold of a falling data edge at a 2 ns enable slew on
+  ``edk_dlat_1`` at ss (-26 ps against -24 ps) and on ``edk_dlat2_1`` at tt
+  (15 ps against 17 ps). The Liberty keeps the larger holds, and no closed
+  phase between these two was searched.
 - The energy of a quiet input edge comes from VDD alone, so a rising input
   that hands gate charge back to VDD gives a negative ``rise_power`` (A rising
   into a held ``edk_celem_1``), and only the sum of the two edges is the

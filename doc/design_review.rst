@@ -270,3 +270,50 @@ One more reviewer read the requirements and the plan after the first measured CI
      - medium
      - C3. On every entry into system mode, power-up included, TEST rises no later than CAPTURE and falls only after two CLK rising edges have followed the rise of CAPTURE. The macro datasheet states the protocol, and ``edk_ctrl`` measures a two-stage CAPTURE delay that would hold TE by itself.
      - Partly covered. ``mbiser.csv`` starts with every input low but TEST, which the control column drives as TEST | !CAPTURE, raises CAPTURE together with the edge at which D changes and keeps TEST = 1 for two edges (bench ``modes_mbiser``). The register sequence from an all-low start arrives with ``edk_reg8`` (``modes_reg8``).
+
+Review of the setup and hold tables
+-----------------------------------
+
+Two faults in the shipped Liberty changed the plan's constraint method (E1), and one fresh reviewer read the requirements and the changed plan. It ran its own small decks of the extracted ``edk_dlat_1`` at tt, about 45 CPU seconds in all. R35 and R36 are the faults, R37 to R40 the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R35
+     - Setup and hold were scalars found with 50 ps edges. At the 0.8 and 2 ns clock slews that the Liberty admits they fell short by up to half (``edk_mbiser`` at tt, 2 ns: setup of D rising 152 ps against 84 ps).
+     - high
+     - E1. Setup and hold are tables over the closing edge's slew (seven points) and the data slew (five points), each point searched on a 1 ps lattice.
+     - Benches ``setuphold_dlat``, ``setuphold_dlat2``, ``setuphold_biser`` and ``setuphold_mbiser`` at tt and ss (``doc/setuphold.rst``).
+   * - R36
+     - Every constraint trial started with the enable already open. After LA has held a bit through a closed phase, a falling SDI of ``edk_mbiser`` at ss needs 566 ps of setup against SCA, against 521.9 ps in the Liberty.
+     - medium
+     - E1. Each trial starts closed, holding the old level, and the enable opens it before the data edge. A point must also hold from the former start, which the sign-off arcs check uses.
+     - The same benches, whose own sequence writes the old value, closes the latch for 2 ns and opens it again.
+   * - R37
+     - Bilinear interpolation between grid points fell short of the cell's need (``edk_dlat_1`` at tt, setup of D rising at 1.4 ns and 0.55 ns slews: 320 ps against 308 ps), so a bench that required the cell to store at the Liberty value exactly would fail a correct library.
+     - high
+     - The bench judges to the specification on both sides: the cell must store the wanted value one tolerance beyond the Liberty value and lose it one tolerance inside it, the tolerance being 5 % or 2 ps. The enable axis gained 0.5 and 1.3 ns where the curves bend most.
+     - The benches' four points between grid points.
+   * - R38
+     - The change adds about 3400 to 4000 CPU seconds to CI, which takes a two-core run on the slower machine past the 120-minute landing limit and the eight-core projection of the whole library past 55 minutes.
+     - high
+     - None in this change. The views are not left wrong to save time. The measured cost is in the characterisation chapter's run time and in the pending row ``budget:ci:two_cores``.
+     - ``doc/characterisation.rst``, Run time.
+   * - R39
+     - No bench point had a clock slew below 0.8 ns, although the upset window, the Verilog model and the ratio report read the 0.3 ns entry.
+     - low
+     - The benches check (0.3, 0.3) and (0.55, 0.2) as well.
+     - The benches.
+   * - R40
+     - The Verilog ``$setuphold`` takes the value at 0.3 ns on both axes, so a gate-level simulation passes D edges that a 2 ns clock edge would fail.
+     - low
+     - The characterisation chapter states which value the model takes. Timing at other slews comes from the Liberty.
+     - ``doc/characterisation.rst``, Latches.
+
+Held for the reviewer: a start closed on the kept value or on the other one gave the same hold, the search was monotonic where swept, the table options gave the same point as ``reltol=1e-5`` with a 10 ps step at one point, one D table serves both clock pins, the upset window reads the bench's own drive slew, the scalar pulse width held at a 2 ns enable edge in the one case tried, and signoff's own constraint check accepts the larger values.

@@ -20,6 +20,7 @@ edkeep is a library of SEU-tolerant 3.3 V cells for IHP SG13G2, drawn in thick-o
    cells/edk_biser
    cells/edk_mbiser
    characterisation
+   setuphold
    flow
    modes
    layout_checks

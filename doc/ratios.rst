@@ -79,7 +79,8 @@ reads, of both cells at one corner, has the same middle point.
    * - d_to_q (ns)
      - ``timing`` of pin D with ``related_pin`` CLK_SYS and ``timing_type``
        ``setup_rising``, plus clk_to_q
-     - the larger of ``rise_constraint`` and ``fall_constraint``
+     - the larger of ``rise_constraint`` and ``fall_constraint``, each read
+       at the middle slew on its clock and data axes
 
 Table 6 has no column for leakage or for CLK to Q, so the report prints a dash
 there. Its Power column is printed beside the energy per cycle.
@@ -179,7 +180,7 @@ Results
 -------
 
 The table was printed by ``python3 -m edkeep.ratios`` on the LEF and Liberty
-committed with edk_mbiser's characterisation. Figures are those of
+committed with the setup and hold tables. Figures are those of
 edk_mbiser over edk_biser. The last two columns are the rows of Table 6 for
 Figs. 2 and 3, for context only.
 
@@ -212,8 +213,8 @@ Figs. 2 and 3, for context only.
      - \-
      - \-
    * - D to Q
-     - 1.159
-     - 1.166
+     - 1.158
+     - 1.167
      - 1.00
      - 1.00
 
@@ -246,10 +247,10 @@ Figs. 2 and 3, for context only.
      - 1.204
      - 1.428
    * - D to Q (ns)
-     - 0.884
-     - 1.025
-     - 1.351
-     - 1.575
+     - 0.894
+     - 1.035
+     - 1.343
+     - 1.567
 
 The slices were not resized against each other, unlike the cells of the
 paper. Most of edk_mbiser's extra energy is drawn at the clock rise that

@@ -179,7 +179,8 @@ A delayed transition of Q crosses VDD/2 once, as in the control run, so it
 is not a glitch. An upset is expected when the strike time lies in the
 capture window, from the rising edge less the setup time of D to the edge
 plus the CLK to Q delay. Both come from the slice's committed Liberty at
-the corner, as the larger of rise and fall, the delay at the middle point.
+the corner, as the larger of rise and fall, the setup at the 0.3 ns clock and
+data slew that the bench drives and the delay at the middle point.
 Every other upset at or below the ceiling is a leak and is printed on the
 miss list.
 
@@ -254,7 +255,12 @@ edkeep.upset --cell CELL --worst-from build/upset/CELL/tt/full.csv
 --worst-from build/upset/CELL/ss/full.csv``, which ranks the rows as the
 scan itself does and gave the same file for ``edk_biser`` as its own scan
 processes. The node tables were printed by ``python3 -m edkeep.upset --cell
-CELL --summary``. No run went on to Gear integration.
+CELL --summary``. No run went on to Gear integration. The scans took the
+window from the Liberty of that commit, whose scalar setup of D was 84.4 ps
+at tt and 146.9 ps at ss. The present Liberty gives 95 ps and 139 ps at the
+bench's slews, which moves no strike time of the scans (0.1 ns and 0.2 ns
+before the edge are the nearest) across the window's start, so every
+classification below stands.
 
 Two runs of the ``edk_mbiser`` scan at tt failed: 500 fC on ``xcel_sp`` with
 value 0 at the rising edge (offset 0, D held and D toggling) stopped with a
@@ -785,15 +791,20 @@ share of a 25 ns clock period is printed beside it. A missed update at
 0.6 ns, the first strike time, is printed as a band that may reach further.
 
 The set writes ``tests/cases/upset/CELL_band.csv``, with the earliest strike
-time, the setup time, the band, its share and the count of missed updates
-at each corner. The slice datasheets read it, and refuse a file whose band
-or share does not follow from its earliest strike time and setup time.
+time and the count of missed updates at each corner. The band and its share
+are worked out where they are used, from the setup time in the Liberty of
+the corner, so they follow the Liberty when it is characterised again. The
+slice datasheets read the file, and refuse one with a strike time that is
+not one of the set's, or a count of missed updates that does not go with
+its earliest strike.
 
 The band sets ran on 2026-12-21 with the code, Liberty and netlists of the
 commit that added them, one process for each slice and corner
 (``python3 -m edkeep.upset --cell CELL --set band --corner CORNER``, 470
 runs for ``edk_biser`` and 548 for ``edk_mbiser`` at each corner), and
-their files were joined into one for each slice.
+their files were joined into one for each slice. The setup times in the
+table are those of the present Liberty, at the 0.3 ns clock and data slew
+that the bench drives, and the bands follow from them.
 
 .. list-table::
    :header-rows: 1
@@ -808,30 +819,30 @@ their files were joined into one for each slice.
    * - edk_biser
      - tt
      - 600 or more
-     - 84.4
-     - at least 516
-     - at least 2.06
+     - 95
+     - at least 505
+     - at least 2.02
      - 80
    * - edk_biser
      - ss
      - 600 or more
-     - 146.9
-     - at least 453
-     - at least 1.81
+     - 139
+     - at least 461
+     - at least 1.84
      - 106
    * - edk_mbiser
      - tt
      - 550
-     - 84.4
-     - 466
-     - 1.86
+     - 95
+     - 455
+     - 1.82
      - 78
    * - edk_mbiser
      - ss
      - 600 or more
-     - 146.9
-     - at least 453
-     - at least 1.81
+     - 139
+     - at least 461
+     - at least 1.84
      - 105
 
 The earliest missed updates come from strikes on the clock inverters and
@@ -841,7 +852,7 @@ Its waveforms were not examined further. Strikes on ``xph2_m`` and ``xla_m`` mis
 0.35 ns before the edge at tt and 0.3 ns at ss. Three of the four bands reach the first strike time of the set,
 so they are lower bounds. The full scan struck every one of these nodes at
 1.0 ns before the edge with D toggling and found no leak there, so every
-band is shorter than 1.0 ns less the setup time (916 ps at tt and 853 ps at
+band is shorter than 1.0 ns less the setup time (905 ps at tt and 861 ps at
 ss).
 
 Numerical settings
@@ -867,9 +878,6 @@ its operating point converged directly.
 Limitations
 -----------
 
-- The setup time that opens the window is the Liberty scalar, which the
-  characteriser measures with 50 ps edges, while the bench drives D and the
-  clock with 0.3 ns edges.
 - One node is struck at a time. Charge collected by two diffusions at once
   is kept out by the spacing check of the layout checks chapter, not by this
   bench.

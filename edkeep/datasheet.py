@@ -11,6 +11,7 @@ from edkeep.char import liberty
 from edkeep.char.errors import CharError
 from edkeep.char.netlist import lef_size
 from edkeep.lef import SUPPLIES, pin_info
+from edkeep.verilog import constraint
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = (
@@ -18,6 +19,7 @@ CORNERS = (
     ("ss", "lib/edkeep_ss_3p00V_125C.lib"),
 )
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CHECKS = ("setup_falling", "hold_falling", "setup_rising", "hold_rising")
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 # the latch enable that each gating cell drives in a slice
 ENABLE_LOADS = {"edk_and2_1": ("edk_dlat2_1", "G2"), "edk_or2_1": ("edk_dlat_1", "G")}
@@ -44,10 +46,16 @@ def middle(group, where):
     return rows[len(rows) // 2][len(rows[0]) // 2]
 
 
+def delay_template(library, where):
+    """The first lu_table_template that is not indexed by the slews of a constraint."""
+    for template in library.all("lu_table_template"):
+        if str(template.get("variable_1")) != "related_pin_transition":
+            return template
+    raise DatasheetError(f"{where}: no lu_table_template for delays")
+
+
 def index(library, where):
-    template = library.first("lu_table_template")
-    if template is None:
-        raise DatasheetError(f"{where}: no lu_table_template")
+    template = delay_template(library, where)
     slews, loads = axis(template, "index_1", where), axis(template, "index_2", where)
     return slews[len(slews) // 2], loads[len(loads) // 2]
 
@@ -92,7 +100,7 @@ def kit_comparison(cell, library, path):
     kit_library = liberty.read(kit_path)
     slew, load = index(library, path)
     ours, theirs = find_cell(library, cell, path), find_cell(kit_library, peer, kit_path)
-    template = library.first("lu_table_template")
+    template = delay_template(library, path)
 
     def arc(cell_group, kind, where, template=None):
         pin = next(p for p in cell_group.all("pin") if p.all("timing"))
@@ -301,7 +309,7 @@ def block_timing(cell, libraries, legal):
             raise DatasheetError(f"{path}: {cell} has no timing table")
         lines += table(["Arc", "Input", "Rise delay (ps)", "Fall delay (ps)", "Rise transition (ps)",
                         "Fall transition (ps)"], rows) + [""]
-        lines += constraints(group, path)
+        lines += constraints(group, path, library)
         caps = []
         for pin in group.all("pin"):
             if pin.get("direction") == "input":
@@ -314,7 +322,7 @@ def block_timing(cell, libraries, legal):
 
 def upset_window(cell, libraries, root):
     """The capture window of the upset bench, from the setup of D and the clock to Q delay, and the band of strike
-    times before it that miss an update."""
+    times before it that miss an update, less that setup."""
     from edkeep import upset
 
     fixture = upset.FIXTURES.get(cell)
@@ -325,31 +333,38 @@ def upset_window(cell, libraries, root):
         bands = upset.read_band(path)
     except upset.Failure as error:
         raise DatasheetError(str(error)) from None
-    rows = []
+    rows, slews = [], set()
     for corner, (library, where) in libraries.items():
         try:
             window = upset.window(library, fixture, where)
+            slews.add(upset.drive(library, fixture, where).slew)
         except upset.Failure as error:
             raise DatasheetError(str(error)) from None
         if corner not in bands:
             raise DatasheetError(f"{path}: no band at {corner}")
         band = bands[corner]
+        setup = window.setup * 1000
         # a missed update at the first strike time only bounds the band from below
         least = "at least " if band.open_ended else ""
-        rows.append([corner, f"{window.setup * 1000:.0f}", f"{window.clk_to_q * 1000:.0f}",
-                     f"{least}{band.band_ps:.0f}", f"{least}{band.fraction * 100:.2f}"])
+        rows.append([corner, f"{setup:.0f}", f"{window.clk_to_q * 1000:.0f}",
+                     f"{least}{band.width_ps(setup):.0f}", f"{least}{band.fraction(setup) * 100:.2f}"])
+    if len(slews) != 1:
+        raise DatasheetError(f"{cell}: the upset bench drives different slews at the corners {sorted(slews)}")
+    slew = slews.pop()
     return ["Upset window and missed updates", "-------------------------------", "",
             "The upset bench expects a single strike to reach Q only while a new value is being captured, from the "
             "rising clock edge less the setup time of D to the edge plus the CLK to Q delay, both the larger of "
-            "rise and fall at the middle point. The upset bench chapter gives the critical charges inside and "
-            "outside this window.", "",
+            f"rise and fall. The setup time is read from the tables of D at a clock and data slew of {slew:g} ns, "
+            "the slew at which the bench drives both, and the delay at the middle point of its table. The upset "
+            "bench chapter gives the critical charges inside and outside this window.", "",
             "A strike on PH2, LA or a clock node shortly before an edge that captures a new value of D can leave the "
-            "two halves with different values, and the C-element then keeps the old Q for one cycle. The band is "
-            "the earliest such strike at the 500 fC ceiling, less the setup time, as measured by ``make "
-            f"upset-scan`` from {-upset.BAND_OFFSETS[0] * 1000:.0f} ps before the edge. A register that holds D at its own Q except during a write loses the write when a "
-            "strike in the band misses it. Holding the new value on D for a second rising edge recovers the write, "
-            f"because one strike misses one update. The share is that of a {upset.PERIOD_NS:g} ns clock period.",
-            ""] + \
+            "two halves with different values, and the C-element then keeps the old Q for one cycle. ``make "
+            f"upset-scan`` strikes from {-upset.BAND_OFFSETS[0] * 1000:.0f} ps before the edge at the 500 fC "
+            f"ceiling and records the earliest such strike in ``{upset.WORST / f'{cell}_band.csv'}``. The band is "
+            "that time less the setup time in the table below. A register that holds D at its own Q except during "
+            "a write loses the write when a strike in the band misses it. Holding the new value on D for a second "
+            "rising edge recovers the write, because one strike misses one update. The share is that of a "
+            f"{upset.PERIOD_NS:g} ns clock period.", ""] + \
         table(["Corner", "Before the edge (ps)", "After the edge (ps)", "Missed-update band (ps)",
                "Share of the period (%)"], rows) + [""]
 
@@ -443,7 +458,7 @@ def render(cell, root=ROOT, untimed=False):
         lines += table(["Arc", "When", "Rise delay (ps)", "Fall delay (ps)",
                         "Rise transition (ps)", "Fall transition (ps)"], rows)
         lines.append("")
-        lines += constraints(find_cell(library, cell, path), path)
+        lines += constraints(find_cell(library, cell, path), path, library)
         leakage, unit = cell_leakage(library, cell, path)
         lines += [f"The mean leakage over the states listed in the Liberty file is {leakage:.4g} {unit}.", ""]
 
@@ -485,7 +500,7 @@ def enable_load(cell, libraries):
         if pin is None or pin.get("capacitance") is None:
             raise DatasheetError(f"{path}: {latch} has no capacitance on {enable}")
         load = float(pin.get("capacitance"))
-        rise, fall = edge_delays(find_cell(library, cell, path), slew, load, path, library.first("lu_table_template"))
+        rise, fall = edge_delays(find_cell(library, cell, path), slew, load, path, delay_template(library, path))
         rows.append([corner, f"{load * 1000:.2f}", f"{rise * 1000:.0f}", f"{fall * 1000:.0f}",
                      f"{(rise - fall) * 1000:+.0f}"])
     title = "Into a latch enable"
@@ -496,22 +511,35 @@ def enable_load(cell, libraries):
         table(["Corner", "Load (fF)", "Rise delay (ps)", "Fall delay (ps)", "Rise less fall (ps)"], rows) + [""]
 
 
-def constraints(cell_group, path):
+def picoseconds(value):
+    text = f"{value * 1000:.1f}"
+    return "0.0" if text == "-0.0" else text
+
+
+def constraints(cell_group, path, library):
     """Setup, hold and pulse width of a latch, and the Liberty form of its storage."""
-    rows = []
+    checks, widths, scalar_rows = [], [], []
     for pin in cell_group.all("pin"):
         for timing in pin.all("timing"):
             kind = timing.get("timing_type")
-            if kind not in ("setup_falling", "hold_falling", "setup_rising", "hold_rising"):
+            if kind not in CHECKS:
                 continue
-            where = f"{path}: {cell_group.name}/{pin.name}"
-            figures = [f"{liberty.scalar(timing.first(f'{edge}_constraint'), where) * 1000:.1f}" for edge in ("rise", "fall")]
+            where = f"{path}: {cell_group.name}/{pin.name} {kind}"
+            tables = []
+            for edge in ("rise", "fall"):
+                group = timing.first(f"{edge}_constraint")
+                if group is None:
+                    raise DatasheetError(f"{where} has no {edge}_constraint")
+                tables.append((edge, constraint(group, library, f"{where} {edge}_constraint")))
             check, edge = kind.split("_")
-            rows.append([f"{check.capitalize()} of {pin.name}", f"{timing.get('related_pin')} {edge}"] + figures)
+            label = [f"{check.capitalize()} of {pin.name}", f"{timing.get('related_pin')} {edge}"]
+            checks.append((label, tables))
+            scalar_rows.append(label + [picoseconds(table.rows[0][0]) for _, table in tables])
         width = pin.get("min_pulse_width_high")
         if width is not None:
-            rows.append([f"Pulse width of {pin.name} high", "", f"{float(width) * 1000:.1f}", ""])
-    if not rows:
+            widths.append([f"Pulse width of {pin.name} high", picoseconds(float(width))])
+            scalar_rows.append([widths[-1][0], "", widths[-1][1], ""])
+    if not scalar_rows:
         return []
     if cell_group.first("latch") is not None:
         form = "a ``latch`` group"
@@ -522,9 +550,45 @@ def constraints(cell_group, path):
     else:
         raise DatasheetError(f"{path}: {cell_group.name} has constraints but neither a latch group nor a statetable")
     lines = [f"The Liberty cell describes the storage with {form}. Setup and hold are taken against the edge that "
-             "closes the latch, for a rising and a falling data edge. They and the pulse width, where one is listed, were "
-             "found by a bisection of six steps with 50 ps edges on data and enable.", ""]
-    return lines + table(["Constraint", "Against", "Data rise (ps)", "Data fall (ps)"], rows) + [""]
+             "closes the latch, for a rising and a falling data edge."]
+
+    scalars = {table.clock_slews is None for _, tables in checks for _, table in tables}
+    if len(scalars) > 1:
+        raise DatasheetError(f"{path}: {cell_group.name} has both scalar and table constraints")
+    if scalars != {False}:
+        lines[0] += (" They and the pulse width, where one is listed, were found by a bisection of six steps with "
+                     "50 ps edges on data and enable.")
+        header = ["Constraint", "Against", "Data rise (ps)", "Data fall (ps)"]
+        return lines + [""] + table(header, scalar_rows) + [""]
+
+    clock_slews = {tuple(table.clock_slews) for _, tables in checks for _, table in tables}
+    if len(clock_slews) != 1:
+        raise DatasheetError(f"{path}: the constraints of {cell_group.name} have different clock slews "
+                             f"{sorted(clock_slews)}")
+    (columns,) = clock_slews
+    rows = []
+    for label, tables in checks:
+        for edge, found in tables:
+            last = len(found.data_slews) - 1
+            for column in sorted({0, last // 2, last}):
+                rows.append(label + [edge, f"{found.data_slews[column]:g}"] +
+                            [picoseconds(row[column]) for row in found.rows])
+    sizes = {len(found.rows) * len(found.data_slews) for _, tables in checks for _, found in tables}
+    lines[0] += (" Setup and hold are tables over the slew of the closing enable or clock edge and the slew of the "
+                 "data edge. Each point is the least data lead (setup) or lag (hold) on a 1 ps grid at which the "
+                 "latch stores the wanted value both from a start in which the latch is closed and holds the old "
+                 "value and is then opened by its enable before the data edge, and from one with the enable open "
+                 "from the start. The Liberty file holds "
+                 f"{f'all {sizes.pop()} points' if len(sizes) == 1 else 'every point'} of each table.")
+    if widths:
+        lines[0] += " The pulse width was found by a bisection of six steps with 50 ps edges on data and enable."
+    lines += ["", "The table gives the points at the first, middle and last data slew in ps, with one column for "
+              "each slew of the closing edge.", ""]
+    lines += table(["Constraint", "Against", "Data edge", "Data slew (ns)"] + [f"{slew:g} ns" for slew in columns],
+                   rows) + [""]
+    if widths:
+        lines += table(["Constraint", "Least (ps)"], widths) + [""]
+    return lines
 
 
 def cell_leakage(library, cell, path):

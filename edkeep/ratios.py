@@ -9,6 +9,7 @@ from edkeep.char import liberty
 from edkeep.char.errors import CharError
 from edkeep.char.logic import parse, tokens
 from edkeep.char.netlist import lef_size
+from edkeep.verilog import constraint
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = "edk_biser"
@@ -99,7 +100,7 @@ class Reader:
     """Middle-point values of one cell's tables, every one checked against the same slew and load."""
 
     def __init__(self, library, path, name):
-        self.path, self.name = path, name
+        self.path, self.name, self.library = path, name, library
         self.templates = templates(library)
         self.cell = library.first("cell", name)
         if self.cell is None:
@@ -141,7 +142,7 @@ class Reader:
             return rows[len(slews) // 2][len(loads) // 2]
         return rows[0][len(slews) // 2]
 
-    def worst(self, groups, kinds, what, unit):
+    def worst(self, groups, kinds, what, unit, read=None):
         """The largest middle value of the tables kinds over the groups that apply to system mode."""
         found = []
         for group in groups:
@@ -149,7 +150,7 @@ class Reader:
                 table = group.first(kind)
                 if table is None:
                     raise RatioError(self.where(f"{what} has no {kind}"))
-                found.append((self.middle(table, what), group.get("when")))
+                found.append(((read or self.middle)(table, what), group.get("when")))
         if not found:
             raise RatioError(self.where(f"has no {what} that applies to system mode"))
         value = max(number for number, _ in found)
@@ -177,10 +178,17 @@ class Reader:
                   and group.get("timing_type") == "rising_edge" and applies(group.get("when"), CLOCK, True)]
         return self.worst(groups, ["cell_rise", "cell_fall"], f"{OUTPUT} rising_edge from {CLOCK}", "ns")
 
-    def setup(self):
+    def setup(self, slew):
+        """Setup of D with clock and data at the slew of the delays."""
         groups = [group for group in self.pin(DATA).all("timing") if str(group.get("related_pin")) == CLOCK
                   and group.get("timing_type") == "setup_rising" and applies(group.get("when"), CLOCK, True)]
-        return self.worst(groups, ["rise_constraint", "fall_constraint"], f"{DATA} setup_rising on {CLOCK}", "ns")
+
+        def read(table, what):
+            where = self.where(f"{what} {table.kind}")
+            return constraint(table, self.library, where).at(slew, slew, where)
+
+        return self.worst(groups, ["rise_constraint", "fall_constraint"], f"{DATA} setup_rising on {CLOCK}", "ns",
+                          read)
 
     def guard(self):
         """Fail on an output that moves at the clock fall or on a D edge, which the cycle does not compose."""
@@ -244,8 +252,8 @@ def figures(library, path, name, lef_folder):
     energy = ((parts["clk_rise_q_rise"] + parts["clk_rise_q_fall"]) / 2 + parts["clk_fall"]
               + (parts["d_rise"] + parts["d_fall"]) / 2 + parts["leakage"])
     clk_to_q = reader.clk_to_q()
-    d_to_q = reader.setup() + clk_to_q
     slew, load = reader.point()
+    d_to_q = reader.setup(slew) + clk_to_q
     width, height = lef_outline(lef_folder, name)
     found = Figures(name, width * height, leakage(reader), energy, clk_to_q, d_to_q, parts, slew, load, reader.notes)
     for key, _ in FIGURES:

@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import contextlib
 import dataclasses
 import math
 import os
@@ -31,6 +32,8 @@ OPEN_BEFORE_DATA_NS = 0.5
 OPEN_BEFORE_CLOSE_NS = 1.5
 SETTLE_NS = 3.0
 OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+# the sequence in use, and the enable open from the start as the sign-off arcs check starts
+STARTS = ("in_use", "open")
 MAX_STEP = "100p"
 
 
@@ -252,9 +255,10 @@ class Trial:
     step: float
 
 
-def trial(limit, value, factor, vdd):
+def trial(limit, value, factor, vdd, start="in_use"):
     """The in-use sequence: the latch writes and holds the old data, opens again, then the data edge and the
-    closing edge under test. value puts the data edge that far before (setup) or after (hold) the closing edge."""
+    closing edge under test. value puts the data edge that far before (setup) or after (hold) the closing edge.
+    Start "open" keeps the enable open from time 0 to the same closing edge."""
     arc = limit.arc
     sharp = SHARP_SLEW_NS * factor
     clock_ramp, data_ramp = limit.clock_slew * factor, limit.data_slew * factor
@@ -267,6 +271,8 @@ def trial(limit, value, factor, vdd):
     enable = [(0.0, opened), (FIRST_CLOSE_NS - sharp / 2, opened), (FIRST_CLOSE_NS + sharp / 2, shut),
               (reopened - sharp, shut), (reopened, opened), (closing - clock_ramp / 2, opened),
               (closing + clock_ramp / 2, shut)]
+    if start == "open":
+        enable = [enable[0]] + enable[5:]
 
     # data edge
     old, new = (0, 1) if limit.rising else (1, 0)
@@ -398,19 +404,28 @@ def deck(job, first):
 
 
 def run_job(job):
-    """Every point of one arc, both data edges, in one ngspice process."""
+    """Every point of one arc, both data edges, from both starts, each start in one ngspice process. A data edge
+    is stored only where it is stored from both starts."""
     count = 0
     try:
-        first = trial(job.limits[0], job.limits[0].value, job.factor, job.vdd)
-        with spice.Session(deck(job, first), job.folder, "setuphold") as session:
+        with contextlib.ExitStack() as stack:
+            sessions = {}
+            for start in STARTS:
+                first = trial(job.limits[0], job.limits[0].value, job.factor, job.vdd, start)
+                folder = Path(job.folder) if start == STARTS[0] else Path(job.folder) / start
+                sessions[start] = stack.enter_context(spice.Session(deck(job, first), folder, "setuphold"))
+
             def stores(limit):
                 def run(value):
                     nonlocal count
-                    what = f"trial {count}, {limit.kind} {limit.edge} at {value:.6g} ns"
-                    count += 1
-                    current = trial(limit, value, job.factor, job.vdd)
-                    found = session.step(commands(current), names(current), what)
-                    return judge(current, found, job.vdd, f"{session.log}, {what}")
+                    for start, session in sessions.items():
+                        what = f"trial {count}, {limit.kind} {limit.edge} at {value:.6g} ns, start {start}"
+                        count += 1
+                        current = trial(limit, value, job.factor, job.vdd, start)
+                        found = session.step(commands(current), names(current), what)
+                        if not judge(current, found, job.vdd, f"{session.log}, {what}"):
+                            return False
+                    return True
                 return run
 
             return [evaluate(limit, stores(limit)) for limit in job.limits]

@@ -15,6 +15,7 @@ from edkeep import modes
 from edkeep.char import liberty
 from edkeep.char.errors import CharError
 from edkeep.modes import Failure
+from edkeep.verilog import constraint
 
 CEILING_FC = 500.0
 STEPS = 10
@@ -347,21 +348,37 @@ def _clock_tables(pin, kind, edges, clocks, where):
     return tables
 
 
-def window(library, fixture, where):
-    """Setup of D and the clock to output delay at the middle point, both the larger of rise and fall."""
+def setups(library, fixture, slew, where):
+    """Setup of D against each clock and data edge, at the slew that the bench drives clock and data with."""
     cell = _cell(library, fixture.cell, where)
-    setups = _clock_tables(cell.first("pin", fixture.data), "setup_rising", ("rise_constraint", "fall_constraint"),
-                           fixture.clocks, where)
+    pin = cell.first("pin", fixture.data)
+    found = []
+    for timing in pin.all("timing") if pin else []:
+        related = str(timing.get("related_pin")).strip('"')
+        if timing.get("timing_type") != "setup_rising" or related not in fixture.clocks:
+            continue
+        for edge in ("rise_constraint", "fall_constraint"):
+            label = f"{where}: {fixture.cell}/{fixture.data} setup_rising {edge} against {related}"
+            try:
+                found.append(constraint(timing.first(edge), library, label).at(slew, slew, label))
+            except CharError as error:
+                raise Failure(str(error)) from None
+    if not found:
+        raise Failure(f"{where}: no setup of {fixture.data} against {', '.join(fixture.clocks)}")
+    return found
+
+
+def window(library, fixture, where):
+    """Setup of D at the bench's slew and the clock to output delay at the middle point, both the larger of rise
+    and fall."""
+    cell = _cell(library, fixture.cell, where)
+    setup = max(setups(library, fixture, drive(library, fixture, where).slew, where))
     delays = _clock_tables(cell.first("pin", fixture.output), "rising_edge", ("cell_rise", "cell_fall"),
                            fixture.clocks, where)
-    if not setups:
-        raise Failure(f"{where}: no setup of {fixture.data} against {', '.join(fixture.clocks)}")
     if not delays:
         raise Failure(f"{where}: no delay from {', '.join(fixture.clocks)} to {fixture.output}")
-    if any(len(rows) != 1 or len(rows[0]) != 1 for rows in setups):
-        raise Failure(f"{where}: a setup of {fixture.data} is not a scalar")
     middle = [rows[len(rows) // 2][len(rows[0]) // 2] for rows in delays]
-    return Window(max(rows[0][0] for rows in setups), max(middle))
+    return Window(setup, max(middle))
 
 
 # decks
@@ -863,46 +880,43 @@ def run_band(bench):
 class Band:
     corner: str
     earliest_ps: float | None
-    setup_ps: float
     missed: int
 
-    @property
-    def band_ps(self):
+    def width_ps(self, setup_ps):
+        """The earliest missed strike less the setup time, never below zero."""
         if self.earliest_ps is None:
             return 0.0
-        return max(0.0, self.earliest_ps - self.setup_ps)
+        return max(0.0, self.earliest_ps - setup_ps)
 
-    @property
-    def fraction(self):
-        return self.band_ps / (PERIOD_NS * 1000)
+    def fraction(self, setup_ps):
+        return self.width_ps(setup_ps) / (PERIOD_NS * 1000)
 
     @property
     def open_ended(self):
         return self.earliest_ps is not None and self.earliest_ps >= -BAND_OFFSETS[0] * 1000 - 1e-6
 
 
-def band(rows, corner, window):
-    """The earliest strike before the capturing edge that left Q on the old value, less the setup time."""
-    if window is None:
-        raise Failure(f"no capture window at {corner}, so the band has no setup time to start from")
+def band(rows, corner):
+    """The earliest strike before the capturing edge that left Q on the old value, and the count of such strikes."""
     missed = [row for row in rows if row.corner == corner and row.case.edge == "rise"
               and row.case.data == "toggled" and row.case.offset <= 0 and not row.top.right]
     earliest = max((-row.case.offset * 1000 for row in missed), default=None)
-    return Band(corner, earliest, window.setup * 1000, len(missed))
+    return Band(corner, earliest, len(missed))
 
 
-BAND_FIELDS = ["corner", "earliest_ps", "setup_ps", "band_ps", "period_fraction", "missed"]
+BAND_FIELDS = ["corner", "earliest_ps", "missed"]
+BAND_TIMES_PS = {round(-offset * 1000) for offset in BAND_OFFSETS if offset <= 0}
 
 
 def write_band(path, bands, command):
-    lines = [f"# missed-update band of each corner, written by {command}",
-             f"# earliest strike before the capturing edge that missed the update, less the setup time, and its "
-             f"share of a {PERIOD_NS:g} ns clock period",
+    lines = [f"# earliest strike before the capturing edge that missed the update, and the count of missed "
+             f"updates, at each corner, as written by {command}",
+             f"# the band is the earliest strike less the setup time of D, which is read from the Liberty of the "
+             f"corner where the band is used",
              ",".join(BAND_FIELDS)]
     for item in bands:
         earliest = "none" if item.earliest_ps is None else f"{item.earliest_ps:.0f}"
-        lines.append(f"{item.corner},{earliest},{item.setup_ps:.1f},{item.band_ps:.1f},{item.fraction:.5f},"
-                     f"{item.missed}")
+        lines.append(f"{item.corner},{earliest},{item.missed}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -920,20 +934,18 @@ def read_band(path):
             continue
         if len(fields) != len(BAND_FIELDS):
             raise Failure(f"{path}:{number}: {len(fields)} fields, {len(BAND_FIELDS)} expected")
-        corner, earliest, setup, width, fraction, missed = fields
+        corner, earliest, missed = fields
         if corner not in modes.CORNERS or corner in found:
             raise Failure(f"{path}:{number}: unknown or repeated corner '{corner}'")
         try:
-            item = Band(corner, None if earliest == "none" else float(earliest), float(setup), int(missed))
-            written = (float(width), float(fraction))
+            item = Band(corner, None if earliest == "none" else float(earliest), int(missed))
         except ValueError:
             raise Failure(f"{path}:{number}: unparsed line") from None
-        if not all(math.isfinite(value) for value in (item.setup_ps, *written)) or item.setup_ps < 0:
-            raise Failure(f"{path}:{number}: unparsed line")
-        # both were written rounded, the band to 0.1 ps and its share to 1e-5
-        if abs(written[0] - item.band_ps) > 0.1 or abs(written[1] - written[0] / (PERIOD_NS * 1000)) > 1e-5:
-            raise Failure(f"{path}:{number}: the band and its share do not follow from the earliest strike and "
-                          f"the setup time")
+        if item.earliest_ps is not None and item.earliest_ps not in BAND_TIMES_PS:
+            raise Failure(f"{path}:{number}: {earliest} ps is no strike time of the band set")
+        if item.missed < 0 or (item.missed == 0) != (item.earliest_ps is None):
+            raise Failure(f"{path}:{number}: {missed} missed updates do not go with the earliest strike "
+                          f"{earliest}")
         found[corner] = item
     if not found:
         raise Failure(f"{path}: no band")
@@ -946,17 +958,20 @@ def report_band(rows, fixture, corner, window):
     for row in rows:
         if not row.top.right:
             print(f"missed  {row.corner}  {row.node.name} {row.case.label()} at the {CEILING_FC:g} fC ceiling")
-    found = band(rows, corner, window)
+    if window is None:
+        raise Failure(f"no capture window at {corner}, so the band has no setup time to start from")
+    found = band(rows, corner)
+    setup_ps = window.setup * 1000
     if found.earliest_ps is None:
         print(f"band: no strike missed the update at {corner}")
     else:
         print(f"band: earliest missed update {found.earliest_ps:.0f} ps before the rising edge, setup "
-              f"{found.setup_ps:.1f} ps")
+              f"{setup_ps:.1f} ps")
     if found.open_ended:
         print(f"band: a strike at the first offset ({BAND_OFFSETS[0]:g} ns) missed the update, so the band may "
               f"reach further")
-    print(f"band_ps = {found.band_ps:.1f}")
-    print(f"band_period_share = {found.fraction:.5f}")
+    print(f"band_ps = {found.width_ps(setup_ps):.1f}")
+    print(f"band_period_share = {found.fraction(setup_ps):.5f}")
     return found
 
 

@@ -1,7 +1,9 @@
 import argparse
+import math
 import re
 import shlex
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from edkeep.char import liberty
@@ -9,6 +11,7 @@ from edkeep.char.errors import CharError
 
 SLEW_ENTRY = 2
 LOAD_ENTRY = 1
+CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
 
 
 def largest(values):
@@ -72,6 +75,93 @@ def find_cell(library, cell_name, where):
     return cell
 
 
+@dataclass
+class Constraint:
+    """A rise_constraint or fall_constraint in ns, rows over the clock or enable slew and columns over the data
+    slew, or a scalar of one row and no index."""
+    rows: list
+    clock_slews: list | None = None
+    data_slews: list | None = None
+
+    @property
+    def middle(self):
+        """The value at the middle data slew on both axes (0.3 ns in the library), where the delays are read too."""
+        if self.clock_slews is None:
+            return self.rows[0][0]
+        slew = self.data_slews[len(self.data_slews) // 2]
+        return self.at(slew, slew, "the middle slew")
+
+    @property
+    def low(self):
+        return min(map(min, self.rows))
+
+    @property
+    def high(self):
+        return max(map(max, self.rows))
+
+    def at(self, clock_slew, data_slew, where):
+        """Bilinear value at one clock and one data slew, inside the index."""
+        if self.clock_slews is None:
+            return self.rows[0][0]
+        i, u = bracket(self.clock_slews, clock_slew, f"{where}: clock slew")
+        j, v = bracket(self.data_slews, data_slew, f"{where}: data slew")
+        rows = self.rows
+        return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+                + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def bracket(points, value, where):
+    """The entry at or below value and the share of the step to the next one."""
+    if len(points) == 1 and value == points[0]:
+        return 0, 0.0
+    for k in range(len(points) - 1):
+        if points[k] <= value <= points[k + 1]:
+            return k, (value - points[k]) / (points[k + 1] - points[k])
+    raise CharError(f"{where} {value:g} ns lies outside the index {points[0]:g} to {points[-1]:g} ns")
+
+
+def index(group, key, where):
+    entry = group.get(key)
+    if entry is None or len(entry) != 1:
+        raise CharError(f"{where}: {group.kind} ({group.name}) has no {key}")
+    try:
+        points = [float(word) for word in str(entry[0]).split(",")]
+    except ValueError:
+        raise CharError(f"{where}: {key} of {group.kind} ({group.name}) is not a list of numbers") from None
+    if not all(math.isfinite(point) and point > 0 for point in points) or points != sorted(set(points)):
+        raise CharError(f"{where}: {key} of {group.kind} ({group.name}) is not a rising list of slews")
+    return points
+
+
+def constraint(group, library, where):
+    """A setup or hold table, checked against its template, or a scalar."""
+    if group is None:
+        raise CharError(f"{where}: no constraint table")
+    try:
+        rows = liberty.values(group)
+    except CharError as error:
+        raise CharError(f"{where}: {error}") from None
+    if not rows or not all(rows) or not all(math.isfinite(value) for row in rows for value in row):
+        raise CharError(f"{where}: {group.kind} has no values or a value that is not finite")
+    if group.name == "scalar" and group.get("index_1") is None:
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise CharError(f"{where}: {group.kind} (scalar) is not one value")
+        return Constraint(rows)
+    template = library.first("lu_table_template", group.name)
+    if template is None:
+        raise CharError(f"{where}: {group.kind} has no lu_table_template {group.name}")
+    variables = (template.get("variable_1"), template.get("variable_2"))
+    if tuple(str(variable) for variable in variables) != CONSTRAINT_AXES:
+        raise CharError(f"{where}: template {group.name} is indexed by {variables[0]} and {variables[1]}, not "
+                        f"{CONSTRAINT_AXES[0]} and {CONSTRAINT_AXES[1]}")
+    clock_slews, data_slews = (index(group if group.get(key) is not None else template, key, where)
+                               for key in ("index_1", "index_2"))
+    if len(rows) != len(clock_slews) or any(len(row) != len(data_slews) for row in rows):
+        raise CharError(f"{where}: {group.kind} has rows of {', '.join(str(len(row)) for row in rows)} values, "
+                        f"where {group.name} needs {len(clock_slews)} rows of {len(data_slews)}")
+    return Constraint(rows, clock_slews, data_slews)
+
+
 def checks(library, cell_name, where):
     """Clock edges of the delay paths, and the setup, hold and pulse width checks of a latch, in ns."""
     cell = find_cell(library, cell_name, where)
@@ -87,12 +177,14 @@ def checks(library, cell_name, where):
             if kind == "rising_edge":
                 edges.add((related, pin.name))
             elif kind in ("setup_falling", "hold_falling", "setup_rising", "hold_rising"):
-                values = [liberty.scalar(timing.first(f"{edge}_constraint"), f"{where}: {cell_name}/{pin.name}")
+                tables = [constraint(timing.first(f"{edge}_constraint"), library,
+                                     f"{where}: {cell_name}/{pin.name} {kind} {edge}_constraint")
                           for edge in ("rise", "fall") if timing.first(f"{edge}_constraint") is not None]
-                if not values:
+                if not tables:
                     raise CharError(f"{where}: {cell_name}/{pin.name} has a {kind} check with no constraint")
                 check, edge = kind.split("_")
-                pairs[check, related] = (largest(values), min(values), max(values))
+                pairs[check, related] = (largest([table.middle for table in tables]),
+                                         min(table.low for table in tables), max(table.high for table in tables))
                 closing.setdefault(related, set()).add("posedge" if edge == "rising" else "negedge")
             elif kind not in (None, "combinational"):
                 raise CharError(f"{where}: {cell_name}/{pin.name} has a timing type {kind} that the model cannot carry")

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import tomllib
 
@@ -149,7 +150,8 @@ def test_partner_clock_takes_its_tables_from_the_same_runs():
     found = block.slowest([("search", None, Job(arc))], [{"delay": [[1e-10]], "operating_point": point}])
     assert [(item.pin, nodes) for item, nodes in found] == [("CLK_SYS", point)]
 
-    tasks = block.tables(BISER, None, None, None, "unused", found) + block.side_jobs(BISER, None, None, None, "unused")
+    tasks = block.tables(BISER, None, None, None, "unused", found) + block.side_jobs(BISER, None, None, None, "unused",
+                                                                                      (0.05e-9, 2e-9), (0.05e-9, 2e-9))
     assert tasks[0][2].nodesets == point
     assert not any(job.edge.pin == "CLK_SCAN" for kind, _, job in tasks if kind == "charge")
     results = []
@@ -163,8 +165,9 @@ def test_partner_clock_takes_its_tables_from_the_same_runs():
         elif kind == "leakage":
             results.append([("", 1e-12)])
         else:
-            results.append(1e-10)
+            results.append((1e-10, 2e-10))
     result = characterise.collect(BISER, 500.0, tasks, results)
+    assert result.constraints[("setup", ("D", "CLK_SYS"))][True] == [[1e-10, 2e-10]] * 2
     pins = {timing.pin: timing for timing in result.timing}
     assert pins["CLK_SCAN"].tables == pins["CLK_SYS"].tables and pins["CLK_SCAN"].when == pins["CLK_SYS"].when
     assert result.capacitance["CLK_SYS"][arc.rising] == 20e-15
@@ -206,13 +209,13 @@ def judged(monkeypatch, job, finals, lowest=None, highest=None):
     for index, final in enumerate(finals):
         printed |= {f"final{index}": final, f"lowest{index}": final if lowest is None else lowest,
                     f"highest{index}": final if highest is None else highest}
-    return latch.judge(job, block.check_trial(job, 0.1e-9), printed, "trial 0")
+    return latch.judge(job, block.check_trial(job, 0, 0.1e-9), printed, "trial 0")
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_check_trial_final_level_either_side_of_each_band_edge(tmp_path, monkeypatch, kind):
     job = check_job(tmp_path, kind)
-    wanted = block.check_trial(job, 0.1e-9).wanted
+    wanted = block.check_trial(job, 0, 0.1e-9).wanted
     assert len(wanted) == 2
     for net in range(2):
         kept, other = VDD * wanted[net], VDD * (1 - wanted[net])
@@ -230,7 +233,7 @@ def test_check_trial_final_level_either_side_of_each_band_edge(tmp_path, monkeyp
 @pytest.mark.parametrize("data", [0, 1])
 def test_check_trial_hold_glitch_either_side_of_half_swing(tmp_path, monkeypatch, data):
     job = check_job(tmp_path, "hold", data)
-    wanted = block.check_trial(job, 0.1e-9).wanted
+    wanted = block.check_trial(job, 0, 0.1e-9).wanted
     finals = [VDD * level for level in wanted]
     assert wanted == [data] * 2
     if wanted[0]:
@@ -240,14 +243,34 @@ def test_check_trial_hold_glitch_either_side_of_half_swing(tmp_path, monkeypatch
         assert judged(monkeypatch, job, finals, lowest=0.0, highest=VDD / 2 - SMALL)
         assert not judged(monkeypatch, job, finals, lowest=0.0, highest=VDD / 2 + SMALL)
     setup = check_job(tmp_path, "setup", data)
-    wanted = block.check_trial(setup, 0.1e-9).wanted
+    wanted = block.check_trial(setup, 0, 0.1e-9).wanted
     finals = [VDD * level for level in wanted]
     assert judged(monkeypatch, setup, finals, lowest=0.0, highest=VDD)
 
 
-# one process per search
+# the in-use start
 
-def test_one_process_check_gives_the_bracket_of_separate_runs(tmp_path, biser_netlist, monkeypatch):
+@pytest.mark.parametrize("index", [0, 1])
+def test_check_starts_from_a_closed_slice_that_holds_the_old_value(tmp_path, index):
+    job = check_job(tmp_path, "setup", 1)
+    job = dataclasses.replace(job, check=block.BiserPlan(BISER).checks()[index])
+    trial = block.check_trial(job, 0, 0.1e-9)
+    moving = dict(trial.moving)
+    clocks = BISER.moves(job.check.clock)
+    assert set(moving) == {*clocks, job.check.data}
+    shut = VDD if job.check.closing_rising else 0.0
+    for clock in clocks:
+        assert moving[clock][0][1] == shut and moving[clock][-1][1] == shut and moving[clock][2][1] == VDD - shut
+    assert moving[job.check.data][0][1] == 0.0
+    # the closed loop of every latch that the edge closes holds the old data level
+    held = dict(line.removeprefix(".ic v(").split(")=") for line in trial.fixed if line.startswith(".ic"))
+    for net, inverts in job.check.nets:
+        assert float(held[f"xdut.{net}"]) == (VDD if inverts else 0.0)
+
+
+# one process per row
+
+def test_one_process_check_gives_the_point_of_separate_runs(tmp_path, biser_netlist, monkeypatch):
     from concurrent.futures import ThreadPoolExecutor
 
     from edkeep.char import netlist, spice
@@ -255,26 +278,28 @@ def test_one_process_check_gives_the_bracket_of_separate_runs(tmp_path, biser_ne
 
     extracted = netlist.read_netlist(biser_netlist, "edk_biser")
     check = block.BiserPlan(BISER).checks()[1]
-    job = block.CheckJob(BISER, extracted, Corner("tt", "tt", VDD, 25), "hold", check, 1, str(tmp_path / "session"))
+    job = block.CheckJob(BISER, extracted, Corner("tt", "tt", VDD, 25), "hold", check, 1, str(tmp_path / "session"),
+                         seeds=(-0.25e-9,))
     verdicts, judge = [], latch.judge
     monkeypatch.setattr(latch, "judge", lambda *given: verdicts.append(judge(*given)) or verdicts[-1])
     tried = []
-    found = latch.bisection(job, lambda job, value: tried.append(value) or block.check_trial(job, value))
+    (found,) = latch.search_row(job, lambda job, index, value: tried.append(value) or block.check_trial(job, index,
+                                                                                                         value))
     monkeypatch.undo()
     tried = tried[1:]
 
     # the same trials as runs of their own, side by side
     def separate(item):
         index, value = item
-        trial = block.check_trial(job, value)
-        ran = spice.run(latch.deck(job, trial, trial.analysis), tmp_path / f"{index:02d}", "trial")
+        trial = block.check_trial(job, 0, value)
+        ran = spice.run(latch.deck(job, trial, trial.analysis, latch.TABLE_OPTIONS), tmp_path / f"{index:02d}",
+                        "trial")
         return latch.judge(job, trial, ran, "separate run")
 
     with ThreadPoolExecutor(max_workers=4) as pool:
         alone = list(pool.map(separate, enumerate(tried)))
-    assert len(tried) == 2 + latch.STEPS
     assert alone == verdicts
-    assert found == latch.bisect(dict(zip(tried, alone)).__getitem__, *job.bracket())
+    assert found == latch.lattice_search(dict(zip(tried, alone)).__getitem__, -0.25e-9)
 
 
 # edk_mbiser

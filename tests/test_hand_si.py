@@ -7,6 +7,7 @@ import pytest
 from edkeep import modes
 from edkeep.char import liberty
 from edkeep.char.netlist import read_netlist
+from edkeep.verilog import constraint as read_constraint
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib/edkeep_tt_3p30V_25C.lib"
@@ -21,33 +22,39 @@ SLICES = {
                     "CLK_SCAN", "VDD", "VSS")),
 }
 
-# At tt the setup figures lie 2 to 19 ps before the time at which the scan output flips, but the hold of the
-# scan input rising lies 41 to 44 ps after it, because the characteriser also rejects a dip of xla_m past half
-# swing that the output never shows. Four bisection steps (62.5 ps) cover that and one more step, and stay far
-# below the 263 ps (edk_biser) and 638 ps (edk_mbiser) that a sign swap of this hold moves it.
-MARGIN = 4 * 15.625e-12
+# At tt the setup figures lie 5 to 37 ps before the time at which the scan output flips, because these decks load
+# the old bit by a fresh write where the characteriser starts from a closed latch that holds it, and the hold of the
+# scan input rising lies 40 ps after it, because the characteriser also rejects a dip of xla_m past half swing that
+# the output never shows. A margin of 62.5 ps covers both, and stays far below the 264 ps (edk_biser) and 646 ps
+# (edk_mbiser) that a sign swap of this hold moves it.
+MARGIN = 62.5e-12
 
 
-def constraint(pin, kind, edge):
+def deck_slew(deck):
+    """Slew in ns of the one ramp with which the deck drives SCA, SCB and the scan input."""
+    match = re.search(r"^\.param ramp=\{([0-9.]+)p/0\.6\}$", deck.read_text(), re.M)
+    assert match, f"{deck}: no .param ramp={{Sp/0.6}} line"
+    return float(match[1]) * 1e-3
+
+
+def constraint(library, pin, kind, edge, slew):
     for timing in pin.all("timing"):
         if timing.get("timing_type") == kind and str(timing.get("related_pin")).strip('"') == "SCA":
-            group = timing.first(edge)
-            assert group is not None, f"{LIBERTY}: {kind} of {pin.name} against SCA has no {edge}"
-            rows = liberty.values(group)
-            assert len(rows) == 1 and len(rows[0]) == 1, f"{LIBERTY}: {kind} {edge} of {pin.name} is not a scalar"
-            return rows[0][0] * 1e-9
+            where = f"{LIBERTY}: {kind} {edge} of {pin.name}"
+            return read_constraint(timing.first(edge), library, where).at(slew, slew, where) * 1e-9
     raise AssertionError(f"{LIBERTY}: {pin.name} has no {kind} against SCA")
 
 
-def figures(path, name, scan_in):
-    """Setup of the scan input falling and its hold rising against the SCA fall, in s."""
+def figures(path, name, scan_in, slew):
+    """Setup of the scan input falling and its hold rising against the SCA fall, in s, at one slew of both."""
     library = liberty.read(path)
     assert str(library.get("time_unit")).strip('"') == "1ns", f"{path}: the time unit is not 1ns"
     cell = library.first("cell", name)
     assert cell is not None, f"{path}: no cell {name}"
     pin = cell.first("pin", scan_in)
     assert pin is not None, f"{path}: {name} has no pin {scan_in}"
-    return constraint(pin, "setup_falling", "fall_constraint"), constraint(pin, "hold_falling", "rise_constraint")
+    return (constraint(library, pin, "setup_falling", "fall_constraint", slew),
+            constraint(library, pin, "hold_falling", "rise_constraint", slew))
 
 
 def trials(setup, hold):
@@ -94,5 +101,5 @@ def test_scan_input_against_sca_fall_matches_the_liberty(netlists, tmp_path, cel
     deck, scan_in, ports = SLICES[cell]
     # the deck connects the slice by position
     assert read_netlist(netlists[cell], cell).ports == ports
-    offset, rising, expected = trials(*figures(LIBERTY, cell, scan_in))[name]
+    offset, rising, expected = trials(*figures(LIBERTY, cell, scan_in, deck_slew(deck)))[name]
     assert shift(deck, tmp_path, netlists[cell], offset, rising) == expected

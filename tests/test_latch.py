@@ -59,8 +59,128 @@ def test_failed_run_names_the_search(monkeypatch, tmp_path):
     monkeypatch.setattr(spice.Session, "step", broken)
     schematic = netlist.read_netlist(ROOT / "cells" / "edk_dlat_1" / "edk_dlat_1.cdl", "edk_dlat_1")
     job = latch.ConstraintJob(CELLS["edk_dlat_1"], schematic, TT, "setup", ("D", "G"), 1, str(tmp_path))
-    with pytest.raises(CharError, match="edk_dlat_1 setup of D rise against G, corner tt: bisection.log, trial 0 at"):
+    with pytest.raises(CharError, match="edk_dlat_1 setup of D rise against G at an enable slew of 0.05 ns, corner tt: "
+                                        "bisection.log, trial 0, data slew 0.05 ns, at"):
         latch.run_constraint(job)
+
+
+# lattice search
+
+@pytest.mark.parametrize("flip", [137.2e-12, -0.61e-9, 1.3331e-9, 0.5e-12])
+@pytest.mark.parametrize("seed", [0.0, 137e-12, -1.9e-9, 1.9e-9, 2.5e-9])
+def test_lattice_search_finds_the_first_passing_point_from_any_seed(flip, seed):
+    found = latch.lattice_search(lambda value: value >= flip, seed)
+    assert found >= flip and found - latch.LATTICE < flip
+    assert found == pytest.approx(round(found / latch.LATTICE) * latch.LATTICE, abs=1e-18)
+
+
+@pytest.mark.parametrize("seed", [41e-12, 40.4e-12])
+def test_exact_seed_costs_two_trials(seed):
+    tried = []
+    found = latch.lattice_search(lambda value: tried.append(value) or value >= 40.5e-12, seed)
+    assert found == pytest.approx(41e-12)
+    assert len(tried) == 2
+
+
+@pytest.mark.parametrize("error", [-300, -7, 7, 300])
+def test_seed_off_either_side_walks_and_halves(error):
+    tried = []
+    flip = 100.5e-12
+    found = latch.lattice_search(lambda value: tried.append(value) or value >= flip, flip + error * 1e-12)
+    assert found == pytest.approx(101e-12)
+    assert len(tried) == len(set(tried)) <= 2 * (abs(error).bit_length() + 1) + 1
+
+
+@pytest.mark.parametrize("flip, message", [(-2.5e-9, "passes at the lower limit"), (2.5e-9, "fails at the upper limit")])
+def test_flip_point_outside_the_limits_fails(flip, message):
+    with pytest.raises(CharError, match=message):
+        latch.lattice_search(lambda value: value >= flip, 0.0)
+
+
+def test_failed_run_inside_the_lattice_search_fails_it():
+    def passes(value):
+        if value > 10e-12:
+            raise CharError("ngspice exited with 1")
+        return value > 20e-12
+
+    with pytest.raises(CharError, match="ngspice exited"):
+        latch.lattice_search(passes, 0.0)
+
+
+def test_row_seed_lies_on_the_line_through_the_last_two_results():
+    assert latch.extrapolated((0.05, 0.12, 0.3), [10.0, 17.0]) == pytest.approx(35.0)
+    assert latch.extrapolated((0.05, 0.12, 0.3), [17.0, 10.0]) == pytest.approx(-8.0)
+    assert latch.extrapolated((0.05, 0.12), [4.0]) == 4.0
+    assert latch.extrapolated((0.05,), []) == 0.0
+
+
+# seeds from a Liberty file
+
+def test_seeds_read_a_known_table_at_each_point_and_a_scalar_at_the_first():
+    from edkeep.verilog import Constraint
+
+    clocks, datas = [0.05, 0.3, 2.0], [0.05, 2.0]
+    seeds = {("tt", "edk_dlat_1", "D", "G", "setup", 1): Constraint([[0.1, 0.3], [0.2, 0.5], [0.4, 0.9]], clocks,
+                                                                    datas),
+             ("tt", "edk_dlat_1", "D", "G", "setup", 0): Constraint([[0.07]])}
+    cell = CELLS["edk_dlat_1"]
+    found = latch.seed_row(seeds, TT, cell, ("D", "G"), "setup", 1, 0.3e-9, (0.05e-9, 1.025e-9, 2e-9))
+    assert found == pytest.approx((0.2e-9, 0.35e-9, 0.5e-9))
+    # between two rows and two columns
+    (middle,) = latch.seed_row(seeds, TT, cell, ("D", "G"), "setup", 1, 1.15e-9, (1.025e-9,))
+    assert middle == pytest.approx(((0.2 + 0.5) / 2 + (0.4 + 0.9) / 2) / 2 * 1e-9)
+    assert latch.seed_row(seeds, TT, cell, ("D", "G"), "setup", 0, 0.3e-9, (0.05e-9, 2e-9)) == (
+        pytest.approx(0.07e-9), None)
+    assert latch.seed_row(seeds, TT, cell, ("D", "G"), "hold", 1, 0.3e-9, (0.05e-9,)) == ()
+    assert latch.seed_row(None, TT, cell, ("D", "G"), "setup", 1, 0.3e-9, (0.05e-9,)) == ()
+
+
+def seed_library(label, rise="0.1, 0.2", fall="-0.3"):
+    return f"""library (edkeep) {{
+  default_operating_conditions : {label};
+  lu_table_template (t) {{
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.05, 2");
+    index_2 ("0.05, 2");
+  }}
+  cell (edk_dlat_1) {{
+    pin (D) {{
+      timing () {{
+        related_pin : "G";
+        timing_type : setup_falling;
+        rise_constraint (t) {{ values ("{rise}", "0.3, 0.4"); }}
+        fall_constraint (scalar) {{ values ("{fall}"); }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def test_seeds_are_read_for_the_corner_of_the_file(tmp_path):
+    path = tmp_path / "seed.lib"
+    path.write_text(seed_library("tt_3p30V_25C"))
+    seeds = characterise.read_seeds([path], [TT])
+    table = seeds[("tt", "edk_dlat_1", "D", "G", "setup", 1)]
+    assert table.rows == [[0.1, 0.2], [0.3, 0.4]] and table.clock_slews == [0.05, 2.0]
+    assert seeds[("tt", "edk_dlat_1", "D", "G", "setup", 0)].rows == [[-0.3]]
+
+
+@pytest.mark.parametrize("text, message", [(seed_library("ss_3p00V_125C"), "none of the corners"),
+                                           (seed_library("tt_3p30V_25C", rise="0.1, fast"), "no number"),
+                                           (seed_library("tt_3p30V_25C", rise="0.1"), "rows of"),
+                                           ("library (edkeep) {", "ends early")])
+def test_seed_file_of_another_corner_or_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "seed.lib"
+    path.write_text(text)
+    with pytest.raises(CharError, match=message):
+        characterise.read_seeds([path], [TT])
+
+
+def test_missing_seed_file_fails(tmp_path):
+    with pytest.raises(CharError, match="not found"):
+        characterise.read_seeds([tmp_path / "none.lib"], [TT])
 
 
 # stimulus
@@ -116,6 +236,11 @@ def test_held_state_pins_the_storage_node():
 
 # liberty
 
+def table(corner):
+    """A 7 by 5 constraint table that grows by 1 ps a clock slew step and 10 ps a data slew step."""
+    return [[corner + row * 1e-12 + column * 10e-12 for column in range(5)] for row in range(7)]
+
+
 def latch_result(name):
     cell = CELLS[name]
     tables = {"delay": [[0.3e-9]], "slew": [[0.1e-9]], "energy": [[1e-14]]}
@@ -124,8 +249,8 @@ def latch_result(name):
     leakage = [(when, 1e-12) for when, _, _ in cell.leakage_states()]
     constraints = {}
     for pair in cell.pairs:
-        constraints[("setup", pair)] = {True: 0.2e-9, False: 0.125e-9}
-        constraints[("hold", pair)] = {True: -0.1e-9, False: -0.175e-9}
+        constraints[("setup", pair)] = {True: table(0.2e-9), False: table(0.125e-9)}
+        constraints[("hold", pair)] = {True: table(-0.1e-9), False: table(-0.175e-9)}
         constraints[("pulse", pair)] = {True: 0.1e-9, False: 0.175e-9}
     return characterise.CellResult(cell, 20.0, timing, capacitance, leakage, constraints)
 
@@ -145,10 +270,23 @@ def test_one_port_latch_is_a_latch_group():
     assert gate.get("clock") == "true"
     assert float(gate.get("min_pulse_width_high")) == pytest.approx(0.175)
     checks = {timing.get("timing_type"): timing for timing in cell.first("pin", "D").all("timing")}
-    assert liberty.values(checks["setup_falling"].first("rise_constraint")) == [[0.2]]
-    assert liberty.values(checks["hold_falling"].first("fall_constraint")) == [[-0.175]]
+    setup = checks["setup_falling"].first("rise_constraint")
+    assert setup.name == "constraint_template_7x5"
+    assert sum(liberty.values(setup), []) == pytest.approx([value * 1e9 for row in table(0.2e-9) for value in row])
+    assert liberty.values(checks["hold_falling"].first("fall_constraint"))[6][0] == pytest.approx(-0.169)
     kinds = {timing.get("related_pin"): timing.get("timing_type") for timing in cell.first("pin", "QN").all("timing")}
     assert kinds == {"D": "combinational", "G": "rising_edge"}
+
+
+def test_constraint_template_indexes_the_clock_then_the_data_slew():
+    text = liberty.dump(characterise.library("edkeep_tt_3p30V_25C", TT, [latch_result("edk_dlat_1")],
+                                             characterise.GRID))
+    template = liberty.parse(text).first("lu_table_template", "constraint_template_7x5")
+    assert template.get("variable_1") == "related_pin_transition"
+    assert template.get("variable_2") == "constrained_pin_transition"
+    clocks = ", ".join(f"{slew * 1e9:g}" for slew in characterise.CONSTRAINT_CLOCK_SLEWS)
+    slews = ", ".join(f"{slew * 1e9:g}" for slew in characterise.GRID.slews)
+    assert template.get("index_1") == (clocks,) and template.get("index_2") == (slews,)
 
 
 def test_two_port_latch_is_a_statetable():
@@ -214,14 +352,14 @@ def trial_job(tmp_path, kind):
 
 
 def judged(monkeypatch, job, final, lowest=0.0, highest=VDD):
-    trial = latch.constraint_trial(job, 0.1e-9)
+    trial = latch.table_trial(job, 0, 0.1e-9)
     return latch.judge(job, trial, {"final0": final, "lowest0": lowest, "highest0": highest}, "trial 0")
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_trial_final_level_either_side_of_each_band_edge(tmp_path, monkeypatch, kind):
     job = trial_job(tmp_path, kind)
-    (wanted,) = latch.constraint_trial(job, 0.1e-9).wanted
+    (wanted,) = latch.table_trial(job, 0, 0.1e-9).wanted
     kept, other = VDD * wanted, VDD * (1 - wanted)
     quiet = {"lowest": VDD, "highest": 0.0} if wanted else {"lowest": 0.0, "highest": 0.0}
     toward = 1 if wanted == 0 else -1
@@ -237,8 +375,9 @@ def test_trial_final_level_either_side_of_each_band_edge(tmp_path, monkeypatch, 
 
 @pytest.mark.parametrize("wanted", [0, 1])
 def test_hold_glitch_either_side_of_half_swing(tmp_path, monkeypatch, wanted):
-    job = trial_job(tmp_path, "hold")
-    monkeypatch.setattr(latch.Latch, "stored", lambda self, data: wanted)
+    # the data level whose old value leaves the output at the wanted level
+    job = dataclasses.replace(trial_job(tmp_path, "hold"), level=wanted)
+    assert latch.table_trial(job, 0, 0.1e-9).wanted == [wanted]
     final = VDD * wanted
     if wanted:
         assert judged(monkeypatch, job, final, lowest=VDD / 2 + SMALL, highest=VDD)
@@ -247,8 +386,8 @@ def test_hold_glitch_either_side_of_half_swing(tmp_path, monkeypatch, wanted):
         assert judged(monkeypatch, job, final, lowest=0.0, highest=VDD / 2 - SMALL)
         assert not judged(monkeypatch, job, final, lowest=0.0, highest=VDD / 2 + SMALL)
     # a setup trial ignores the glitch
-    setup = trial_job(tmp_path, "setup")
-    monkeypatch.setattr(latch.Latch, "stored", lambda self, data: wanted)
+    setup = dataclasses.replace(trial_job(tmp_path, "setup"), level=1 - wanted)
+    assert latch.table_trial(setup, 0, 0.1e-9).wanted == [wanted]
     assert judged(monkeypatch, setup, final, lowest=VDD / 2 - SMALL if wanted else 0.0,
                   highest=VDD / 2 + SMALL if not wanted else VDD)
 
@@ -273,48 +412,132 @@ def test_input_capacitance_takes_the_larger_edge(rise, fall):
     assert float(pin.get("fall_capacitance")) == pytest.approx(fall * 1e12)
 
 
-# one process per search
+# the in-use start
 
-def separate_runs(job, parts, folder):
-    """The same bisection with every trial a batch run of its own."""
+@pytest.mark.parametrize("kind, value", [("setup", latch.LEAD_LIMIT), ("setup", -latch.LEAD_LIMIT),
+                                         ("hold", -latch.LEAD_LIMIT), ("hold", latch.LEAD_LIMIT)])
+@pytest.mark.parametrize("clock, data", [(0.05e-9, 2e-9), (2e-9, 0.05e-9)])
+def test_trial_opens_a_closed_latch_before_the_data_moves(tmp_path, kind, value, clock, data):
+    job = dataclasses.replace(trial_job(tmp_path, kind), clock_slew=clock, data_slews=(data,))
+    trial = latch.table_trial(job, 0, value)
+    moving = dict(trial.moving)
+    enable, data_edge = moving["G"], moving["D"]
+    assert [volts for _, volts in enable] == [0, 0, VDD, VDD, 0]
+    opened, closing = enable[2][0], enable[3][0]
+    assert data_edge[1][0] >= opened + latch.DATA_GAP - 1e-15
+    assert closing - opened >= latch.OPEN_SECONDS - 1e-15
+    assert enable[4][0] - enable[3][0] == pytest.approx(measure.ramp(clock))
+    assert data_edge[2][0] - data_edge[1][0] == pytest.approx(measure.ramp(data))
+    middle = (enable[3][0] + enable[4][0]) / 2
+    assert (data_edge[1][0] + data_edge[2][0]) / 2 == pytest.approx(middle - value if kind == "setup" else middle + value)
+    # the start holds the old level in the closed latch
+    assert [volts for _, volts in data_edge[:2]] == [0, 0]
+    assert ".ic v(xdut.m)=3.3" in trial.fixed and ".ic v(qn)=3.3" in trial.fixed
+
+
+# one process per row
+
+def separate_runs(job, folder, seed):
+    """The same search with every trial of every variant a batch run of its own."""
     count = itertools.count()
     tried = []
 
     def passes(value):
-        trial = parts(job, value)
-        found = spice.run(latch.deck(job, trial, trial.analysis), folder / f"{next(count):02d}", "trial")
+        verdicts = []
+        for variant in latch.table_variants(job):
+            trial = latch.table_trial(job, 0, value, **variant)
+            deck = latch.deck(job, trial, trial.analysis, latch.TABLE_OPTIONS)
+            found = spice.run(deck, folder / f"{next(count):02d}", "trial")
+            verdicts.append(latch.judge(job, trial, found, "separate run"))
         tried.append(value)
-        return latch.judge(job, trial, found, "separate run")
+        return all(verdicts)
 
-    return latch.bisect(passes, *job.bracket()), tried
+    return latch.lattice_search(passes, seed), tried
 
 
-def dlat_job(tmp_path, kind="setup", schematic=None):
+def dlat_job(tmp_path, kind="setup", schematic=None, seeds=()):
     schematic = schematic or netlist.read_netlist(ROOT / "cells" / "edk_dlat_1" / "edk_dlat_1.cdl", "edk_dlat_1")
-    return latch.ConstraintJob(CELLS["edk_dlat_1"], schematic, TT, kind, ("D", "G"), 1, str(tmp_path / "session"))
+    return latch.ConstraintJob(CELLS["edk_dlat_1"], schematic, TT, kind, ("D", "G"), 1, str(tmp_path / "session"),
+                               seeds=seeds)
 
 
-def test_one_process_search_gives_the_bracket_of_separate_runs(tmp_path):
-    job = dlat_job(tmp_path)
-    found = latch.run_constraint(job)
-    separate, tried = separate_runs(job, latch.constraint_trial, tmp_path / "separate")
+def test_one_process_search_gives_the_point_of_separate_runs(tmp_path):
+    job = dlat_job(tmp_path, seeds=(0.1e-9,))
+    (found,) = latch.run_constraint(job)
+    separate, tried = separate_runs(job, tmp_path / "separate", 0.1e-9)
     assert found == separate
-    assert len(tried) == 2 + latch.STEPS
-    log = (tmp_path / "session" / "bisection.log").read_text()
-    assert log.count("meas tran final0") == 2 + latch.STEPS
-    wall, cpu, trials = (tmp_path / "session" / "bisection.time").read_text().split()
-    assert int(trials) == 2 + latch.STEPS
+    # every variant keeps its own process and log
+    logs = sorted((tmp_path / "session").rglob("bisection.log"))
+    assert [log.parent.name for log in logs] == ["session", "open"]
+    for log in logs:
+        steps = log.read_text().count("meas tran final0")
+        wall, cpu, trials = (log.parent / "bisection.time").read_text().split()
+        assert int(trials) == steps <= len(tried)
+
+
+def stand_in_sessions(monkeypatch, runs, flips):
+    """Sessions, decks and a judge that pass a trial of a variant at its flip point or after, with no ngspice."""
+
+    class Session:
+        def __init__(self, deck, folder, name):
+            self.log = f"{folder}/{name}.log"
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            return False
+
+        def step(self, lines, names, what):
+            return {}
+
+    monkeypatch.setattr(latch.spice, "Session", Session)
+    monkeypatch.setattr(latch, "deck", lambda job, trial, options=None: "")
+    monkeypatch.setattr(latch, "judge", lambda job, trial, result, where: runs[-1][1] * 1e-12 >= flips[trial.fixed[0]] - 1e-15)
+
+
+@pytest.mark.parametrize("flips", [{"closed": 20e-12, "open": 30e-12}, {"closed": 30e-12, "open": 20e-12}])
+def test_a_point_needs_every_variant_to_pass(tmp_path, monkeypatch, flips):
+    runs = []
+
+    def parts(job, index, value, start="closed"):
+        runs.append((start, round(value * 1e12)))
+        return latch.Trial([], [start], [], [], [])
+
+    stand_in_sessions(monkeypatch, runs, flips)
+    job = dataclasses.replace(dlat_job(tmp_path), seeds=(0.0,))
+    assert latch.search_row(job, parts, [{"start": "closed"}, {"start": "open"}]) == pytest.approx((30e-12,))
+
+
+def test_the_variant_that_failed_last_runs_first(tmp_path, monkeypatch):
+    runs = []
+
+    def parts(job, index, value, start="closed"):
+        runs.append((start, round(value * 1e12)))
+        return latch.Trial([], [start], [], [], [])
+
+    # the open start needs 30 ps and the closed one 20 ps
+    stand_in_sessions(monkeypatch, runs, {"closed": 20e-12, "open": 30e-12})
+    job = dataclasses.replace(dlat_job(tmp_path), seeds=(25e-12,))
+    variants = [{"start": "closed"}, {"start": "open"}]
+    assert latch.search_row(job, parts, variants) == pytest.approx((30e-12,))
+    checked = runs[2:]
+    assert checked[:2] == [("closed", 25), ("open", 25)]
+    # once the open start has failed, it is tried first and the closed start is not run at a failing point
+    assert checked[2] == ("open", 26)
+    assert all(start == "open" for start, value in checked[2:] if value < 30)
+    assert ("closed", 30) in checked
 
 
 def test_missing_measure_fails_the_search_and_names_the_trial(tmp_path):
-    def broken(job, value):
-        trial = latch.constraint_trial(job, value)
-        if value == job.bracket()[1]:
+    def broken(job, index, value):
+        trial = latch.table_trial(job, index, value)
+        if value != 0.1e-9:
             trial.analysis[1] = trial.analysis[1].replace("final0", "other0")
         return trial
 
-    with pytest.raises(CharError, match=r"corner tt: .*bisection.log, trial 1 at .* printed no final0"):
-        latch.bisection(dlat_job(tmp_path), broken)
+    with pytest.raises(CharError, match=r"corner tt: .*bisection.log, trial 1, data slew .* printed no final0"):
+        latch.search_row(dlat_job(tmp_path, seeds=(0.1e-9,)), broken)
 
 
 def test_unknown_model_fails_the_search(tmp_path):
@@ -322,3 +545,18 @@ def test_unknown_model_fails_the_search(tmp_path):
     broken = dataclasses.replace(schematic, text=schematic.text.replace("sg13_hv_nmos", "nokit_nmos"))
     with pytest.raises(CharError, match="loading the deck"):
         latch.run_constraint(dlat_job(tmp_path, schematic=broken))
+
+
+def test_open_start_keeps_the_timing_and_drops_the_initial_conditions(tmp_path):
+    job = trial_job(tmp_path, "setup")
+    closed = latch.table_trial(job, 0, 0.1e-9)
+    opened = latch.table_trial(job, 0, 0.1e-9, start="open")
+    enable = dict(opened.moving)["G"]
+    assert [volts for _, volts in enable] == [VDD, VDD, 0]
+    assert enable[1:] == dict(closed.moving)["G"][3:]
+    assert dict(opened.moving)["D"] == dict(closed.moving)["D"]
+    assert not any(line.startswith(".ic") for line in opened.fixed)
+    assert opened.analysis == closed.analysis and opened.wanted == closed.wanted
+    sides = [variant["side"] for variant in latch.table_variants(
+        dataclasses.replace(job, cell=CELLS["edk_dlat2_1"], pair=("D1", "G1")))]
+    assert sorted(side["D2"] for side in sides) == [0, 0, 1, 1] and all(side["G2"] == 0 for side in sides)

@@ -18,7 +18,8 @@ PORTS = ("D", "Q", "SI", "SO", "TEST", "CAPTURE", "UPDATE", "SCA", "SCB", "CLK_S
 # by hand from the test inputs, energy tables in pJ, leakage in nW, times in ns
 # edk_biser: area 40 x 14 = 560, leakage 200
 #   energy (1.0 + 1.2) / 2 + 0.8 + (0.4 + 0.6) / 2 pJ + 200 nW x 25 ns = 2400 + 5 = 2405 fJ
-#   CLK to Q max(0.6, 0.7) = 0.7, D to Q max(0.1, 0.08) + 0.7 = 0.8
+#   CLK to Q max(0.6, 0.7) = 0.7, D to Q max(0.1, 0.08) + 0.7 = 0.8, each setup the middle of its 5 by 5 table,
+#   whose other entries are all larger
 # edk_mbiser: area 45 x 14 = 630, leakage 300
 #   energy (1.1 + 1.3) / 2 + max(0.9, 1.0) + (0.5 + 0.7) / 2 pJ + 300 nW x 25 ns = 2800 + 7.5 = 2807.5 fJ
 #   CLK to Q max(0.9, 0.75) = 0.9, D to Q max(0.12, 0.15) + 0.9 = 1.05
@@ -94,8 +95,8 @@ def test_command_prints_both_corners_beside_table_6():
 @pytest.mark.parametrize("cell, figure, first, second, expected", [
     ("edk_biser", "clk_to_q", '"0.55, 0.6, 0.95"', '"0.65, 0.7, 0.85"', 0.7),
     ("edk_mbiser", "clk_to_q", '"0.85, 0.9, 1.35"', '"0.66, 0.75, 1.06"', 0.9),
-    ("edk_biser", "d_to_q", 'values ("0.1")', 'values ("0.08")', 0.8),
-    ("edk_mbiser", "d_to_q", 'values ("0.12")', 'values ("0.15")', 1.05),
+    ("edk_biser", "d_to_q", '"0.22, 0.221, 0.1, 0.223, 0.224"', '"0.32, 0.321, 0.08, 0.323, 0.324"', 0.8),
+    ("edk_mbiser", "d_to_q", '"0.42, 0.421, 0.12, 0.423, 0.424"', '"0.52, 0.521, 0.15, 0.523, 0.524"', 1.05),
 ])
 def test_larger_of_rise_and_fall_in_both_orders(tmp_path, swapped, cell, figure, first, second, expected):
     folder = copy_cases(tmp_path)
@@ -115,6 +116,34 @@ def test_larger_of_two_when_groups_in_both_orders(tmp_path, swapped):
     assert len(found.notes) == 1 and "the larger is taken" in found.notes[0]
 
 
+def replace_table(path, start, new):
+    """Put new in place of the constraint table that opens at the first start in path."""
+    text = path.read_text()
+    begin = text.index(start)
+    end = text.index("        }\n", begin) + len("        }\n")
+    path.write_text(text[:begin] + new + text[end:])
+
+
+def test_scalar_setup_is_read_as_it_is(tmp_path):
+    folder = copy_cases(tmp_path)
+    replace_table(folder / "lib" / TT, "        rise_constraint (constraint_template_5x5)",
+                  '        rise_constraint (scalar) { values ("0.25"); }\n')
+    assert ratios.compare(folder / "lib", folder / "lef")["tt"]["edk_biser"].d_to_q == pytest.approx(0.95)
+
+
+def test_setup_between_index_points_is_interpolated(tmp_path):
+    # D fall of edk_mbiser on its own index: 0.3 ns is half way from 0.2 to 0.4 on both axes, so
+    # (0.522 + 0.523 + 0.532 + 0.533) / 4 = 0.5275, above the rise's 0.12
+    folder = copy_cases(tmp_path)
+    rows = ", \\\n".join(f'"{", ".join(f"{0.5 + 0.01 * i + 0.001 * j:.5g}" for j in range(5))}"' for i in range(5))
+    replace_table(folder / "lib" / TT, '        fall_constraint (constraint_template_5x5) {\n          values ( \\\n'
+                  '          "0.5,', '        fall_constraint (constraint_template_5x5) {\n'
+                  '          index_1 ("0.05, 0.12, 0.2, 0.4, 2");\n          index_2 ("0.05, 0.12, 0.2, 0.4, 2");\n'
+                  f'          values ({rows});\n        }}\n')
+    found = ratios.compare(folder / "lib", folder / "lef")["tt"]["edk_mbiser"]
+    assert found.d_to_q == pytest.approx(0.5275 + 0.9, rel=1e-12)
+
+
 # failures
 
 @pytest.mark.parametrize("case, file, old, new, reason", [
@@ -125,6 +154,17 @@ def test_larger_of_two_when_groups_in_both_orders(tmp_path, swapped):
     ("value that is no number", f"lib/{SS}", '"0.51, 0.6, 1.11"', '"0.51, 0.6x, 1.11"', "no number"),
     ("garbled LEF", "lef/edk_mbiser.lef", "SIZE 45 BY 14 ;", "SIZE 45 BY 1a4 ;", "cannot read the SIZE line"),
     ("LEF without the macro", "lef/edk_biser.lef", "MACRO edk_biser", "MACRO edk_other", "no MACRO edk_biser"),
+    ("setup table of the wrong shape", f"lib/{TT}", '"0.22, 0.221, 0.1, 0.223, 0.224"',
+     '"0.22, 0.221, 0.1, 0.223"', "needs 5 rows of 5"),
+    ("setup table without its template", f"lib/{SS}", "lu_table_template (constraint_template_5x5)",
+     "lu_table_template (other_template_5x5)", "no lu_table_template constraint_template_5x5"),
+    ("setup table without values", f"lib/{TT}", 'values ( \\\n          "0.3, 0.301',
+     'other ( \\\n          "0.3, 0.301', "has no values"),
+    ("setup without its fall table", f"lib/{TT}", 'fall_constraint (constraint_template_5x5) {\n          values ( \\\n'
+     '          "0.3, 0.301', 'fall_other (constraint_template_5x5) {\n          values ( \\\n          "0.3, 0.301',
+     "edk_biser D setup_rising on CLK_SYS has no fall_constraint"),
+    ("setup value that is no number", f"lib/{TT}", '"0.42, 0.421, 0.12, 0.423, 0.424"',
+     '"0.42, 0.421, 0.12x, 0.423, 0.424"', "no number"),
     ("no CLK fall table in system mode", f"lib/{TT}",
      '"!D & !SI & !TEST & CAPTURE & !UPDATE & !SCA & !SCB & CLK_SCAN"',
      '"!D & !SI & TEST & !CAPTURE & !UPDATE & !SCA & !SCB & CLK_SCAN"',

@@ -277,6 +277,8 @@ def test_latch_stores_a_long_setup_and_loses_a_negative_one(tmp_path):
     assert (second.beyond, second.inside) == (False, False)
     assert "optimistic" in second.reasons[0] and "pessimistic" in first.reasons[0]
     assert (tmp_path / "session/setuphold.log").read_text().count("meas tran final0") == 4
+    # the open start runs only where the in-use start stored the data
+    assert (tmp_path / "session/open/setuphold.log").read_text().count("meas tran final0") == 2
 
 
 def test_latch_bench_prints_every_point_and_its_figures(tmp_path, capsys, monkeypatch):
@@ -308,3 +310,15 @@ def test_latch_bench_counts_the_optimistic_points(tmp_path, capsys, monkeypatch)
     count = 4 * len(setuphold.SLEWS)
     assert sum(line.startswith("miss  edk_dlat_1 ") and "optimistic" in line for line in lines) == count
     assert lines[-3:] == [f"misses = {count}", f"optimistic = {count}", f"points = {count}"]
+
+
+def test_open_start_keeps_the_enable_open_to_the_same_closing_edge():
+    factor = 1 / 0.6
+    limit = setuphold.Limit(SLICE, "setup", True, 0.8, 0.3, 0.2)
+    used = setuphold.trial(limit, 0.2, factor, 3.3)
+    opened = setuphold.trial(limit, 0.2, factor, 3.3, "open")
+    enable = dict(opened.sources)["CLK_SYS"]
+    assert [volts for _, volts in enable] == [0, 0, 3.3]
+    assert enable[1:] == dict(used.sources)["CLK_SYS"][5:]
+    assert dict(opened.sources)["D"] == dict(used.sources)["D"]
+    assert (opened.closing, opened.end, opened.wanted) == (used.closing, used.end, used.wanted)

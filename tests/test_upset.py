@@ -282,13 +282,15 @@ LIBRARY = """library (test) {
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_rise : 80;
   slew_derate_from_library : 1;
+  lu_table_template (c5) { variable_1 : related_pin_transition; variable_2 : constrained_pin_transition;
+    index_1 ("0.05, 0.12, 0.3, 0.8, 2"); index_2 ("0.05, 0.12, 0.3, 0.8, 2"); }
   lu_table_template (t3) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
     index_1 ("0.05, 0.3, 2"); index_2 ("0.001, 0.007, 0.05"); }
   cell (edk_biser) {
     pin (D) { direction : input;
       timing () { related_pin : "CLK_SYS"; timing_type : setup_rising;
-        rise_constraint (scalar) { values ("SETUP_RISE"); }
-        fall_constraint (scalar) { values ("SETUP_FALL"); } }
+        rise_constraint (c5) { values (SETUP_RISE); }
+        fall_constraint (c5) { values (SETUP_FALL); } }
     }
     pin (Q) { direction : output;
       timing () { related_pin : "CLK_SYS"; timing_type : rising_edge;
@@ -300,19 +302,44 @@ LIBRARY = """library (test) {
 """
 
 
-def library(**values):
-    text = LIBRARY
+def grid(middle, base=0.5, rows=5, columns=5):
+    """Rows of a table whose middle entry is middle and every other entry base plus a step of its own."""
+    values = [[base + 0.1 * row + 0.01 * column for column in range(columns)] for row in range(rows)]
+    values[rows // 2][columns // 2] = middle
+    return ", ".join(f'"{", ".join(f"{value:.6g}" for value in row)}"' for row in values)
+
+
+def library(text=LIBRARY, **values):
     for key, value in values.items():
+        value = grid(value) if key.startswith("setup") and isinstance(value, float) else value
         text = text.replace(key.upper(), str(value))
     return liberty.parse(text)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.1, 0.2), (0.2, 0.1)])
 def test_window_takes_the_larger_setup_and_delay(rise, fall):
+    # every other entry of the setup tables is larger than both middles
     window = upset.window(library(setup_rise=rise, setup_fall=fall, delay_rise=rise * 5, delay_fall=fall * 5),
                           upset.BISER, "test")
     assert window.setup == pytest.approx(0.2)
     assert window.clk_to_q == pytest.approx(1.0)
+
+
+def test_window_takes_a_scalar_setup():
+    text = LIBRARY.replace("rise_constraint (c5) { values (SETUP_RISE); }",
+                           'rise_constraint (scalar) { values ("0.3"); }')
+    window = upset.window(library(text, setup_fall=0.2, delay_rise=1, delay_fall=1), upset.BISER, "test")
+    assert window.setup == pytest.approx(0.3)
+
+
+def test_window_setup_between_index_points_by_hand():
+    # 0.3 ns lies half way from 0.2 to 0.4 ns on both axes of the fall table's own index:
+    # (0.72 + 0.73 + 0.82 + 0.83) / 4 = 0.775, above the rise's middle 0.1
+    text = LIBRARY.replace("fall_constraint (c5) {", 'fall_constraint (c5) { index_1 ("0.05, 0.12, 0.2, 0.4, 2"); '
+                           'index_2 ("0.05, 0.12, 0.2, 0.4, 2");')
+    window = upset.window(library(text, setup_rise=0.1, setup_fall=0.72, delay_rise=1, delay_fall=1),
+                          upset.BISER, "test")
+    assert window.setup == pytest.approx(0.775)
 
 
 def test_drive_is_the_middle_point_with_its_ramp():
@@ -322,15 +349,29 @@ def test_drive_is_the_middle_point_with_its_ramp():
 
 
 def test_library_without_setup_fails():
-    text = LIBRARY.replace("setup_rising", "hold_rising").replace("SETUP_RISE", "0").replace("SETUP_FALL", "0")
+    text = LIBRARY.replace("setup_rising", "hold_rising")
     with pytest.raises(Failure, match="no setup"):
-        upset.window(liberty.parse(text.replace("DELAY_RISE", "1").replace("DELAY_FALL", "1")), upset.BISER, "test")
+        upset.window(library(text, setup_rise=0.1, setup_fall=0.1, delay_rise=1, delay_fall=1), upset.BISER, "test")
+
+
+@pytest.mark.parametrize("text, values, message", [
+    (LIBRARY, {"setup_rise": grid(0.1, columns=4)}, "c5 needs 5 rows of 5"),
+    (LIBRARY, {"setup_rise": grid(0.1, rows=6)}, "c5 needs 5 rows of 5"),
+    (LIBRARY.replace("fall_constraint (c5) { values (SETUP_FALL); }", ""), {}, "no constraint table"),
+    (LIBRARY.replace("lu_table_template (c5)", "lu_table_template (c7)"), {}, "no lu_table_template c5"),
+    (LIBRARY.replace("{ values (SETUP_FALL); }", "{ }"), {}, "has no values"),
+    (LIBRARY, {"setup_fall": grid(0.1).replace("0.1,", "0.1x,")}, "no number"),
+])
+def test_garbled_setup_table_fails(text, values, message):
+    values = {"setup_rise": 0.1, "setup_fall": 0.1, "delay_rise": 1, "delay_fall": 1, **values}
+    with pytest.raises(Failure, match=message):
+        upset.window(library(text, **values), upset.BISER, "test")
 
 
 def test_library_with_reversed_thresholds_fails():
     text = LIBRARY.replace(": 20;", ": 90;")
     with pytest.raises(Failure, match="not in order"):
-        upset.drive(liberty.parse(text.replace("DELAY_RISE", "1").replace("DELAY_FALL", "1")), upset.BISER, "test")
+        upset.drive(library(text, setup_rise=0.1, setup_fall=0.1, delay_rise=1, delay_fall=1), upset.BISER, "test")
 
 
 # worst strike times
@@ -403,50 +444,75 @@ def test_band_starts_at_the_earliest_missed_update(order):
     rows = [band_row(-0.5), band_row(-0.4, right=False), band_row(-0.2, right=False), band_row(-0.05, right=False),
             band_row(-0.55, right=False, edge="fall"), band_row(-0.6, right=False, data="held"),
             band_row(-0.6, right=False, corner="ss")][::order]
-    found = upset.band(rows, "tt", upset.Window(0.084, 0.8))
+    found = upset.band(rows, "tt")
     assert found.earliest_ps == pytest.approx(400)
-    assert found.band_ps == pytest.approx(316)
-    assert found.fraction == pytest.approx(0.316 / 25)
+    assert found.width_ps(84.0) == pytest.approx(316)
+    assert found.fraction(84.0) == pytest.approx(0.316 / 25)
     assert found.missed == 3
     assert not found.open_ended
 
 
+def test_band_follows_the_setup_time_it_is_given():
+    found = upset.band([band_row(-0.4, right=False)], "tt")
+    assert found.width_ps(84.0) == pytest.approx(316)
+    assert found.width_ps(150.0) == pytest.approx(250)
+    assert found.width_ps(400.0) == 0.0
+    assert found.width_ps(450.0) == 0.0
+
+
 def test_band_inside_the_window_is_zero_wide():
-    found = upset.band([band_row(-0.05, right=False)], "tt", upset.Window(0.084, 0.8))
-    assert found.band_ps == 0.0
-    assert upset.band([band_row(-0.3)], "tt", upset.Window(0.084, 0.8)).earliest_ps is None
+    found = upset.band([band_row(-0.05, right=False)], "tt")
+    assert found.width_ps(84.0) == 0.0
+    assert upset.band([band_row(-0.3)], "tt").earliest_ps is None
+    assert upset.band([band_row(-0.3)], "tt").width_ps(84.0) == 0.0
 
 
 def test_band_at_the_first_offset_is_open_ended():
-    found = upset.band([band_row(upset.BAND_OFFSETS[0], right=False)], "tt", upset.Window(0.1, 0.8))
+    found = upset.band([band_row(upset.BAND_OFFSETS[0], right=False)], "tt")
     assert found.open_ended
-    assert not upset.band([band_row(upset.BAND_OFFSETS[1], right=False)], "tt", upset.Window(0.1, 0.8)).open_ended
+    assert not upset.band([band_row(upset.BAND_OFFSETS[1], right=False)], "tt").open_ended
 
 
-def test_band_without_a_window_fails():
+def test_band_report_takes_the_setup_of_the_window(capsys):
+    rows = [band_row(-0.4, right=False), band_row(-0.2, right=False)]
+    found = upset.report_band(rows, upset.BISER, "tt", upset.Window(0.15, 0.8))
+    assert (found.earliest_ps, found.missed) == (400, 2)
+    printed = capsys.readouterr().out.splitlines()
+    assert "band: earliest missed update 400 ps before the rising edge, setup 150.0 ps" in printed
+    assert printed[-2:] == ["band_ps = 250.0", "band_period_share = 0.01000"]
+
+
+def test_band_report_without_a_window_fails():
     with pytest.raises(Failure, match="no capture window"):
-        upset.band([band_row(-0.3, right=False)], "tt", None)
+        upset.report_band([band_row(-0.3, right=False)], upset.BISER, "tt", None)
 
 
 def test_band_file_round_trip(tmp_path):
     path = tmp_path / "band.csv"
-    bands = [upset.Band("tt", 300.0, 84.4, 12), upset.Band("ss", None, 147.0, 0)]
+    bands = [upset.Band("tt", 300.0, 12), upset.Band("ss", None, 0)]
     upset.write_band(path, bands, "test")
+    assert path.read_text().splitlines()[2:] == ["corner,earliest_ps,missed", "tt,300,12", "ss,none,0"]
     found = upset.read_band(path)
-    assert found["tt"].band_ps == pytest.approx(215.6)
-    assert found["ss"].band_ps == 0.0
+    assert (found["tt"].earliest_ps, found["tt"].missed) == (300, 12)
+    assert found["tt"].width_ps(84.4) == pytest.approx(215.6)
+    assert (found["ss"].earliest_ps, found["ss"].missed) == (None, 0)
 
 
 @pytest.mark.parametrize("line, message", [
-    ("tt,300,84.4,215.6,0.00862", "5 fields"),
-    ("nokit,300,84.4,215.6,0.00862,3", "unknown or repeated corner"),
-    ("tt,300,84.4,215.6,0.00862,3\ntt,300,84.4,215.6,0.00862,3", "unknown or repeated corner"),
-    ("tt,soon,84.4,215.6,0.00862,3", "unparsed line"),
-    ("tt,300,nan,215.6,0.00862,3", "unparsed line"),
-    ("tt,300,84.4,431.2,0.00862,3", "do not follow"),
-    ("tt,300,84.4,215.6,0.0172,3", "do not follow"),
-    ("tt,300,84.4,215.75,0.00863,3", "do not follow"),
-    ("tt,300,84.4,215.6,0.00864,3", "do not follow"),
+    ("tt,300", "2 fields, 3 expected"),
+    ("tt,300,84.4,215.6,0.00862,3", "6 fields, 3 expected"),
+    ("nokit,300,3", "unknown or repeated corner"),
+    ("tt,300,3\ntt,300,3", "unknown or repeated corner"),
+    ("tt,soon,3", "unparsed line"),
+    ("tt,300,three", "unparsed line"),
+    ("tt,300,2.5", "unparsed line"),
+    ("tt,nan,3", "no strike time of the band set"),
+    ("tt,325,3", "no strike time of the band set"),
+    ("tt,650,3", "no strike time of the band set"),
+    ("tt,-50,3", "no strike time of the band set"),
+    ("tt,300,0", "do not go with"),
+    ("tt,300,-1", "do not go with"),
+    ("tt,none,1", "do not go with"),
 ])
 def test_garbled_band_file_fails(tmp_path, line, message):
     path = tmp_path / "band.csv"
@@ -455,10 +521,11 @@ def test_garbled_band_file_fails(tmp_path, line, message):
         upset.read_band(path)
 
 
-def test_band_file_just_inside_its_rounding_passes(tmp_path):
+def test_band_file_at_each_end_of_the_strike_times_passes(tmp_path):
     path = tmp_path / "band.csv"
-    path.write_text(",".join(upset.BAND_FIELDS) + "\ntt,300,84.4,215.65,0.00863,3\n")
-    assert upset.read_band(path)["tt"].band_ps == pytest.approx(215.6)
+    path.write_text(",".join(upset.BAND_FIELDS) + "\ntt,600,1\nss,0,1\n")
+    found = upset.read_band(path)
+    assert found["tt"].open_ended and not found["ss"].open_ended
 
 
 def test_missing_or_empty_band_file_fails(tmp_path):
@@ -467,6 +534,15 @@ def test_missing_or_empty_band_file_fails(tmp_path):
     (tmp_path / "empty.csv").write_text(",".join(upset.BAND_FIELDS) + "\n")
     with pytest.raises(Failure, match="no band"):
         upset.read_band(tmp_path / "empty.csv")
+
+
+@pytest.mark.parametrize("cell, measured", [
+    ("edk_biser", {"tt": (600, 80), "ss": (600, 106)}),
+    ("edk_mbiser", {"tt": (550, 78), "ss": (600, 105)}),
+])
+def test_committed_band_files_hold_the_scan(cell, measured):
+    found = upset.read_band(CASES / f"{cell}_band.csv")
+    assert {corner: (band.earliest_ps, band.missed) for corner, band in found.items()} == measured
 
 
 def test_reference_latch_has_no_band(tmp_path):

@@ -135,3 +135,132 @@ def test_untimed_model_needs_its_source(tmp_path, capsys):
     status, out = run_untimed(tmp_path, "edk_slice_1", tmp_path / "nosuch.v")
     assert status == 1
     assert "Verilog model not found" in capsys.readouterr().err
+
+
+# setup and hold tables
+
+LATCH = """library (x) {
+  lu_table_template (constraint_template_5x5) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.05, 0.12, 0.3, 0.8, 2");
+    index_2 ("0.05, 0.12, 0.3, 0.8, 2");
+  }
+  cell (edk_dlat_1) {
+    pin (D) {
+      direction : input;
+      timing () { related_pin : "G"; timing_type : setup_falling;
+        rise_constraint (constraint_template_5x5) { values (SETUP_RISE); }
+        fall_constraint (constraint_template_5x5) { values (SETUP_FALL); } }
+      timing () { related_pin : "G"; timing_type : hold_falling;
+        rise_constraint (constraint_template_5x5) { values (HOLD_RISE); }
+        fall_constraint (constraint_template_5x5) { values (HOLD_FALL); } }
+    }
+    pin (G) { direction : input; min_pulse_width_high : 0.1875; }
+  }
+}
+"""
+
+
+def grid(middle, base, rows=5, columns=5):
+    """Rows of a table whose middle entry is middle and every other entry base plus a step of its own."""
+    values = [[base + 0.1 * row + 0.01 * column for column in range(columns)] for row in range(rows)]
+    values[rows // 2][columns // 2] = middle
+    return ", ".join(f'"{", ".join(f"{value:.6g}" for value in row)}"' for row in values)
+
+
+def latch_library(setup_rise=grid(0.12, 0.5), setup_fall=grid(0.14, -0.5), hold_rise=grid(-0.1, 0.3),
+                  hold_fall=grid(-0.12, -0.9), text=LATCH):
+    for key, value in (("SETUP_RISE", setup_rise), ("SETUP_FALL", setup_fall), ("HOLD_RISE", hold_rise),
+                       ("HOLD_FALL", hold_fall)):
+        text = text.replace(key, value)
+    return liberty.parse(text)
+
+
+def setuphold(library):
+    _, found = verilog.checks(library, "edk_dlat_1", "case")
+    return next(values for kind, *values in found if kind == "setuphold")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_setuphold_takes_the_larger_middle_entry_and_both_ranges(order):
+    # one setup table holds the largest entries, but its middle is the smaller one
+    setups = [grid(0.12, 0.5), grid(0.14, -0.5)][::order]
+    holds = [grid(-0.1, 0.3), grid(-0.12, -0.9)][::order]
+    pin, related, setup, hold, edge = setuphold(latch_library(*setups, *holds))
+    assert (pin, related, edge) == ("D", "G", "negedge")
+    assert setup == pytest.approx((0.14, -0.5, 0.5 + 0.4 + 0.04))
+    assert hold == pytest.approx((-0.1, -0.9, 0.3 + 0.4 + 0.04))
+
+
+def test_setuphold_is_written_inside_the_tables_range():
+    _, found = verilog.checks(latch_library(), "edk_dlat_1", "case")
+    lines = verilog.specify_lines({("G", "QN"): {"rise": (0.3, 0.1, 0.9), "fall": (0.3, 0.1, 0.9)}}, "  ",
+                                  constraints=found)
+    assert "  $setuphold(negedge G, D, 0.1400, -0.1000);" in lines
+    assert "  $width(posedge G, 0.1875);" in lines
+
+
+def test_seven_row_table_is_read_at_the_middle_data_slew_on_both_axes():
+    # the enable axis of the library has two points more than the data axis, so its middle row is 0.5 ns
+    text = LATCH.replace('index_1 ("0.05, 0.12, 0.3, 0.8, 2");', 'index_1 ("0.05, 0.12, 0.3, 0.5, 0.8, 1.3, 2");', 1)
+    assert text != LATCH
+    rows = [[0.5 + 0.1 * row + 0.01 * column for column in range(5)] for row in range(7)]
+    table = ", ".join(f'"{", ".join(f"{value:.6g}" for value in row)}"' for row in rows)
+    library = latch_library(setup_rise=table, setup_fall=table, hold_rise=table, hold_fall=table, text=text)
+    pin, related, setup, hold, edge = setuphold(library)
+    assert setup == pytest.approx((rows[2][2], 0.5, rows[6][4]))
+
+
+def test_scalar_constraints_are_still_read():
+    text = LATCH.replace("(constraint_template_5x5) { values (SETUP_RISE)", '(scalar) { values ("0.2")')
+    _, _, setup, _, _ = setuphold(latch_library(text=text))
+    assert setup == pytest.approx((0.2, -0.5, 0.2))
+
+
+def test_constraint_between_index_points_by_hand():
+    table = verilog.constraint(latch_library().first("cell").first("pin").first("timing").first("rise_constraint"),
+                               latch_library(), "case")
+    # rows step 0.1 and columns 0.01: a quarter of the way from 0.05 to 0.12 ns and half way from 0.8 to 2 ns
+    assert table.at(0.0675, 1.4, "case") == pytest.approx(0.5 + 0.025 + 0.035)
+    assert table.at(0.3, 0.3, "case") == pytest.approx(0.12)
+    with pytest.raises(CharError, match="clock slew 2.1 ns lies outside the index 0.05 to 2 ns"):
+        table.at(2.1, 0.3, "case")
+    with pytest.raises(CharError, match="data slew 0.04 ns lies outside"):
+        table.at(0.3, 0.04, "case")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("SETUP_RISE", grid(0.12, 0.5, columns=4)), "constraint_template_5x5 needs 5 rows of 5"),
+    (lambda text: text.replace("SETUP_RISE", grid(0.12, 0.5, rows=4)), "constraint_template_5x5 needs 5 rows of 5"),
+    (lambda text: text.replace("rise_constraint (constraint_template_5x5) { values (HOLD_RISE); }", "")
+     .replace("fall_constraint (constraint_template_5x5) { values (HOLD_FALL); }", ""),
+     "hold_falling check with no constraint"),
+    (lambda text: text.replace("timing_type : hold_falling", "timing_type : combinational"),
+     "needs both setup and hold"),
+    (lambda text: text.replace("lu_table_template (constraint_template_5x5)", "lu_table_template (other)"),
+     "has no lu_table_template constraint_template_5x5"),
+    (lambda text: text.replace("variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;",
+                               "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;"),
+     "not related_pin_transition and constrained_pin_transition"),
+    (lambda text: text.replace('index_2 ("0.05, 0.12, 0.3, 0.8, 2")', 'index_2 ("0.05, 0.3, 0.12, 0.8, 2")'),
+     "not a rising list of slews"),
+    (lambda text: text.replace("{ values (SETUP_FALL); }", "{ }"), "has no values"),
+    (lambda text: text.replace("SETUP_FALL", grid(0.14, -0.5).replace("0.14", "0.1x4")), "no number"),
+    (lambda text: text.replace("SETUP_FALL", grid(0.14, -0.5).replace("0.14", "nan")), "not finite"),
+    (lambda text: text.replace("(constraint_template_5x5) { values (SETUP_RISE)", '(scalar) { values ("0.2, 0.3")'),
+     "is not one value"),
+])
+def test_garbled_constraint_fails(change, message):
+    with pytest.raises(CharError, match=message):
+        verilog.checks(latch_library(text=change(LATCH)), "edk_dlat_1", "case")
+
+
+def test_specify_block_of_the_committed_latch_lies_in_its_range():
+    # the committed typical Liberty holds scalars until the characteriser writes tables, and both must pass
+    library = liberty.read(Path(__file__).resolve().parents[1] / "lib/edkeep_tt_3p30V_25C.lib")
+    _, found = verilog.checks(library, "edk_dlat_1", "lib")
+    (_, pin, related, setup, hold, edge), = [item for item in found if item[0] == "setuphold"]
+    assert (pin, related, edge) == ("D", "G", "negedge")
+    for value, low, high in (setup, hold):
+        assert low <= float(verilog.figure(value, low, high)) <= high

@@ -6,6 +6,7 @@ import pytest
 
 from edkeep import datasheet, lef
 from edkeep.char import liberty
+from edkeep.char.errors import CharError
 from edkeep.draw import Break, Cell, Diff, Gate, ROOT
 
 
@@ -507,7 +508,7 @@ def test_enable_load_reads_the_latch_pin(monkeypatch):
     library, path = libraries["tt"]
     load = float(library.first("cell", "edk_dlat_1").first("pin", "G").get("capacitance"))
     rise, fall = datasheet.edge_delays(library.first("cell", "edk_buf_4"), 0.3, load, path,
-                                       library.first("lu_table_template"))
+                                       datasheet.delay_template(library, path))
     assert f"     - {load * 1000:.2f}" in lines
     assert f"     - {rise * 1000:.0f}" in lines and f"     - {(rise - fall) * 1000:+.0f}" in lines
 
@@ -549,3 +550,199 @@ def test_untimed_slice_says_it_has_no_timing():
     lines = datasheet.no_timing("edk_slice_1", libraries, "!(A & B)")
     assert "``!(A & B)``" in lines
     assert any(line.startswith("edk_slice_1 is not characterised yet") for line in lines)
+
+
+# setup and hold in the datasheet
+
+CONSTRAINT_TEMPLATE = """  lu_table_template (constraint_template_5x5) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.05, 0.12, 0.3, 0.8, 2");
+    index_2 ("0.05, 0.12, 0.3, 0.8, 2");
+  }
+"""
+
+LATCH_LIBRARY = """library (x) {
+%s  lu_table_template (delay_template_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.12, 0.3, 0.8, 2");
+    index_2 ("0.001, 0.003, 0.007, 0.02, 0.05");
+  }
+  cell (edk_dlat_1) {
+    latch (IQ, IQN) { enable : "G"; data_in : "D"; }
+    pin (D) {
+      direction : input;
+      timing () { related_pin : "G"; timing_type : setup_falling;
+        rise_constraint (constraint_template_5x5) { values (SETUP_RISE); }
+        fall_constraint (constraint_template_5x5) { values (SETUP_FALL); } }
+      timing () { related_pin : "G"; timing_type : hold_falling;
+        rise_constraint (constraint_template_5x5) { values (HOLD_RISE); }
+        fall_constraint (constraint_template_5x5) { values (HOLD_FALL); } }
+    }
+    pin (G) { direction : input; min_pulse_width_high : 0.1875; }
+  }
+}
+""" % CONSTRAINT_TEMPLATE
+
+
+def constraint_rows(offset):
+    """Entry [row][column] is offset + row / 10 + column / 1000 ns, so every entry is its own."""
+    return ", ".join('"%s"' % ", ".join(f"{offset + row / 10 + column / 1000:.6g}" for column in range(5))
+                     for row in range(5))
+
+
+def latch_constraints(text=LATCH_LIBRARY):
+    for key, offset in (("SETUP_RISE", 0.1), ("SETUP_FALL", 0.2), ("HOLD_RISE", -0.3), ("HOLD_FALL", -0.4)):
+        text = text.replace(key, constraint_rows(offset))
+    library = liberty.parse(text)
+    return datasheet.constraints(library.first("cell", "edk_dlat_1"), "lib", library)
+
+
+def list_rows(lines, header):
+    """The rows of the list table whose first header cell is header."""
+    start = lines.index(f"   * - {header}")
+    rows, row = [], None
+    for line in lines[start:]:
+        if line.startswith("   * - "):
+            row = [line[len("   * - "):]]
+            rows.append(row)
+        elif line.startswith("     - "):
+            row.append(line[len("     - "):])
+        elif line.strip() == "" and rows:
+            break
+    return rows
+
+
+def test_datasheet_constraint_table_by_hand():
+    lines = latch_constraints()
+    header, *rows = list_rows(lines, "Constraint")
+    assert header == ["Constraint", "Against", "Data edge", "Data slew (ns)", "0.05 ns", "0.12 ns", "0.3 ns",
+                      "0.8 ns", "2 ns"]
+    assert [row[:4] for row in rows] == [[check, "G falling", edge, slew] for check in ("Setup of D", "Hold of D")
+                                         for edge in ("rise", "fall") for slew in ("0.05", "0.3", "2")]
+    # setup of D rising at a data slew of 0.3 ns, setup of D falling at 0.05 ns and hold of D falling at 2 ns
+    assert rows[1][4:] == ["102.0", "202.0", "302.0", "402.0", "502.0"]
+    assert rows[3][4:] == ["200.0", "300.0", "400.0", "500.0", "600.0"]
+    assert rows[11][4:] == ["-396.0", "-296.0", "-196.0", "-96.0", "4.0"]
+    assert list_rows(lines[lines.index(f"   * - {header[0]}") + 1:], "Constraint") == \
+        [["Constraint", "Least (ps)"], ["Pulse width of G high", "187.5"]]
+    text = " ".join(lines)
+    assert "Setup and hold are tables over the slew of the closing enable or clock edge" in text
+    assert "The Liberty file holds all 25 points of each table." in text
+    assert "The pulse width was found by a bisection of six steps" in text
+    assert "were found by a bisection" not in text
+
+
+def test_datasheet_slice_constraints_have_no_pulse_width_sentence():
+    text = LATCH_LIBRARY.replace("min_pulse_width_high : 0.1875;", "")
+    lines = latch_constraints(text)
+    assert "pulse width" not in " ".join(lines).lower()
+    assert "Least (ps)" not in " ".join(lines)
+
+
+def test_datasheet_scalar_constraints_keep_their_own_table():
+    text = LATCH_LIBRARY
+    for key, value in (("SETUP_RISE", "0.1375"), ("SETUP_FALL", "0.125"), ("HOLD_RISE", "-0.125"),
+                       ("HOLD_FALL", "-0.1")):
+        text = text.replace(f"(constraint_template_5x5) {{ values ({key}); }}", f'(scalar) {{ values ("{value}"); }}')
+    lines = latch_constraints(text)
+    assert list_rows(lines, "Constraint") == [["Constraint", "Against", "Data rise (ps)", "Data fall (ps)"],
+                                              ["Setup of D", "G falling", "137.5", "125.0"],
+                                              ["Hold of D", "G falling", "-125.0", "-100.0"],
+                                              ["Pulse width of G high", "", "187.5", ""]]
+    assert "with 50 ps edges on data and enable." in lines[0]
+
+
+@pytest.mark.parametrize("change, error, message", [
+    (lambda text: text.replace("fall_constraint (constraint_template_5x5) { values (HOLD_FALL); }", ""),
+     datasheet.DatasheetError, "hold_falling has no fall_constraint"),
+    (lambda text: text.replace("(constraint_template_5x5) { values (HOLD_FALL); }", '(scalar) { values ("0.1"); }'),
+     datasheet.DatasheetError, "both scalar and table constraints"),
+    (lambda text: text.replace("rise_constraint (constraint_template_5x5) { values (SETUP_RISE); }",
+                               'rise_constraint (constraint_template_5x5) { index_1 ("0.05, 0.1, 0.3, 0.8, 2"); '
+                               "values (SETUP_RISE); }"),
+     datasheet.DatasheetError, "different clock slews"),
+    (lambda text: text.replace("values (SETUP_FALL)", 'values ("0.1, 0.2, 0.3, 0.4, 0.5", "0.1, 0.2, 0.3, 0.4, 0.5")'),
+     CharError, "constraint_template_5x5 needs 5 rows of 5"),
+    (lambda text: text.replace("lu_table_template (constraint_template_5x5)", "lu_table_template (other_5x5)"),
+     CharError, "no lu_table_template constraint_template_5x5"),
+    (lambda text: text.replace("{ values (HOLD_RISE); }", "{ }"), CharError, "has no values"),
+    (lambda text: text.replace("values (HOLD_RISE)", 'values ("0.1, 0.2, 0.3, 0.4, 0.5x", "1, 1, 1, 1, 1", '
+                                                     '"1, 1, 1, 1, 1", "1, 1, 1, 1, 1", "1, 1, 1, 1, 1")'),
+     CharError, "no number"),
+])
+def test_garbled_datasheet_constraints_fail(change, error, message):
+    with pytest.raises(error, match=message):
+        latch_constraints(change(LATCH_LIBRARY))
+
+
+def test_delay_index_skips_the_constraint_template():
+    library = liberty.parse(LATCH_LIBRARY)
+    assert datasheet.delay_template(library, "x").name == "delay_template_5x5"
+    assert datasheet.index(library, "x") == (0.3, 0.007)
+    with pytest.raises(datasheet.DatasheetError, match="no lu_table_template for delays"):
+        datasheet.index(liberty.parse("library (x) {\n%s}\n" % CONSTRAINT_TEMPLATE), "x")
+
+
+SLICE_LIBRARY = """library (x) {
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_derate_from_library : 1;
+%s  lu_table_template (delay_template_3x3) { variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance; index_1 ("0.05, 0.3, 2"); index_2 ("0.001, 0.007, 0.05"); }
+  cell (edk_biser) {
+    pin (D) { direction : input;
+      timing () { related_pin : "CLK_SYS"; timing_type : setup_rising;
+        rise_constraint (constraint_template_5x5) { values (SETUP_RISE); }
+        fall_constraint (constraint_template_5x5) { values (SETUP_FALL); } }
+    }
+    pin (Q) { direction : output;
+      timing () { related_pin : "CLK_SYS"; timing_type : rising_edge;
+        cell_rise (delay_template_3x3) { values ("1, 1, 1", "1, 0.8, 1", "1, 1, 1"); }
+        cell_fall (delay_template_3x3) { values ("1, 1, 1", "1, 0.7, 1", "1, 1, 1"); } }
+    }
+  }
+}
+""" % CONSTRAINT_TEMPLATE
+
+
+def slice_library(rise, fall):
+    text = SLICE_LIBRARY
+    for key, middle in (("SETUP_RISE", rise), ("SETUP_FALL", fall)):
+        rows = [[0.5 + row / 10 + column / 100 for column in range(5)] for row in range(5)]
+        rows[2][2] = middle
+        text = text.replace(key, ", ".join('"%s"' % ", ".join(f"{value:.6g}" for value in row) for row in rows))
+    return liberty.parse(text)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.15, 0.1), (0.1, 0.15)])
+def test_upset_band_is_derived_from_the_setup_of_the_liberty(tmp_path, rise, fall):
+    folder = tmp_path / "tests" / "cases" / "upset"
+    folder.mkdir(parents=True)
+    (folder / "edk_biser_band.csv").write_text("corner,earliest_ps,missed\ntt,400,3\nss,600,7\n")
+    libraries = {"tt": (slice_library(rise, fall), "tt.lib"), "ss": (slice_library(0.3, 0.2), "ss.lib")}
+    lines = datasheet.upset_window("edk_biser", libraries, tmp_path)
+    rows = list_rows(lines, "Corner")
+    # tt: 400 - 150 = 250 ps, 1 % of 25 ns; ss: at least 600 - 300 = 300 ps
+    assert rows[1:] == [["tt", "150", "800", "250", "1.00"], ["ss", "300", "800", "at least 300", "at least 1.20"]]
+    assert "at a clock and data slew of 0.3 ns" in " ".join(lines)
+
+
+def test_upset_band_without_its_corner_fails(tmp_path):
+    folder = tmp_path / "tests" / "cases" / "upset"
+    folder.mkdir(parents=True)
+    (folder / "edk_biser_band.csv").write_text("corner,earliest_ps,missed\ntt,400,3\n")
+    libraries = {"tt": (slice_library(0.1, 0.1), "tt.lib"), "ss": (slice_library(0.1, 0.1), "ss.lib")}
+    with pytest.raises(datasheet.DatasheetError, match="no band at ss"):
+        datasheet.upset_window("edk_biser", libraries, tmp_path)
+
+
+def test_upset_band_of_the_old_form_fails(tmp_path):
+    folder = tmp_path / "tests" / "cases" / "upset"
+    folder.mkdir(parents=True)
+    (folder / "edk_biser_band.csv").write_text("corner,earliest_ps,setup_ps,band_ps,period_fraction,missed\n"
+                                               "tt,600,84.4,515.6,0.02063,80\n")
+    libraries = {"tt": (slice_library(0.1, 0.1), "tt.lib")}
+    with pytest.raises(datasheet.DatasheetError, match="6 fields, 3 expected"):
+        datasheet.upset_window("edk_biser", libraries, tmp_path)

@@ -108,9 +108,9 @@ module edk_biser (D, Q, SI, SO, TEST, CAPTURE, UPDATE, SCA, SCB, CLK_SYS, CLK_SC
     (posedge CLK_SCAN => (SO : D)) = (0.6065, 0.7273);
     (posedge CLK_SYS => (SO : D)) = (0.6065, 0.7273);
     (SCB => SO) = (0.5952, 0.7161);
-    $setuphold(posedge CLK_SCAN, D, 0.084375, 0.0250);
-    $setuphold(posedge CLK_SYS, D, 0.084375, 0.0250);
-    $setuphold(negedge SCA, SI, 0.1781, -0.115620);
+    $setuphold(posedge CLK_SCAN, D, 0.0950, 0.0250);
+    $setuphold(posedge CLK_SYS, D, 0.0950, 0.0250);
+    $setuphold(negedge SCA, SI, 0.2560, -0.1360);
   endspecify
 endmodule
 `endcelldefine

@@ -41,9 +41,9 @@ module edk_dlat2_1 (D1, G1, D2, G2, Q);
     (D2 => Q) = (0.2623, 0.3258);
     (posedge G1 => (Q : D1)) = (0.2193, 0.3414);
     (posedge G2 => (Q : D2)) = (0.2538, 0.3768);
-    $setuphold(negedge G1, D1, 0.1750, -0.1250);
+    $setuphold(negedge G1, D1, 0.2560, -0.1370);
     $width(posedge G1, 0.2375);
-    $setuphold(negedge G2, D2, 0.2125, -0.1750);
+    $setuphold(negedge G2, D2, 0.2840, -0.1730);
     $width(posedge G2, 0.2625);
   endspecify
 endmodule

@@ -26,7 +26,7 @@ module edk_dlat_1 (D, G, QN);
     // generated from the typical Liberty by: python3 -m edkeep.verilog --lib build/lib/edkeep_tt_3p30V_25C.lib --cell edk_dlat_1 --source cells/edk_dlat_1/edk_dlat_1.v --out build/verilog/edk_dlat_1.v
     (D => QN) = (0.3230, 0.2567);
     (posedge G => (QN : D)) = (0.3651, 0.2373);
-    $setuphold(negedge G, D, 0.1375, -0.1250);
+    $setuphold(negedge G, D, 0.2060, -0.1160);
     $width(posedge G, 0.1875);
   endspecify
 endmodule

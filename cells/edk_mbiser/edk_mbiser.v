@@ -128,9 +128,9 @@ module edk_mbiser (D, Q, SDI, SDO, TEST, CAPTURE, SHIFT, UPDATE, SCA, SCB, CLK_S
     (posedge CLK_SCAN => (SDO : D)) = (0.7474, 0.8684);
     (posedge CLK_SYS => (SDO : D)) = (0.7474, 0.8684);
     (SCB => SDO) = (0.6156, 0.7372);
-    $setuphold(posedge CLK_SCAN, D, 0.084375, 0.0250);
-    $setuphold(posedge CLK_SYS, D, 0.084375, 0.0250);
-    $setuphold(negedge SCA, SDI, 0.3656, -0.303120);
+    $setuphold(posedge CLK_SCAN, D, 0.0950, 0.0290);
+    $setuphold(posedge CLK_SYS, D, 0.0950, 0.0290);
+    $setuphold(negedge SCA, SDI, 0.4600, -0.3170);
   endspecify
 endmodule
 `endcelldefine

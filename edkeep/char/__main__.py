@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import cells as table
-from .characterise import characterise, library
+from .characterise import characterise, library, read_seeds
 from .corners import corners, read_config
 from .errors import CharError
 from .liberty import dump
@@ -22,6 +22,9 @@ def arguments(argv):
                         help="simulate the schematic (CDL) in place of build/extracted/CELL.spice, for work before layout")
     parser.add_argument("--work", default="build/char", help="folder for the ngspice runs")
     parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: every core)")
+    parser.add_argument("--seed", action="append", default=[],
+                        help="Liberty file whose setup and hold start the searches of its corner, such as the "
+                             "committed one; it changes the count of trials, not the points found")
     return parser.parse_args(argv)
 
 
@@ -51,7 +54,9 @@ def main(argv=None):
                 path = f"build/extracted/{name}.spice"
             netlists[name] = read_netlist(path, name, empty=not cell.signals)
             areas[name] = lef_area(f"build/lef/{name}.lef", name)
-        results = characterise(chosen, chosen_corners, netlists, areas, options.work, workers=options.workers)
+        seeds = read_seeds(options.seed, chosen_corners)
+        results = characterise(chosen, chosen_corners, netlists, areas, options.work, workers=options.workers,
+                               seeds=seeds)
         source = "schematics" if options.schematic else "extracted netlists"
         for corner, out in zip(chosen_corners, map(Path, options.out)):
             text = dump(library(f"edkeep_{corner.label}", corner, results[corner.name], netlists=source))

@@ -280,9 +280,6 @@ def resting_state(state):
     return state["IPH1"] == state["ILB"] and state["IQ"] == 1 - state["IPH1"]
 
 
-SETUP_BRACKET = (-0.4e-9, 0.6e-9)
-HOLD_BRACKET = (-0.6e-9, 0.4e-9)
-
 
 @dataclass(frozen=True)
 class Check:
@@ -394,6 +391,9 @@ class BiserPlan:
 
 @dataclass(frozen=True)
 class CheckJob:
+    """One row of a setup or hold table: every data slew at one clock slew, each searched from its seed (None: from
+    the row's results so far)."""
+
     cell: Block
     netlist: object
     corner: object
@@ -401,6 +401,9 @@ class CheckJob:
     check: Check
     level: int
     folder: str
+    clock_slew: float = latch.CONSTRAINT_SLEW
+    data_slews: tuple = (latch.CONSTRAINT_SLEW,)
+    seeds: tuple = ()
 
     @property
     def pair(self):
@@ -410,43 +413,38 @@ class CheckJob:
     def title(self):
         edge = "rise" if self.level else "fall"
         closing = "rise" if self.check.closing_rising else "fall"
-        return (f"{self.cell.name} {self.kind} of {self.check.data} {edge} against {self.check.clock} {closing}, "
-                f"corner {self.corner.name}")
-
-    def bracket(self):
-        return SETUP_BRACKET if self.kind == "setup" else HOLD_BRACKET
+        return (f"{self.cell.name} {self.kind} of {self.check.data} {edge} against {self.check.clock} {closing} at a "
+                f"clock slew of {self.clock_slew * 1e9:.3g} ns, corner {self.corner.name}")
 
 
-def check_trial(job, value):
-    """One trial: the clock closes the latch, data moves value before (setup) or after (hold) it, and the storage
-    nets at the end tell which level was kept."""
+def held(cell, check, level):
+    """Input levels and node levels of the slice closed by the check's clock with the data at level, after normal
+    operation has stored that level."""
+    open_level = 0 if check.closing_rising else 1
+    clocks = {pin: open_level for pin in cell.moves(check.clock)}
+    opened = dict(check.side, **clocks, **{check.data: level})
+    closed = dict(opened, **{pin: 1 - open_level for pin in clocks})
+    state, _ = BiserPlan(cell).resting(opened)[0]
+    return closed, cell.settle(closed, cell.settle(opened, state))
+
+
+def check_trial(job, index, value, start="closed"):
+    """One trial of a slice's setup or hold table: the storage nets that the closing edge leaves tell which level
+    was kept. Each judged net holds the inverse of the data where it inverts."""
     cell, check, vdd = job.cell, job.check, job.corner.vdd
-    ramp = measure.ramp(latch.CONSTRAINT_SLEW)
-    side = dict(check.side)
-    closed = measure.START + latch.OPEN_SECONDS + ramp / 2
-    fixed, moving = [], []
-    for pin in cell.inputs:
-        if pin in cell.moves(check.clock):
-            was = 0 if check.closing_rising else 1
-            fixed.append(latch.source(pin, [(0, vdd * was), (closed - ramp / 2, vdd * was),
-                                            (closed + ramp / 2, vdd * (1 - was))]))
-        elif pin == check.data:
-            first, second = 1 - job.level, job.level
-            at = closed - value if job.kind == "setup" else closed + value
-            moving.append((pin, latch.edge(0, at, vdd * first, vdd * second, latch.CONSTRAINT_SLEW)))
-        else:
-            fixed.append(f"v{measure.node(pin)} {measure.node(pin)} 0 {vdd * side[pin]:.6g}")
-    kept = job.level if job.kind == "setup" else 1 - job.level
-    wanted = [1 - kept if inverts else kept for _, inverts in check.nets]
-    last = max(closed, closed - value if job.kind == "setup" else closed + value)
-    end = last + ramp + latch.SETTLE_SECONDS
-    nets = [net for net, _ in check.nets]
-    return latch.Trial(moving, fixed, latch.analysis(ramp, end, [f"xdut.{net}" for net in nets], closed), nets,
-                       wanted)
+    levels, state = held(cell, check, 1 - job.level)
+    moved = set(cell.moves(check.clock)) | {check.data}
+    fixed = [f"v{measure.node(pin)} {measure.node(pin)} 0 {vdd * levels[pin]:.6g}" for pin in cell.inputs
+             if pin not in moved]
+    judged = [(f"xdut.{net}", net, 1 - job.level if inverts else job.level) for net, inverts in check.nets]
+    trial = latch.in_use(job, index, value, cell.moves(check.clock), 0 if check.closing_rising else 1, judged,
+                         cell.initial(dict(levels, **state), vdd), start)
+    trial.fixed = fixed + trial.fixed
+    return trial
 
 
 def run_check(job):
-    return latch.bisection(job, check_trial)
+    return latch.search_row(job, check_trial, [{"start": start} for start in latch.STARTS])
 
 
 @dataclass(frozen=True)
@@ -546,8 +544,9 @@ def tables(cell, netlist, corner, grid, folder, chosen):
     return tasks
 
 
-def side_jobs(cell, netlist, corner, grid, folder):
-    """Input edges with no output edge, leakage and constraints, none of which waits for the searches."""
+def side_jobs(cell, netlist, corner, grid, folder, clock_slews, data_slews, seeds=None):
+    """Input edges with no output edge, leakage and a constraint row at each clock slew, none of which waits for
+    the searches."""
     plan, folder = BiserPlan(cell), Path(folder)
     tasks = []
     for edge in plan.quiet_edges():
@@ -561,7 +560,11 @@ def side_jobs(cell, netlist, corner, grid, folder):
     for check in plan.checks():
         for kind in ("setup", "hold"):
             for level in (1, 0):
-                job = CheckJob(cell, netlist, corner, kind, check, level,
-                               str(folder / f"{kind}_{check.data}{level}_{check.clock}"))
-                tasks.append(("constraint", run_check, job))
+                for row, slew in enumerate(clock_slews):
+                    known = latch.seed_row(seeds, corner, cell, (check.data, check.clock), kind, level, slew,
+                                           data_slews)
+                    job = CheckJob(cell, netlist, corner, kind, check, level,
+                                   str(folder / f"{kind}_{check.data}{level}_{check.clock}_{row}"), slew, data_slews,
+                                   known)
+                    tasks.append(("constraint", run_check, job))
     return tasks

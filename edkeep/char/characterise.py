@@ -7,8 +7,9 @@ from pathlib import Path
 
 from . import block, latch, measure
 from .errors import CharError
-from .liberty import Complex, Group, Text, number, numbers, table
+from .liberty import Complex, Group, Text, number, numbers, read, table, values
 from .logic import condition
+from ..verilog import constraint
 
 SLEWS_NS = (0.05, 0.12, 0.3, 0.8, 2.0)
 LOADS_PF = (0.001, 0.003, 0.007, 0.02, 0.05)
@@ -19,6 +20,12 @@ DELAY_TEMPLATE = "delay_template_5x5"
 ENERGY_TEMPLATE = "energy_template_5x5"
 INPUT_ENERGY_TEMPLATE = "input_energy_template_5"
 BLOCK_TEMPLATES = ("delay_template_3x3", "energy_template_3x3", "input_energy_template_3")
+# setup and hold of every cell, over the slews of the closing edge and of the data edge; the clock axis has two
+# more points than the delay tables, because the two halves of a slice, and a latch's own enable gate, close along
+# curves that a straight line between 0.3 and 0.8 ns or between 0.8 and 2 ns misses by more than 5 %
+CONSTRAINT_CLOCK_SLEWS = (0.05e-9, 0.12e-9, 0.3e-9, 0.5e-9, 0.8e-9, 1.3e-9, 2.0e-9)
+CONSTRAINT_TEMPLATE = "constraint_template_7x5"
+CONSTRAINT_KINDS = {"setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold", "hold_falling": "hold"}
 ESTIMATES = Path(__file__).with_name("estimates.csv")
 PROFILE_KINDS = {"arc": "table", "charge": "quiet"}
 
@@ -68,7 +75,7 @@ class Task:
         return (self.corner.name, self.cell.name, str(self.job.folder))
 
 
-def jobs(cell, netlist, corner, grid, folder):
+def jobs(cell, netlist, corner, grid, folder, seeds=None):
     """(kind, function, job) for every run that characterises one row cell."""
     folder = Path(folder)
     tasks = []
@@ -87,12 +94,45 @@ def jobs(cell, netlist, corner, grid, folder):
 
     if isinstance(cell, latch.Latch):
         for pair in cell.pairs:
-            for kind in latch.CONSTRAINTS:
-                for level in (1, 0):
-                    job = latch.ConstraintJob(cell, netlist, corner, kind, pair, level,
-                                              str(folder / f"{kind}_{pair[0]}{level}"))
-                    tasks.append(("constraint", latch.run_constraint, job))
+            for level in (1, 0):
+                job = latch.ConstraintJob(cell, netlist, corner, "pulse", pair, level,
+                                          str(folder / f"pulse_{pair[0]}{level}"))
+                tasks.append(("constraint", latch.run_constraint, job))
+                for kind in ("setup", "hold"):
+                    for row, slew in enumerate(CONSTRAINT_CLOCK_SLEWS):
+                        known = latch.seed_row(seeds, corner, cell, pair, kind, level, slew, grid.slews)
+                        job = latch.ConstraintJob(cell, netlist, corner, kind, pair, level,
+                                                  str(folder / f"{kind}_{pair[0]}{level}_{row}"), slew, grid.slews,
+                                                  known)
+                        tasks.append(("constraint", latch.run_constraint, job))
     return tasks
+
+
+def read_seeds(paths, corners):
+    """{(corner, cell, data pin, clock pin, kind, data level): Constraint in ns} of the setup and hold in Liberty
+    files, each file taken for the corner that its operating conditions name."""
+    labels = {corner.label: corner.name for corner in corners}
+    found = {}
+    for path in paths:
+        library = read(path)
+        label = str(library.get("default_operating_conditions", "")).strip('"')
+        if label not in labels:
+            raise CharError(f"{path}: its operating conditions {label or '(none)'} are none of the corners "
+                            f"{', '.join(labels)}")
+        for cell in library.all("cell"):
+            for pin in cell.all("pin"):
+                for timing in pin.all("timing"):
+                    kind = CONSTRAINT_KINDS.get(timing.get("timing_type"))
+                    if kind is None:
+                        continue
+                    clock = str(timing.get("related_pin", "")).strip('"')
+                    for level, edge in ((1, "rise_constraint"), (0, "fall_constraint")):
+                        group = timing.first(edge)
+                        if group is not None:
+                            where = f"{path}: {cell.name}/{pin.name} {timing.get('timing_type')} {edge}"
+                            found[labels[label], cell.name, pin.name, clock, kind, level] = constraint(group, library,
+                                                                                                      where)
+    return found
 
 
 def read_estimates(path=ESTIMATES):
@@ -208,14 +248,23 @@ def collect(cell, area, tasks, results):
                          for when, edges in groups.items()}
                    for pin, groups in quiet.items()}
 
+    # a setup or hold row goes into its table at the row of its clock slew
     constraints = {}
     for job, seconds in done.get("constraint", []):
-        constraints.setdefault((job.kind, job.pair), {})[bool(job.level)] = seconds
+        if job.kind == "pulse":
+            constraints.setdefault((job.kind, job.pair), {})[bool(job.level)] = seconds
+            continue
+        rows = constraints.setdefault((job.kind, job.pair), {}).setdefault(bool(job.level), {})
+        rows[job.clock_slew] = list(seconds)
+    for (kind, _), edges in constraints.items():
+        if kind != "pulse":
+            for level, rows in edges.items():
+                edges[level] = [rows[slew] for slew in sorted(rows)]
     leakage = [state for _, result in done["leakage"] for state in result]
     return CellResult(cell, area, timing, capacitance, leakage, constraints, input_power)
 
 
-def plan(cells, corners, netlists, folder, grid, estimates):
+def plan(cells, corners, netlists, folder, grid, estimates, seeds=None):
     """Every task that can start at once, and the follow-up that turns a slice's finished searches into its
     tables; a slice's constraints, quiet edges and leakage start with its searches."""
     tasks, searches = [], {}
@@ -228,9 +277,10 @@ def plan(cells, corners, netlists, folder, grid, estimates):
                 searches[corner.name, cell.name] = [Task(corner, cell, "search", function, job)
                                                     for _, function, job in found]
                 tasks += searches[corner.name, cell.name]
-                found = block.side_jobs(cell, netlist, corner, BLOCK_GRID, where)
+                found = block.side_jobs(cell, netlist, corner, BLOCK_GRID, where, CONSTRAINT_CLOCK_SLEWS,
+                                        grid.slews, seeds)
             else:
-                found = jobs(cell, netlist, corner, grid, where)
+                found = jobs(cell, netlist, corner, grid, where, seeds)
             tasks += [Task(corner, cell, kind, function, job) for kind, function, job in found]
     for task in tasks:
         task.estimate = estimate(task, estimates)
@@ -254,9 +304,10 @@ def plan(cells, corners, netlists, folder, grid, estimates):
     return tasks, follow
 
 
-def characterise(cells, corners, netlists, areas, folder, grid=GRID, workers=None, estimates=None):
+def characterise(cells, corners, netlists, areas, folder, grid=GRID, workers=None, estimates=None, seeds=None):
     """{corner name: [CellResult]} for every cell at every corner, from one pool of ngspice runs."""
-    tasks, follow = plan(cells, corners, netlists, folder, grid, read_estimates() if estimates is None else estimates)
+    tasks, follow = plan(cells, corners, netlists, folder, grid, read_estimates() if estimates is None else estimates,
+                         seeds)
     made = []
 
     def kept(task, done):
@@ -341,6 +392,13 @@ def library(name, corner, results, grid=GRID, netlists="extracted netlists"):
     if any(isinstance(result.cell, block.Block) for result in results):
         add_templates(top, BLOCK_TEMPLATES, [slew * 1e9 for slew in BLOCK_GRID.slews],
                       [load * 1e12 for load in BLOCK_GRID.loads])
+
+    if any(result.constraints for result in results):
+        template = top.add("lu_table_template", CONSTRAINT_TEMPLATE)
+        template.set("variable_1", "related_pin_transition")
+        template.set("variable_2", "constrained_pin_transition")
+        template.set("index_1", Complex([Text(numbers([slew * 1e9 for slew in CONSTRAINT_CLOCK_SLEWS]))]))
+        template.set("index_2", Complex([Text(numbers(slews))]))
 
     for result in sorted(results, key=lambda result: result.cell.name):
         write_cell(top, result, vdd, loads)
@@ -485,8 +543,8 @@ def write_constraints(entry, cell, pin, constraints):
         check.set("related_pin", Text(pair[1]))
         check.set("timing_type", f"{kind}_falling")
         for rising in (True, False):
-            table(check, f"{'rise' if rising else 'fall'}_constraint", "scalar",
-                  [[constraints[(kind, pair)][rising] * 1e9]])
+            table(check, f"{'rise' if rising else 'fall'}_constraint", CONSTRAINT_TEMPLATE,
+                  scaled(constraints[(kind, pair)][rising], 1e9))
 
 
 def write_block_constraints(entry, cell, pin, constraints):
@@ -502,8 +560,8 @@ def write_block_constraints(entry, cell, pin, constraints):
                 found.set("related_pin", Text(clock))
                 found.set("timing_type", f"{kind}_{'rising' if check.closing_rising else 'falling'}")
                 for rising in (True, False):
-                    table(found, f"{'rise' if rising else 'fall'}_constraint", "scalar",
-                          [[constraints[(kind, (check.data, check.clock))][rising] * 1e9]])
+                    table(found, f"{'rise' if rising else 'fall'}_constraint", CONSTRAINT_TEMPLATE,
+                          scaled(constraints[(kind, (check.data, check.clock))][rising], 1e9))
 
 
 def scaled(rows, factor):

@@ -1,22 +1,33 @@
+import contextlib
 import itertools
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import measure, spice
 from .errors import CharError
 from .logic import Pins, QuietEdge, Sensitization, condition
 
-# six halvings of a bracket that must hold the flip point; each bracket is (failing end, passing end) in s
+# the pulse width: six halvings of a bracket that must hold the flip point, (failing end, passing end) in s
 STEPS = 6
-CONSTRAINTS = ("setup", "hold", "pulse")
-SETUP_BRACKET = (-0.1e-9, 0.7e-9)
-HOLD_BRACKET = (-0.7e-9, 0.1e-9)
 PULSE_BRACKET = (0.0, 0.8e-9)
 
-# constraint runs use the sharpest edge of the grid on data and enable, and the smallest load
+# pulse width runs, and the edge that opens a latch before a setup or hold, use the sharpest edge of the grid;
+# every run loads the outputs with the smallest load
 CONSTRAINT_SLEW = 0.05e-9
 OPEN_SECONDS = 1.5e-9
 SETTLE_SECONDS = 3.0e-9
 STORED_SHARE = 0.1
+
+# setup and hold are found on a 1 ps lattice between these leads of the data edge over the closing edge
+LATTICE = 1e-12
+LEAD_LIMIT = 2.0e-9
+# the data edge starts this long after the latch has opened, so that it always moves into an open latch
+DATA_GAP = 0.2e-9
+# a setup or hold must hold from a latch closed on the old level and from one open at the operating point
+STARTS = ("closed", "open")
+# setup and hold runs only: the time step is left to the truncation error between edges, up to this cap
+TABLE_OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+MAX_STEP = 100e-12
 
 
 def bisect(passes, failing, passing, steps=STEPS):
@@ -35,6 +46,48 @@ def bisect(passes, failing, passing, steps=STEPS):
         else:
             failing = middle
     return passing
+
+
+def lattice_search(passes, seed, limit=LEAD_LIMIT, step=LATTICE):
+    """The least passing lattice point next to a failing one, walked to from the seed with doubling steps and then
+    halved down, so an exact seed costs two trials. A flip point that does not lie inside the limits is an error."""
+    lowest, highest = -round(limit / step), round(limit / step)
+    start = min(max(round(seed / step), lowest + 1), highest)
+    tried = {}
+
+    def verdict(point):
+        if point not in tried:
+            tried[point] = passes(point * step)
+        return tried[point]
+
+    stride = 1
+    if verdict(start):
+        passing = start
+        while True:
+            point = max(passing - stride, lowest)
+            if not verdict(point):
+                failing = point
+                break
+            if point == lowest:
+                raise CharError(f"it passes at the lower limit {lowest * step:.4g}")
+            passing, stride = point, stride * 2
+    else:
+        failing = start
+        while True:
+            point = min(failing + stride, highest)
+            if verdict(point):
+                passing = point
+                break
+            if point == highest:
+                raise CharError(f"it fails at the upper limit {highest * step:.4g}")
+            failing, stride = point, stride * 2
+    while passing - failing > 1:
+        middle = (passing + failing) // 2
+        if verdict(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing * step
 
 
 @dataclass(frozen=True)
@@ -151,8 +204,23 @@ class Latch(Pins):
 
 
 
+def seed_row(seeds, corner, cell, pair, kind, level, clock_slew, data_slews):
+    """Seeds in s of one row of a setup or hold table: a known table read at each point, a known scalar at the
+    row's first point, or none."""
+    known = seeds.get((corner.name, cell.name, *pair, kind, level)) if seeds else None
+    if known is None:
+        return ()
+    if known.clock_slews is None:
+        return (known.rows[0][0] * 1e-9,) + (None,) * (len(data_slews) - 1)
+    where = f"seed of {cell.name} {kind} of {pair[0]} against {pair[1]}"
+    return tuple(known.at(clock_slew * 1e9, slew * 1e9, where) * 1e-9 for slew in data_slews)
+
+
 @dataclass(frozen=True)
 class ConstraintJob:
+    """A pulse width, or one row of a setup or hold table: every data slew at one enable slew, each searched from
+    its seed (None: from the row's results so far)."""
+
     cell: Latch
     netlist: object
     corner: object
@@ -160,6 +228,9 @@ class ConstraintJob:
     pair: tuple
     level: int
     folder: str
+    clock_slew: float = CONSTRAINT_SLEW
+    data_slews: tuple = (CONSTRAINT_SLEW,)
+    seeds: tuple = ()
 
     @property
     def title(self):
@@ -167,10 +238,11 @@ class ConstraintJob:
         edge = "rise" if self.level else "fall"
         what = {"setup": f"setup of {data} {edge}", "hold": f"hold of {data} {edge}",
                 "pulse": f"pulse width of {enable} writing {self.level}"}[self.kind]
-        return f"{self.cell.name} {what} against {enable}, corner {self.corner.name}"
+        slew = "" if self.kind == "pulse" else f" at an enable slew of {self.clock_slew * 1e9:.3g} ns"
+        return f"{self.cell.name} {what} against {enable}{slew}, corner {self.corner.name}"
 
     def bracket(self):
-        return {"setup": SETUP_BRACKET, "hold": HOLD_BRACKET, "pulse": PULSE_BRACKET}[self.kind]
+        return PULSE_BRACKET
 
 
 @dataclass
@@ -213,9 +285,9 @@ def pulse(start, width, vdd, ramp):
             (start + ramp + width, 0)]
 
 
-def analysis(ramp, end, nets, since):
+def analysis(ramp, end, nets, since, longest=None):
     """The transient to end and, for each judged net, its final level and its extremes after since."""
-    lines = [f"tran {ramp / 4:.6g} {end + ramp:.6g}"]
+    lines = [f"tran {ramp / 4:.6g} {end + ramp:.6g}" + (f" 0 {longest:.6g}" if longest else "")]
     for index, net in enumerate(nets):
         lines += [f"meas tran final{index} find v({net}) at={end:.6g}",
                   f"meas tran lowest{index} min v({net}) from={since:.6g} to={end:.6g}",
@@ -223,42 +295,81 @@ def analysis(ramp, end, nets, since):
     return lines
 
 
-def constraint_trial(job, value):
-    """One trial of a constraint search: the output level at the end tells whether the wanted value was stored.
-
-    Every run starts with the enable high, so the inputs set the latch and no node needs an .ic."""
+def pulse_trial(job, value):
+    """One trial of a pulse width search: the old value is written first, so the stack nodes carry their real
+    charge into the pulse, and the output level at the end tells whether the new value was stored."""
     cell, vdd = job.cell, job.corner.vdd
     data, enable = job.pair
     ramp = measure.ramp(CONSTRAINT_SLEW)
     opened = measure.START + OPEN_SECONDS
     side = next(iter(cell.others(job.pair)))
     fixed = [f"v{measure.node(pin)} {measure.node(pin)} 0 {vdd * level:.6g}" for pin, level in side.items()]
-
-    if job.kind == "pulse":
-        # the old value is written first, so the stack nodes carry their real charge into the pulse
-        closed = measure.START + OPEN_SECONDS / 3
-        points = [(0, vdd), (closed - ramp / 2, vdd), (closed + ramp / 2, 0)] + pulse(opened, value, vdd, ramp)[1:]
-        moving = [(enable, points)]
-        fixed.append(source(data, edge(0, closed + OPEN_SECONDS / 3, vdd * (1 - job.level), vdd * job.level,
-                                       CONSTRAINT_SLEW)))
-        wanted = cell.stored(job.level)
-        last = opened + ramp + max(value, 0)
-    else:
-        closed = opened + ramp / 2
-        fixed.append(source(enable, [(0, vdd), (closed - ramp / 2, vdd), (closed + ramp / 2, 0)]))
-        first, second = 1 - job.level, job.level
-        at = closed - value if job.kind == "setup" else closed + value
-        moving = [(data, edge(0, at, vdd * first, vdd * second, CONSTRAINT_SLEW))]
-        wanted = cell.stored(second) if job.kind == "setup" else cell.stored(first)
-        last = max(closed, at)
-    end = last + ramp + SETTLE_SECONDS
+    closed = measure.START + OPEN_SECONDS / 3
+    points = [(0, vdd), (closed - ramp / 2, vdd), (closed + ramp / 2, 0)] + pulse(opened, value, vdd, ramp)[1:]
+    fixed.append(source(data, edge(0, closed + OPEN_SECONDS / 3, vdd * (1 - job.level), vdd * job.level,
+                                   CONSTRAINT_SLEW)))
+    end = opened + ramp + max(value, 0) + ramp + SETTLE_SECONDS
     output = measure.node(cell.output)
-    return Trial(moving, fixed, analysis(ramp, end, [output], 0), [cell.output], [wanted])
+    return Trial([(enable, points)], fixed, analysis(ramp, end, [output], 0), [cell.output],
+                 [cell.stored(job.level)])
 
 
-def deck(job, trial, control=()):
+def opening(vdd, open_level, clock_slew, data_slew):
+    """PWL points of an enable that opens a closed latch with a sharp edge and closes it with the clock slew, and
+    the middle of the closing edge. The latch stays open long enough for the data edge of any lead inside the
+    search's limits to start after it has opened."""
+    sharp, ramp = measure.ramp(CONSTRAINT_SLEW), measure.ramp(clock_slew)
+    opened = measure.START + sharp
+    closed = opened + max(OPEN_SECONDS + ramp / 2, DATA_GAP + LEAD_LIMIT + measure.ramp(data_slew) / 2)
+    shut, open_ = vdd * (1 - open_level), vdd * open_level
+    points = [(0, shut), (measure.START, shut), (opened, open_), (closed - ramp / 2, open_), (closed + ramp / 2, shut)]
+    return points, closed
+
+
+def in_use(job, index, value, enables, open_level, judged, initial, start="closed"):
+    """A setup or hold trial from the state the latch has in use (start "closed"): closed and holding the old data
+    level, opened by its enable before the data edge and closed again by an edge of the row's clock slew. Start
+    "open" has the enable open from the operating point on, as the sign-off arcs check starts, and no .ic.
+
+    judged is [(probe, net, level once the new data is stored)], initial the .ic lines of the closed start."""
+    vdd = job.corner.vdd
+    data_slew = job.data_slews[index]
+    points, closed = opening(vdd, open_level, job.clock_slew, data_slew)
+    if start == "open":
+        points, initial = [(0, points[2][1])] + points[3:], []
+    first, second = 1 - job.level, job.level
+    at = closed - value if job.kind == "setup" else closed + value
+    moving = [(pin, points) for pin in enables]
+    moving.append((job.pair[0], edge(0, at, vdd * first, vdd * second, data_slew)))
+    end = max(closed + measure.ramp(job.clock_slew) / 2, at + measure.ramp(data_slew) / 2) + SETTLE_SECONDS
+    # a setup must store the new level, a hold must keep the old one
+    wanted = [level if job.kind == "setup" else 1 - level for _, _, level in judged]
+    lines = analysis(measure.ramp(CONSTRAINT_SLEW), end, [probe for probe, _, _ in judged], closed, MAX_STEP)
+    return Trial(moving, list(initial), lines, [net for _, net, _ in judged], wanted)
+
+
+def table_trial(job, index, value, start="closed", side=None):
+    """One trial of a latch's setup or hold table; the other ports stay closed, their data at the side levels."""
+    cell, vdd = job.cell, job.corner.vdd
+    data, enable = job.pair
+    side = next(iter(cell.others(job.pair))) if side is None else side
+    fixed = [f"v{measure.node(pin)} {measure.node(pin)} 0 {vdd * level:.6g}" for pin, level in side.items()]
+    first = 1 - job.level
+    held = cell.initial(dict(side, **{data: first, enable: 0}), cell.stored(first), vdd)
+    trial = in_use(job, index, value, (enable,), 1, [(measure.node(cell.output), cell.output, cell.stored(job.level))],
+                   held, start)
+    trial.fixed = fixed + trial.fixed
+    return trial
+
+
+def table_variants(job):
+    """Both starts, and every data level of the other ports, all of which a table entry must cover."""
+    return [{"start": start, "side": side} for start in STARTS for side in job.cell.others(job.pair)]
+
+
+def deck(job, trial, control=(), options=None):
     """The circuit with the trial's sources; control lines, if given, make it a batch deck of its own."""
-    lines = measure.header(job, job.title)
+    lines = measure.header(job, job.title, options)
     lines += [f"vvdd vdd 0 {job.corner.vdd:.6g}", "vvss vss 0 0", *trial.fixed]
     lines += [source(pin, points) for pin, points in trial.moving]
     lines.append(measure.instance(job))
@@ -301,6 +412,56 @@ def bisection(job, parts):
         raise CharError(f"{job.title}: {error}") from None
 
 
+def extrapolated(slews, found):
+    """A seed for the point at slews[-1] from the results at the slews before it: along the line through the last
+    two, else the last one, else zero."""
+    if len(found) < 2:
+        return found[-1] if found else 0.0
+    return found[-1] + (found[-1] - found[-2]) * (slews[-1] - slews[-2]) / (slews[-2] - slews[-3])
+
+
+def variant_folder(folder, index, variant):
+    """The first variant runs in the row's folder, each other one in a folder of its own below it."""
+    if index == 0:
+        return Path(folder)
+    side = "".join(f"_{pin}{level}" for pin, level in (variant.get("side") or {}).items())
+    return Path(folder) / f"{variant['start']}{side}"
+
+
+def search_row(job, parts, variants=({},)):
+    """Setup or hold in s at each data slew of one row, each point searched from its seed or else from the row's
+    results so far. A point passes only where every variant of the trial passes; each variant runs all its trials
+    in one ngspice process, and the one that failed last is tried first."""
+    found, count = [], itertools.count()
+    try:
+        with contextlib.ExitStack() as stack:
+            sessions = [stack.enter_context(spice.Session(deck(job, parts(job, 0, 0.0, **variant), options=TABLE_OPTIONS),
+                                                          variant_folder(job.folder, number, variant), "bisection"))
+                        for number, variant in enumerate(variants)]
+            order = list(range(len(variants)))
+            for index, slew in enumerate(job.data_slews):
+                def passes(value):
+                    for number in list(order):
+                        trial = parts(job, index, value, **variants[number])
+                        what = f"trial {next(count)}, data slew {slew * 1e9:.3g} ns, at {value:.6g} s"
+                        result = sessions[number].step(trial.commands(), trial.names, what)
+                        if not judge(job, trial, result, f"{sessions[number].log}, {what}"):
+                            order.remove(number)
+                            order.insert(0, number)
+                            return False
+                    return True
+
+                seed = job.seeds[index] if index < len(job.seeds) else None
+                if seed is None:
+                    seed = extrapolated(job.data_slews[:index + 1], found)
+                found.append(lattice_search(passes, seed))
+    except CharError as error:
+        raise CharError(f"{job.title}: {error}") from None
+    return tuple(found)
+
+
 def run_constraint(job):
-    """The constraint in s."""
-    return bisection(job, constraint_trial)
+    """A pulse width in s, or a row of a setup or hold table."""
+    if job.kind == "pulse":
+        return bisection(job, pulse_trial)
+    return search_row(job, table_trial, table_variants(job))

@@ -92,9 +92,10 @@ def instance(job, suffix=""):
     return f"xdut{suffix} {' '.join(node(port, suffix) for port in ports)} {job.cell.name}"
 
 
-def header(job, title):
+def header(job, title, options=None):
     corner = job.corner
-    return [f"* {title}", *corner.models(), spice.OPTIONS, f".temp {corner.temp:g}", job.netlist.text.rstrip()]
+    return [f"* {title}", *corner.models(), options or spice.OPTIONS, f".temp {corner.temp:g}",
+            job.netlist.text.rstrip()]
 
 
 def lead(arc):
