@@ -1295,6 +1295,69 @@ minutes at full use, which would take the two-core run of commit db78896
 the slice's Liberty, because it would not have finished within the session
 that did this work, so that figure is a projection and not a measurement.
 
+Share of the setup and hold tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` was run on a clean clone of commit 112764b, which brought the
+setup and hold tables and the setup and hold benches, with ``../shared``
+copied beside it, an empty HOME and nothing else running on the eight cores
+of this machine. It exited 0 with ``SIGNOFF OPEN``: every check passed apart
+from the pending rows of ``spec``, ``faults`` with 4 of 4. The run took
+1914 s of wall time and 12320 CPU seconds.
+
+.. list-table:: Eight-core clean-clone run of 112764b, wall seconds (CPU seconds)
+   :header-rows: 1
+
+   * - Stage
+     - Time
+   * - unit tests
+     - 134 (313)
+   * - characterisation
+     - 848 (6731)
+   * - signoff
+     - 881 (5211)
+   * - signoff ``logic``
+     - 423
+   * - signoff ``arcs``
+     - 782
+   * - signoff ``spec``
+     - 549
+   * - signoff ``faults``
+     - 98
+   * - whole run
+     - 1914 (12320)
+
+The same stages of the run at 427d5d8 (table above) took 248, 677 and
+1295 s, and that run needed 248 s for fewer unit tests than the 134 s here,
+so it ran on a slower machine or a busier one, and the difference between
+the two runs is not the cost of the change. The characteriser's own profile
+gives that cost directly.
+The characteriser's ngspice runs of the two-core run below give 3785 CPU
+seconds to the setup and hold rows at both corners (1912 for ``edk_mbiser``,
+1387 for ``edk_biser``, 408 for ``edk_dlat2_1`` and 79 for ``edk_dlat_1``),
+against 703 for the slices' scalar constraints in the run at ee3934c, and
+24 to the pulse widths. Its profile (``python3 -m edkeep.char.profile``)
+prints 1777 CPU seconds more for them, because the time file of a row's
+first ngspice process also holds the CPU time of the other starts' processes,
+which end inside its lifetime.
+
+On the same clean clone, with the build of that run, ``make liberty`` was run
+again on two cores alone (``taskset -c 0,1``, build/char and build/lib
+removed first). It took 3262 s of wall time and 6514 CPU seconds, and gave
+Liberty files identical to the committed ones. The four setup and hold
+benches, run one cell and corner at a time by hand on the same two cores,
+took 596 s and 1144 CPU seconds together (edk_mbiser 314 s, edk_biser
+240 s, edk_dlat2_1 32 s and edk_dlat_1 9 s at both corners). The whole CI was
+not run on two cores. Its last two-core run, at 788f447 on a slower machine,
+took 111.3 minutes, and these two stages alone now take about 64 minutes on
+two cores of this machine.
+
+A first characterisation of the tables, with the former scalars as seeds,
+took 38 minutes on eight cores while other simulations shared the machine
+(about 16000 CPU seconds), because every point needed 10 to 16 trials. A
+rebuild that starts from the committed tables needs two or three trials a
+point.
+
 Limitations
 -----------
 

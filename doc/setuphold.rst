@@ -222,6 +222,8 @@ cell stores at 7.5 ps). Three are optimistic, all holds of D falling at tt:
      - 39.6
      - 41.6
 
-These misses stay on the pending list as the rows ``dlat_setuphold``,
+The sign-off run of the clean-clone CI of commit 112764b gave the same
+counts at both corners. These misses stay on the pending list as the rows
+``dlat_setuphold``,
 ``biser_setuphold`` and ``mbiser_setuphold`` and their ``_optimistic``
 rows. The rows of ``edk_dlat2_1`` hold.
