@@ -280,7 +280,6 @@ def resting_state(state):
     return state["IPH1"] == state["ILB"] and state["IQ"] == 1 - state["IPH1"]
 
 
-
 @dataclass(frozen=True)
 class Check:
     """A setup or hold of data against a clock edge, judged on the storage nets that the edge closes; each net

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import block, latch, measure
 from .errors import CharError
-from .liberty import Complex, Group, Text, number, numbers, read, table, values
+from .liberty import Complex, Group, Text, number, numbers, read, table
 from .logic import condition
 from ..verilog import constraint
 

@@ -203,7 +203,6 @@ class Latch(Pins):
         return found
 
 
-
 def seed_row(seeds, corner, cell, pair, kind, level, clock_slew, data_slews):
     """Seeds in s of one row of a setup or hold table: a known table read at each point, a known scalar at the
     row's first point, or none."""

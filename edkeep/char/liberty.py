@@ -203,11 +203,3 @@ def values(group):
         except ValueError:
             raise CharError(f"{group.kind} ({group.name}) has a value that is no number: {row!r}") from None
     return rows
-
-
-def scalar(group, where):
-    """The one number of a scalar table such as a constraint."""
-    rows = values(group)
-    if len(rows) != 1 or len(rows[0]) != 1:
-        raise CharError(f"{where}: {group.kind} is not a scalar")
-    return rows[0][0]
